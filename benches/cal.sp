@@ -1,0 +1,147 @@
+* Gwadder calibration: the whole generator in transistors, every tap loaded by its next stage, and the
+* trim search (rtl/trim_sar.sv) running inside ngspice through d_cosim (Verilator). The supply ramps
+* 0 -> vdd in 10 us; RST_N is released 50 us after VDD reaches 1.62 V (architecture.md, Operation,
+* integration rule; design-review R6), half a period after a clock edge; the clock is 1 MHz with rising
+* edges on whole microseconds. Prints (architecture.md, Benches):
+*   untrimmed_err_pct  slope of the first (plain) ramp, 0.1 -> 0.7 V, against 0.1 V/us
+*   slope_err_pct      slope of the verify ramp (the last release of RST before DONE), same measure
+*   cycles             rising clock edges from RST_N's release to DONE; code, the final code
+*   idd_ua             mean supply current over 10 us after DONE (the next stages have their own supply)
+*   tap3_err_pct       tap 3's current after DONE against C * 0.1 V/us, C the ramp's MIM capacitor
+*   tapK_ua            each tap's current after DONE, for the datasheet
+*   copy_drift_pct     worst change of the ramp copy's current from RST's release to the strobe over the
+*                      seven ramps: tap 3 and its copy not settled after a code step (second review, case 1)
+* Nothing is printed unless the master runs (I_m >= 5 uA) at the end.
+.include fixture.sp
+
+.param tramp=10u
+.param t0={tramp*min(1, 1.62/vdd)}
+.param trel={ceil((t0 + 50u) / 1u) * 1u + 0.5u}
+.param textra=0
+.param tstop={trel + 112u + textra}
+* A PD pulse of width wpd at tpd (make cal-pd, design-review R7, second review case 3): none here;
+* textra lengthens the run for the restart that such a pulse causes.
+.param tpd=1
+.param wpd=0
+
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vpd pd 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {tpd+wpd} {vdd} {tpd+wpd+1n} 0)
+vref vref 0 0.8
+vclk clka 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
+vrstn rstna 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+vtrel treln 0 {trel}
+
+* The trim logic: rtl/trim_cosim.v built by scripts/build_cosim.sh.
+aadc [clka rstna pd cmp] [dclk drstn dpd dcmp] adcb
+.model adcb adc_bridge(in_low=0.9 in_high=0.9)
+adut [dclk drstn dpd dcmp] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] null trimsar
+.model trimsar d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
+adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 rst en srch clkc done] dacb
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+.tran 20n {tstop}
+
+.control
+save vdd done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdut.xtrim.xr0.rbody[i]
++ @m.xdut.xramp.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout1.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout2.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout4.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout5.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout6.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout7.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout8.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout10.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xout11.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout12.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+run
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+let im = abs(@r.xdut.xtrim.xr0.rbody[i])
+let n = length(im) - 1
+let im_ua = im[n] * 1e6
+echo "im_ua = $&im_ua"
+if im[n] > 5e-6
+  let trel = v(treln)[0]
+  let tdone = -1
+  let tu1 = -1
+  let tu2 = -1
+  let trl = -1
+  let tv1 = -1
+  let tv2 = -1
+  meas tran tdone when v(done)=vhalf rise=1
+  meas tran tu1 when v(xdut.vramp)=0.1 rise=1 from=$&trel
+  meas tran tu2 when v(xdut.vramp)=0.7 rise=1 from=$&trel
+  if tu2 > tu1
+    if tu1 > 0
+      let untrimmed_err_pct = 100 * (0.6 / (tu2 - tu1) / 1e5 - 1)
+      echo "untrimmed_err_pct = $&untrimmed_err_pct"
+    end
+  end
+  if tdone > trel
+    * Cycles: clock edges at whole microseconds, RST_N released half a period after one.
+    let cycles = floor(tdone * 1e6 + 0.01) - floor(trel * 1e6)
+    echo "cycles = $&cycles"
+    meas tran trl when v(rst)=vhalf fall=last to=$&tdone
+    let code = 0
+    let tc = tdone + 1u
+    foreach bit 4 3 2 1 0
+      let vb = -1
+      meas tran vb find v(b$bit) at=$&tc
+      if vb > vhalf
+        let code = code + 2^$bit
+      end
+    end
+    echo "code = $&code"
+    if trl > 0
+      meas tran tv1 when v(xdut.vramp)=0.1 rise=1 from=$&trl
+      meas tran tv2 when v(xdut.vramp)=0.7 rise=1 from=$&trl
+      if tv2 > tv1
+        if tv1 > 0
+          if tv2 < tdone
+            let slope_err_pct = 100 * (0.6 / (tv2 - tv1) / 1e5 - 1)
+            echo "slope_err_pct = $&slope_err_pct"
+          end
+        end
+      end
+    end
+    * After DONE: supply current and taps, averaged over 10 us.
+    let ta = tdone + 1u
+    let tb = tdone + 11u
+    let iddm = -1
+    meas tran iddm avg i(vvdd) from=$&ta to=$&tb
+    let idd_ua = -iddm * 1e6
+    echo "idd_ua = $&idd_ua"
+    let cval = @c.xdut.xramp.xc1.c1[capacitance]
+    let i3m = -1
+    meas tran i3m avg @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=$&ta to=$&tb
+    let tap3_err_pct = 100 * (abs(i3m) / (cval * 1e5) - 1)
+    echo "tap3_err_pct = $&tap3_err_pct"
+    set ua = "_ua"
+    foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
+      let itap = -1
+      meas tran itap avg @m.xdut.xout{$tap}.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=$&ta to=$&tb
+      let itap_ua = abs(itap) * 1e6
+      echo tap$tap$ua = $&itap_ua
+    end
+    * Settling after each code step: the copy's current at RST's release and at the strobe 8 us later.
+    let icopy = abs(@m.xdut.xramp.xmr.msky130_fd_pr__pfet_01v8_lvt[id])
+    let drift = 0
+    foreach ramp 1 2 3 4 5 6 7
+      let tf = -1
+      meas tran tf when v(rst)=vhalf fall=$ramp from=$&trel
+      if tf > 0
+        let ta2 = tf + 0.2u
+        let tb2 = tf + 7.9u
+        let ia = -1
+        let ib = -1
+        meas tran ia find icopy at=$&ta2
+        meas tran ib find icopy at=$&tb2
+        if ia > 0
+          if abs(ib / ia - 1) > drift
+            let drift = abs(ib / ia - 1)
+          end
+        end
+      end
+    end
+    let copy_drift_pct = 100 * drift
+    echo "copy_drift_pct = $&copy_drift_pct"
+  end
+end
+.endc
+.end

@@ -1,0 +1,168 @@
+Gwadder trim logic in ngspice: trim_sar through d_cosim, an ideal ramp and the transistor comparator
+* The logic (rtl/trim_sar.sv in rtl/trim_cosim.v, built by scripts/build_cosim.sh into
+* build/cosim/trim_cosim.so) runs against an ideal ramp: an ideal current into 12.5 pF, reset by
+* an ideal switch while RST is high, of slope
+*   slope(code) = smax / (1 + 1.2 code / 31) x (1 + delta SRCH),   smax = s16 (1 + 1.2 x 16 / 31)
+* (the 2.2:1 linear ladder of architecture.md, Budgets: Trim range; s16 = the untrimmed slope),
+* and the transistor comparator (cells/comparator.spice) against VREF = 0.8 V.
+* Run 1: RST_N released at 2.2 us (clock edges at 0.5 us + k us); the search must end on the code
+* that the ideal slope implies: the largest code whose slope with delta reaches 0.8 V in 8 us.
+* Run 2: RST_N low at 100 us, released at 102.2 us; a PD pulse of 0.8 us between two rising edges
+* (122.6-123.4 us) during the MSB ramp (release 119.5 us, strobe 127.5 us) must abort the search,
+* which restarts from 10000 on the 50th rising edge after PD falls and ends at the same code.
+* Prints: code, code_expected, margin_mv, cycles (rising clock edges from RST_N release to DONE), code_pd,
+* cycles_pd (rising edges from PD falling to DONE), restart_edges (rising edges from PD falling to
+* EN rising again), abort_ok (EN low on the first edge after the PD pulse), failures (the count of
+* those that are not as expected: 0 is a pass).
+.include ../cells/comparator.spice
+
+.param s16 = 0.0915
+.param delta = 0.01953
+.param cramp = 12.5p
+.param smax = {s16 * (1 + 1.2 * 16 / 31)}
+vdd vdd 0 {vdd}
+vref vref 0 0.8
+vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vrstn rstn 0 pwl(0 0 2.2u 0 2.201u {vdd} 100u {vdd} 100.001u 0 102.2u 0 102.201u {vdd})
+vpd pd 0 pwl(0 0 122.6u 0 122.601u {vdd} 123.4u {vdd} 123.401u 0)
+
+* --- the logic ---
+aadc [clk rstn pd cmp] [dclk drstn dpd dcmp] adcb
+.model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
+adut [dclk drstn dpd dcmp] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] trim
+.model trim d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
+adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [c4 c3 c2 c1 c0 rst en srch clkc done] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd}
+
+* --- ideal ramp ---
+bramp 0 vramp i = {cramp * 1e6 * smax} / (1 + 1.2 * (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / {vdd} / 31)
++ * (1 + {delta} * v(srch) / {vdd}) * v(en) / {vdd}
+cramp vramp 0 {cramp}
+srst vramp 0 rst 0 swreset
+.model swreset sw vt={vdd/2} vh=0 ron=1 roff=1e12
+
+* --- transistor comparator ---
+xcomp vdd 0 vramp vref clkc cmp comparator
+
+.control
+set num_threads=1
+save v(clk) v(rstn) v(pd) v(cmp) v(vramp) v(c4) v(c3) v(c2) v(c1) v(c0) v(rst) v(en) v(srch) v(clkc) v(done)
+tran 0.5n 270u 0 2n
+let fails = 0
+* expected code: the largest code whose ramp with delta passes 0.8 V in 8 us (SAR, monotone),
+* from the plain ramp's own slope (VRAMP at its strobe, edge 13 = 14.5 us, over 8 us): the
+* comparator's gate adds ~0.17 pF to the ideal 12.5 pF. margin_mv: the smallest distance from
+* 0.8 V of the strobe voltages that decide the expected code (codes cexp and cexp + 1).
+let v0 = -1
+meas tran v0 find v(vramp) at=14.495u
+let s16e = v0 / 8
+let smaxv = s16e * (1 + 1.2 * 16 / 31)
+let cexp = 0
+let c = 0
+while c < 32
+  let s = smaxv / (1 + 1.2 * c / 31) * (1 + 0.01953)
+  if s * 8 > 0.8
+    let cexp = c
+  end
+  let c = c + 1
+end
+* the distance that matters is at cexp and cexp + 1 only
+let s = smaxv / (1 + 1.2 * cexp / 31) * (1 + 0.01953)
+let m1 = s * 8 - 0.8
+let s = smaxv / (1 + 1.2 * (cexp + 1) / 31) * (1 + 0.01953)
+let m2 = 0.8 - s * 8
+let marg = 1000 * m1
+if m2 < m1
+  let marg = 1000 * m2
+end
+if v0 < 0
+  let fails = fails + 1
+end
+echo "margin_mv = $&marg"
+echo "code_expected = $&cexp"
+* run 1
+let td1 = -1
+meas tran td1 when v(done)=0.9 rise=1
+if td1 > 2.2u
+  let cyc = floor((td1 - 0.5u) / 1u + 1e-6) - floor((2.2u - 0.5u) / 1u)
+  echo "cycles = $&cyc"
+  let tc = td1 + 0.5u
+  let b4 = -1
+  let b3 = -1
+  let b2 = -1
+  let b1 = -1
+  let b0 = -1
+  meas tran b4 find v(c4) at=$&tc
+  meas tran b3 find v(c3) at=$&tc
+  meas tran b2 find v(c2) at=$&tc
+  meas tran b1 find v(c1) at=$&tc
+  meas tran b0 find v(c0) at=$&tc
+  if b4 > -1
+    let code = 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+    echo "code = $&code"
+    if code <> cexp
+      let fails = fails + 1
+    end
+  else
+    let fails = fails + 1
+  end
+  if cyc > 100
+    let fails = fails + 1
+  end
+else
+  let fails = fails + 1
+end
+* run 2: abort, restart, same code
+let ena = -1
+meas tran ena find v(en) at=123.6u
+if ena > -1
+  let abok = (ena lt 0.9)
+  echo "abort_ok = $&abok"
+  if ena > 0.9
+    let fails = fails + 1
+  end
+else
+  let fails = fails + 1
+end
+let ten2 = -1
+meas tran ten2 when v(en)=0.9 rise=1 from=123.6u
+if ten2 > 123.6u
+  let redges = floor((ten2 - 0.5u) / 1u + 1e-6) - floor((123.4u - 0.5u) / 1u)
+  echo "restart_edges = $&redges"
+  if redges <> 50
+    let fails = fails + 1
+  end
+else
+  let fails = fails + 1
+end
+let td2 = -1
+meas tran td2 when v(done)=0.9 rise=1 from=102.2u
+if td2 > 123.4u
+  let cyc2 = floor((td2 - 0.5u) / 1u + 1e-6) - floor((123.4u - 0.5u) / 1u)
+  echo "cycles_pd = $&cyc2"
+  let tc2 = td2 + 0.5u
+  let b4 = -1
+  let b3 = -1
+  let b2 = -1
+  let b1 = -1
+  let b0 = -1
+  meas tran b4 find v(c4) at=$&tc2
+  meas tran b3 find v(c3) at=$&tc2
+  meas tran b2 find v(c2) at=$&tc2
+  meas tran b1 find v(c1) at=$&tc2
+  meas tran b0 find v(c0) at=$&tc2
+  if b4 > -1
+    let code2 = 16*(b4 gt 0.9) + 8*(b3 gt 0.9) + 4*(b2 gt 0.9) + 2*(b1 gt 0.9) + (b0 gt 0.9)
+    echo "code_pd = $&code2"
+    if code2 <> cexp
+      let fails = fails + 1
+    end
+  else
+    let fails = fails + 1
+  end
+else
+  let fails = fails + 1
+end
+echo "failures = $&fails"
+.endc
+.end

@@ -1,0 +1,45 @@
+* Gwadder V_R limit cycle: cvr added from VR to VSS (row vr_limit_cycle runs 0.5 pF and 2 pF), a 10 us
+* supply ramp, 300 us; ripple_pct is the peak-to-peak of I_m over its mean in 200-300 us (design-review
+* R11: past the 50 us start-up allowance and any slow kick). Nothing printed unless I_m >= 5 uA.
+.include fixture.sp
+
+.param tramp=10u
+.param cvr=2p
+
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vpd pd 0 0
+vref vref 0 0.8
+vclkc clkc 0 0
+erst rst 0 vdd 0 1
+ven en 0 0
+vsrch srch 0 0
+eb4 b4 0 vdd 0 1
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+cvr vr 0 {cvr}
+
+.tran 20n 300u
+
+.control
+save vdd @r.xdut.xtrim.xr0.rbody[i]
+run
+let im = abs(@r.xdut.xtrim.xr0.rbody[i])
+let n = length(im) - 1
+let im_ua = im[n] * 1e6
+echo "im_ua = $&im_ua"
+if im[n] > 5e-6
+  let ipp = -1
+  let iavg = -1
+  meas tran ipp pp im from=200u to=300u
+  meas tran iavg avg im from=200u to=300u
+  if iavg > 5e-6
+    if ipp >= 0
+      let ripple_pct = 100 * ipp / iavg
+      echo "ripple_pct = $&ripple_pct"
+    end
+  end
+end
+.endc
+.end

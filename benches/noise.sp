@@ -1,0 +1,44 @@
+* Gwadder tap noise: .noise of v(VBP3) at the calibrated code (benches/dcsearch.inc; second review,
+* case 2), with every tap loaded by its next stage. The tap's current noise is the output device's gm
+* times the noise of VBP3 (one definition with the taps bench: design-review R12), integrated over
+* 10 Hz - 100 kHz and given as a share of I_3: tap3_pct (rows tap3_noise and its stretch).
+* The default matrix solver is kept (KLU breaks .noise). Nothing is printed unless I_m >= 5 uA.
+.include fixture.sp
+
+vvdd vdd 0 {vdd}
+vpd pd 0 0
+vref vref 0 0.8 ac 1
+vclkc clkc 0 0
+vrst rst 0 {vdd}
+ven en 0 0
+vsrch srch 0 0
+vb4 b4 0 {vdd}
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+.param vn_start=0.45
+.param vr_start=0.09
+.nodeset v(vn)={vn_start} v(vr)={vr_start}
+
+.control
+.include dcsearch.inc
+let im = abs(@r.xdut.xtrim.xr0.rbody[i])
+let im_ua = im * 1e6
+echo "im_ua = $&im_ua"
+if im > 5e-6
+  echo "code = $code"
+  let gm3 = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[gm])
+  let i3 = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+  set gm3 = "$&gm3"
+  set i3 = "$&i3"
+  noise v(vbp3) vref dec 20 10 100k
+  let vtot = onoise_total
+  let tap3_pct = 100 * $gm3 * vtot / $i3
+  echo "tap3_pct = $&tap3_pct"
+  let vbp3_uv = vtot * 1e6
+  echo "vbp3_noise_uv = $&vbp3_uv"
+end
+.endc
+.end

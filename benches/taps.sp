@@ -1,0 +1,59 @@
+* Gwadder taps: DC operating points of the whole generator, every VBPk loaded by its next stage.
+* The code is the one the trim search reaches at this corner (benches/dcsearch.inc; second review,
+* case 2), so accuracy and headroom are judged at the calibrated current. Prints, for k = 1..12,
+* errk_pct = I_k / (I_m / 2^k) - 1 with I_k the drain current of tap k's output device and I_m the trim
+* resistor's current; worst_err_pct (row tap_ratio), err12_pct (row tap12_sigma under mismatch),
+* nextstage_worst_pct (the current a next stage at VDD/2 receives, for the datasheet: design-review R12),
+* headroom_mv (worst Vds - Vdsat of the signal path: R2), im_ua and code.
+* The kick-start is capacitive and does nothing at DC: VN and VR get a .nodeset near the running point,
+* and nothing is printed unless I_m >= 5 uA (design-review R3).
+.include fixture.sp
+
+vvdd vdd 0 {vdd}
+vpd pd 0 0
+vref vref 0 0.8
+vclkc clkc 0 0
+vrst rst 0 {vdd}
+ven en 0 0
+vsrch srch 0 0
+vb4 b4 0 {vdd}
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+.param vn_start=0.45
+.param vr_start=0.09
+.nodeset v(vn)={vn_start} v(vr)={vr_start}
+
+.control
+.include dcsearch.inc
+let im = abs(@r.xdut.xtrim.xr0.rbody[i])
+let im_ua = im * 1e6
+echo "im_ua = $&im_ua"
+if im > 5e-6
+  echo "code = $code"
+  let worst = 0
+  let nworst = 0
+  set pct = "_pct"
+  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
+    let ik = abs(@m.xdut.xout{$tap}.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+    let ink = abs(i(v.xload{$tap}.vns))
+    let ideal = im / 2^$tap
+    let err = 100 * (ik / ideal - 1)
+    let nerr = 100 * (ink / ideal - 1)
+    echo err$tap$pct = $&err
+    if abs(err) > worst
+      let worst = abs(err)
+    end
+    if abs(nerr) > nworst
+      let nworst = abs(nerr)
+    end
+  end
+  echo "worst_err_pct = $&worst"
+  echo "nextstage_worst_pct = $&nworst"
+  .include headroom.inc
+  echo "headroom_mv = $&headroom_mv"
+end
+.endc
+.end

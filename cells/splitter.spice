@@ -1,0 +1,200 @@
+* splitter: octave current splitter of unit pfet_01v8 devices with a common gate, and nfet readouts.
+* Delbrueck & van Schaik, "Bias Current Generators with Wide Dynamic Range", section 2.2: unit
+* transistors only ("we strongly recommend the use of unit transistors"), common gate, one well, and
+* diode-connected readouts M_ro; here the division is done by saturated units alone (no triode
+* element), in two binary-weighted levels of 64 units.
+*
+* How it works. Identical saturated pfets that share source, gate and bulk carry equal currents in
+* every region of operation, so a group of m of the n units that share a source takes m/n of the
+* current entering it, exactly but for the small drain-voltage dependence of a long saturated unit.
+*   Level 1: IN feeds 64 units (gate VG, bulk IN): 32 -> T1, 16 -> T2, 8 -> T3, 4 -> T4, 2 -> T5,
+*            1 -> T6, and 1 -> J, which carries I_IN/64 on to level 2.
+*   Level 2: J feeds 64 units: 32 -> T7, 16 -> T8, 8 -> T9, 4 -> T10, 2 -> T11, 1 -> T12, and 1 ->
+*            the termination TT (a dummy readout).
+* so tap k receives I_IN/2^k, k = 1..12. J sits n*U_T*ln(64) ~ 0.17 V below IN, which keeps the
+* continuation unit saturated (its Vds is the smallest in the cell; its lower Vds makes level 2
+* read ~0.8% low at tt, the cell's largest systematic error).
+* Why not the R-2R ladder of section 2.2: its series units work in triode, and it divides exactly only
+* for a channel law I = S*(F(V_S) - F(V_D)). The kit's BSIM4 pfet_01v8 breaks that law in weak and
+* moderate inversion (a unit's triode current at Vds = 20 mV is 1.2-1.5 times I_sat(V_S) - I_sat(V_D)
+* between 1 nA and 200 nA), so the kit's ladder drifts about +8% an octave: tap 12 read +159% at tt
+* (W 50 x L 5 units, well at IN; +146% with the well at VDD, +61% with 2R legs of two series units).
+*
+* N-well (every unit's bulk) tied to IN, not VDD: the division needs only a common gate and a common
+* bulk, and with the well at IN the level-1 units see no body bias, which lowers V(IN) (more room
+* for the master's copy MP3). IN is the highest node of the cell, so every p+ junction stays
+* reversed, and supply noise does not couple into the units through the well. The well's junction to
+* the substrate is taken from I_IN ahead of the division: a common factor on every tap.
+*
+* Ports: VDD (no device; kept for the top's wiring and the layout's guard bars), VSS, IN (input
+* current from the master's MP3), VG (common gate; VSS in the top), T1..T12 (readout nodes).
+.subckt splitter VDD VSS IN VG T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12
+* Unit: W 40 x L 4 = 160 um^2, W/L = 10. Mismatch (architecture.md, splitter 1.8% on tap 12):
+* sigma_VT = 5.86/sqrt(160) = 0.46 mV a unit; tap 12 is one unit out of 64 twice: level 2 in weak
+* inversion (2.44 nA a unit, n*U_T ~ 47 mV in the kit) ~1.0%, level 1 at 156 nA a unit (gm/ID ~ 18)
+* ~0.8%, ~1.3% together. Headroom: 64 units in parallel put V(IN) near 0.99 V at ss, 0 C, 10 uA.
+* L = 4 (not longer at this area): a wider W/L keeps the continuation unit further into saturation;
+* longer, narrower units read worse on level 2 (-2.5% at W 20 x L 8). Plain unshared diffusions
+* (AS = AD = 0.29 W, 11.6 um^2), no larger, for tap 12's junction leakage at ff, 70 C.
+* XP1: 32 unit(s) from IN to T1
+XP1_01 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_02 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_03 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_04 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_05 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_06 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_07 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_08 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_09 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_10 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_11 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_12 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_13 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_14 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_15 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_16 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_17 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_18 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_19 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_20 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_21 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_22 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_23 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_24 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_25 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_26 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_27 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_28 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_29 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_30 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_31 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_32 T1 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 16 unit(s) from IN to T2
+XP1_33 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_34 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_35 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_36 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_37 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_38 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_39 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_40 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_41 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_42 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_43 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_44 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_45 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_46 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_47 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_48 T2 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 8 unit(s) from IN to T3
+XP1_49 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_50 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_51 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_52 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_53 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_54 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_55 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_56 T3 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 4 unit(s) from IN to T4
+XP1_57 T4 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_58 T4 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_59 T4 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_60 T4 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 2 unit(s) from IN to T5
+XP1_61 T5 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP1_62 T5 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 1 unit(s) from IN to T6
+XP1_63 T6 VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP1: 1 unit from IN to J
+XP1_64 J VG IN IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 32 unit(s) from J to T7
+XP2_01 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_02 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_03 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_04 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_05 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_06 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_07 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_08 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_09 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_10 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_11 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_12 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_13 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_14 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_15 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_16 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_17 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_18 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_19 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_20 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_21 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_22 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_23 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_24 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_25 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_26 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_27 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_28 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_29 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_30 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_31 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_32 T7 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 16 unit(s) from J to T8
+XP2_33 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_34 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_35 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_36 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_37 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_38 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_39 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_40 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_41 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_42 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_43 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_44 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_45 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_46 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_47 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_48 T8 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 8 unit(s) from J to T9
+XP2_49 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_50 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_51 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_52 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_53 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_54 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_55 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_56 T9 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 4 unit(s) from J to T10
+XP2_57 T10 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_58 T10 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_59 T10 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_60 T10 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 2 unit(s) from J to T11
+XP2_61 T11 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XP2_62 T11 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 1 unit(s) from J to T12
+XP2_63 T12 VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* XP2: 1 unit from J to TT
+XP2_64 TT VG J IN sky130_fd_pr__pfet_01v8 w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* Readouts (Delbrueck 2.2, M_ro): diode nfet_01v8, W 30 x L 6 = 180 um^2 (architecture.md,
+* Mismatch: readout pair 1.05% on tap 12 in weak inversion, sigma_VT = 3.36/sqrt(180) = 0.25 mV each).
+* W/L 5: V_GS 0.61 V at tap 1's 5 uA (tt; gm/ID 17, V_dsat 0.11 V) keeps every tap unit saturated
+* (V(IN) - T1 > 0.3 V); L 6 for the copy's Vds error in outcell and for flicker noise. One size at
+* every tap: outcell's copy matches it at any current, weak to strong inversion.
+XRO1 T1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO2 T2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO3 T3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO4 T4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO5 T5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO6 T6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO7 T7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO8 T8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO9 T9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO10 T10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO11 T11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+XRO12 T12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* Termination: a dummy readout, so the last unit's drain sits where tap 12's does.
+XROT TT TT VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+.ends splitter

@@ -1,0 +1,127 @@
+* trim_res: 5-bit binary trim resistor of the master bias (architecture.md, Budgets: Trim range).
+* The master sets I_m = U_T ln(M) / R (Delbrueck and van Schaik, "Bias Current Generators with Wide
+* Dynamic Range", sec. 2.1, eq. 1), so R is the trim: code up = R up = I_m down = ramp slope down.
+* R = a fixed base string of 26 units from VR, then segments of 16, 8, 4, 2 and 1 units toward VSS.
+* Every unit u is one res_high_po instance of the same size (w=5.73 l=3.83: 325 ohm/sq body over
+* (l+0.247)/w = 0.71 sq + 346 ohm*um head / 5.89 um: 0.231 + 0.059 = 0.29 kohm; the wide body
+* holds the head (contact) share to a fifth).
+* Each segment has an nfet_01v8 switch across it, driven by an inverter of its bit: bit high = switch
+* off = segment in. Design-review R13: the switch of the segment of weight w is made of 16/w parallel
+* unit switches, so its R_on is w * R_on(unit) / 16, proportional to the weight (R_on <= u/20 at the
+* LSB): every step is then w * (u - R_on(unit)/16), binary-exact whatever the corner does to R_on.
+* XR0 is the unit that touches VR: I_m = @r.<path>.xr0.rbody[i].
+* Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), VDD (the bit inverters' supply).
+.subckt trim_res VR VSS B4 B3 B2 B1 B0 VDD
+* Base string: 26 units (sets code 0 at R(ss target)/1.04, architecture.md Trim range).
+XR0 VR nb1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR1 nb1 nb2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR2 nb2 nb3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR3 nb3 nb4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR4 nb4 nb5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR5 nb5 nb6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR6 nb6 nb7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR7 nb7 nb8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR8 nb8 nb9 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR9 nb9 nb10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR10 nb10 nb11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR11 nb11 nb12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR12 nb12 nb13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR13 nb13 nb14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR14 nb14 nb15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR15 nb15 nb16 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR16 nb16 nb17 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR17 nb17 nb18 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR18 nb18 nb19 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR19 nb19 nb20 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR20 nb20 nb21 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR21 nb21 nb22 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR22 nb22 nb23 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR23 nb23 nb24 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR24 nb24 nb25 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR25 nb25 s16 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 16 unit(s) between s16 and s8, bit B4.
+XR26 s16 s16_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR27 s16_1 s16_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR28 s16_2 s16_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR29 s16_3 s16_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR30 s16_4 s16_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR31 s16_5 s16_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR32 s16_6 s16_7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR33 s16_7 s16_8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR34 s16_8 s16_9 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR35 s16_9 s16_10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR36 s16_10 s16_11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR37 s16_11 s16_12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR38 s16_12 s16_13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR39 s16_13 s16_14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR40 s16_14 s16_15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR41 s16_15 s8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 8 unit(s) between s8 and s4, bit B3.
+XR42 s8 s8_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR43 s8_1 s8_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR44 s8_2 s8_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR45 s8_3 s8_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR46 s8_4 s8_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR47 s8_5 s8_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR48 s8_6 s8_7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR49 s8_7 s4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 4 unit(s) between s4 and s2, bit B2.
+XR50 s4 s4_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR51 s4_1 s4_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR52 s4_2 s4_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR53 s4_3 s2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 2 unit(s) between s2 and s1, bit B1.
+XR54 s2 s2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR55 s2_1 s1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 1 unit(s) between s1 and VSS, bit B0.
+XR56 s1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Switch of bit B4 (weight 16): 1 unit switch(es) in parallel, R_on = 16/16 of a unit's.
+* Unit switch w=15 l=0.5: R_on ~ 130 ohm at V_GS = VDD (tt), so ~8 ohm per unit of weight = u/36.
+XS4_0 s16 gb4 s8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Switch of bit B3 (weight 8): 2 unit switch(es) in parallel, R_on = 8/16 of a unit's.
+XS3_0 s8 gb3 s4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS3_1 s8 gb3 s4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Switch of bit B2 (weight 4): 4 unit switch(es) in parallel, R_on = 4/16 of a unit's.
+XS2_0 s4 gb2 s2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS2_1 s4 gb2 s2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS2_2 s4 gb2 s2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS2_3 s4 gb2 s2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Switch of bit B1 (weight 2): 8 unit switch(es) in parallel, R_on = 2/16 of a unit's.
+XS1_0 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_1 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_2 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_3 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_4 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_5 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_6 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS1_7 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Switch of bit B0 (weight 1): 16 unit switch(es) in parallel, R_on = 1/16 of a unit's.
+XS0_0 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_1 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_2 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_3 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_4 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_5 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_6 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_7 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_8 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_9 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_10 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_11 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_12 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_13 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_14 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_15 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Bit inverters (switch gate = NOT bit): L = 1 pfet and L = 0.5 nfet hold the off device's leakage
+* at ff 70 C to ~1 nA (power-down current); they charge the largest switch gate (~1 pF) in ~50 ns.
+XI4P gb4 B4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI4N gb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI3P gb3 B3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI3N gb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI2P gb2 B2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI2N gb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI1P gb1 B1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI1N gb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI0P gb0 B0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XI0N gb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends trim_res

@@ -3,14 +3,18 @@
 * 0 -> vdd in 10 us; RST_N is released 50 us after VDD reaches 1.62 V (architecture.md, Operation,
 * integration rule; design-review R6), half a period after a clock edge; the clock is 1 MHz with rising
 * edges on whole microseconds. Prints (architecture.md, Benches):
-*   untrimmed_err_pct  slope of the first (plain) ramp, 0.1 -> 0.7 V, against 0.1 V/us
+*   untrimmed_err_pct  slope of the first (plain) ramp, 0.1 -> 0.5 V (at ss the untrimmed ramp stops
+*                      near 0.66 V), against 0.1 V/us
 *   slope_err_pct      slope of the verify ramp (the last release of RST before DONE), same measure
 *   cycles             rising clock edges from RST_N's release to DONE; code, the final code
 *   idd_ua             mean supply current over 10 us after DONE (the next stages have their own supply)
 *   tap3_err_pct       tap 3's current after DONE against C * 0.1 V/us, C the ramp's MIM capacitor
 *   tapK_ua            each tap's current after DONE, for the datasheet
-*   copy_drift_pct     worst change of the ramp copy's current from RST's release to the strobe over the
-*                      seven ramps: tap 3 and its copy not settled after a code step (second review, case 1)
+*   tap3_settle_pct    worst slope error, over the search and verify ramps (2 to 7), that tap 3's settling
+*                      after a code step
+*                      causes: its charge over the ramp against its value at the strobe times 8 us (second
+*                      review, case 1); the ramp's copy shares tap 3's gate, and tap 3's output device is a
+*                      diode, so VRAMP does not enter
 * Nothing is printed unless the master runs (I_m >= 5 uA) at the end.
 .include fixture.sp
 
@@ -18,7 +22,7 @@
 .param t0={tramp*min(1, 1.62/vdd)}
 .param trel={ceil((t0 + 50u) / 1u) * 1u + 0.5u}
 .param textra=0
-.param tstop={trel + 112u + textra}
+.param tstop={textra + trel + 112u}
 * A PD pulse of width wpd at tpd (make cal-pd, design-review R7, second review case 3): none here;
 * textra lengthens the run for the restart that such a pulse causes.
 .param tpd=1
@@ -33,8 +37,8 @@ vtrel treln 0 {trel}
 
 * The trim logic: rtl/trim_cosim.v built by scripts/build_cosim.sh.
 aadc [clka rstna pd cmp] [dclk drstn dpd dcmp] adcb
-.model adcb adc_bridge(in_low=0.9 in_high=0.9)
-adut [dclk drstn dpd dcmp] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] null trimsar
+.model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2})
+adut [dclk drstn dpd dcmp] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] trimsar
 .model trimsar d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
 adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 rst en srch clkc done] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
@@ -66,10 +70,10 @@ if im[n] > 5e-6
   let tv2 = -1
   meas tran tdone when v(done)=vhalf rise=1
   meas tran tu1 when v(xdut.vramp)=0.1 rise=1 from=$&trel
-  meas tran tu2 when v(xdut.vramp)=0.7 rise=1 from=$&trel
+  meas tran tu2 when v(xdut.vramp)=0.5 rise=1 from=$&trel
   if tu2 > tu1
     if tu1 > 0
-      let untrimmed_err_pct = 100 * (0.6 / (tu2 - tu1) / 1e5 - 1)
+      let untrimmed_err_pct = 100 * (0.4 / (tu2 - tu1) / 1e5 - 1)
       echo "untrimmed_err_pct = $&untrimmed_err_pct"
     end
   end
@@ -119,28 +123,29 @@ if im[n] > 5e-6
       let itap_ua = abs(itap) * 1e6
       echo tap$tap$ua = $&itap_ua
     end
-    * Settling after each code step: the copy's current at RST's release and at the strobe 8 us later.
-    let icopy = abs(@m.xdut.xramp.xmr.msky130_fd_pr__pfet_01v8_lvt[id])
-    let drift = 0
-    foreach ramp 1 2 3 4 5 6 7
+    * Settling after each code step (second review, case 1): over each ramp, the charge that tap 3's
+    * current delivers against what its value at the strobe would deliver in the same 8 us. The ramp's
+    * copy shares tap 3's gate, so this is the slope error that an unsettled tap 3 causes.
+    let icopy = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+    let settle = 0
+    foreach ramp 2 3 4 5 6 7
       let tf = -1
       meas tran tf when v(rst)=vhalf fall=$ramp from=$&trel
       if tf > 0
-        let ta2 = tf + 0.2u
-        let tb2 = tf + 7.9u
-        let ia = -1
+        let tb2 = tf + 8u
         let ib = -1
-        meas tran ia find icopy at=$&ta2
+        let qr = -1
         meas tran ib find icopy at=$&tb2
-        if ia > 0
-          if abs(ib / ia - 1) > drift
-            let drift = abs(ib / ia - 1)
+        meas tran qr integ icopy from=$&tf to=$&tb2
+        if ib > 0
+          if abs(qr / (ib * 8u) - 1) > settle
+            let settle = abs(qr / (ib * 8u) - 1)
           end
         end
       end
     end
-    let copy_drift_pct = 100 * drift
-    echo "copy_drift_pct = $&copy_drift_pct"
+    let tap3_settle_pct = 100 * settle
+    echo "tap3_settle_pct = $&tap3_settle_pct"
   end
 end
 .endc

@@ -1,50 +1,66 @@
-Gwadder comparator alone: input offset from a slow ramp around VREF = 0.8 V
-* INN sits at 0.8 V; INP ramps linearly (fixed PWL, no noise) from 0.8 - 4.5 mV to 0.8 + 4.5 mV over
-* 60 clock periods of 1 MHz: 0.15 mV a decision. OUT must be low after the first decisions; the
-* first decision that sets OUT high gives offset_mv = V(INP) - V(INN) at that decision's rising CLK
-* edge (the strobe before OUT's rise, found from the clock's own parameters). Nothing is printed
-* if OUT never flips, or if it was already high at 10.9 us (INP = 0.8 - 2.9 mV). The .control
-* block repeats the clock timing (first edge 0.5 us, period 1 us) and tend (60 us) as numbers.
+Gwadder comparator: decision offset against VREF with the ramp node as its input (row comp_offset)
+* The comparator sees, as in the top, INP on the ramp node (a current into 12.5 pF, reset between
+* ramps) and INN on an ideal 0.8 V VREF, so its kickback and the ramp's rise during a decision are part
+* of the offset (docs/failures.md). Each 13 us period repeats the search's timing: reset 4 us, then
+* a ramp of exactly 8 us to the strobe (CLK's rising edge), then 1 us to the next reset. The ramp's
+* current steps from period to period so that V(INP) at the strobe runs from VREF - 12 mV to VREF + 12 mV
+* in 0.5 mV steps. offset_mv is V(INP) - V(INN) just before the strobe, interpolated between the last
+* period that decided low and the first that decided high. Nothing is printed unless the first
+* decision is low and a later one is high. Time step at most 1 ns: coarser steps let the latch resolve
+* wrongly in ngspice.
 .include ../cells/comparator.spice
 
-.param per = 1u
-.param tclk0 = 0.5u
-.param span = 4.5m
-.param tend = 60u
+.param cramp=12.5p
+.param per=13u
+* Strobe of period k (k = 0..48) at k*per + 12u; V(INP) there ~ 0.8 + (k - 24) * 0.5 mV.
 vdd vdd 0 {vdd}
 vinn inn 0 0.8
-vinp inp 0 pwl(0 {0.8 - span} {tend} {0.8 + span})
-vclk clk 0 pulse(0 {vdd} {tclk0} 1n 1n {per/2 - 1n} {per})
-* time step at most 1 ns: coarser steps (5-20 ns) let the latch resolve wrongly in ngspice
+vclk clk 0 pulse(0 {vdd} 12u 1n 1n 499n {per})
+* Reset: high from 0 to 4 us of each period (an ideal switch: the ramp cell's own is in its bench).
+vrst rst 0 pulse({vdd} 0 4u 1n 1n {per - 4u - 2n} {per})
+srst inp 0 rst 0 swreset
+.model swreset sw vt={vdd/2} vh=0 ron=10 roff=1e12
+* The current is 1.3% above C * V / 8 us: the comparator's own input capacitance (~0.16 pF) is on the node too.
+bramp 0 inp i = {1.013 * cramp} * (0.8 + (floor(time / per) - 24) * 0.5m) / 8u
+cinp inp 0 {cramp}
 * a 20 fF load on OUT (an XSPICE bridge's input, or a gate)
 cout out 0 20f
 
 xdut vdd 0 inp inn clk out comparator
 
 .control
-set num_threads=1
-save v(out) v(inp) v(inn) v(clk)
-tran 0.5n 60u 0 1n
-let tflip = -1
-let vearly = -1
-meas tran vearly find v(out) at=10.9u
-meas tran tflip when v(out)=0.9 rise=1
-if tflip > 10.9u
-  if vearly > -1
-    if vearly < 0.9
-      let nedge = floor((tflip - 0.5u) / 1u)
-      let tstrobe = 0.5u + nedge * 1u + 0.5n
-      let vp = -1
-      let vn = -1
-      meas tran vp find v(inp) at=$&tstrobe
-      meas tran vn find v(inn) at=$&tstrobe
-      if vp > 0
-        if vn > 0
-          let off = 1e3 * (vp - vn)
-          echo "offset_mv = $&off"
-        end
+save v(out) v(inp) v(clk)
+tran 1n 637u 0 1n
+let first = -1
+let hi = -1
+* decisions: OUT sampled 0.5 us after each strobe
+let k = 0
+let vprev = 0
+while k < 49
+  let ts = k * 13u + 12u - 1n
+  let to = k * 13u + 12.5u
+  let vs = 0
+  let vo = 0
+  meas tran vs find v(inp) at=$&ts
+  meas tran vo find v(out) at=$&to
+  let dv = 1e3 * (vs - 0.8)
+  if k = 0
+    let first = vo
+  end
+  if hi < 0
+    if vo > 0.9
+      if k > 0
+        let hi = k
+        let offset_mv = (vprev + dv) / 2
       end
     end
+  end
+  let vprev = dv
+  let k = k + 1
+end
+if first < 0.9
+  if hi > 0
+    echo "offset_mv = $&offset_mv"
   end
 end
 .endc

@@ -7,16 +7,7 @@
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 epd pd 0 vdd 0 1
-vref vref 0 0.8
-vclkc clkc 0 0
-erst rst 0 vdd 0 1
-ven en 0 0
-vsrch srch 0 0
-eb4 b4 0 vdd 0 1
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+.include hold.sp
 
 .tran 100n 100u
 

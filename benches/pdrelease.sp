@@ -10,20 +10,14 @@
 .param tp2=200u
 .param tstop=300u
 .param pdlevel={vdd}
+* hold=1 keeps PD high from the first pulse on, never released (design-review R5: nothing may be printed).
+.param hold=0
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
-vpd pd 0 pwl(0 0 {tp1} 0 {tp1+1n} {pdlevel} {tp1+1u} {pdlevel} {tp1+1u+1n} 0
+vpulse pdp 0 pwl(0 0 {tp1} 0 {tp1+1n} {pdlevel} {tp1+1u} {pdlevel} {tp1+1u+1n} 0
 + {tp2} 0 {tp2+1n} {pdlevel} {tp2+20u} {pdlevel} {tp2+20u+1n} 0)
-vref vref 0 0.8
-vclkc clkc 0 0
-erst rst 0 vdd 0 1
-ven en 0 0
-vsrch srch 0 0
-eb4 b4 0 vdd 0 1
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+bpd pd 0 v = max(v(pdp), {hold * pdlevel} * u(time - {tp1}))
+.include hold.sp
 * The release times, as nodes for the control block.
 vr1 tr1n 0 {tp1+1u}
 vr2 tr2n 0 {tp2+20u}

@@ -1,6 +1,6 @@
 Gwadder ramp cell alone: slope, delta, pedestal and copy ratio with ideal bias drives
 * VBP3 comes from a diode-connected pfet_01v8_lvt of the copy's size (W 100 x L 20, as outcell's
-* XMO) fed by 1.25 uA; T9 from a diode-connected nfet of the readout's size (assumed W 10 x L 18)
+* XMO) fed by 1.25 uA; T9 from a diode-connected nfet of the readout's size (splitter XRO9, W 30 x L 6)
 * fed by I_3/64; VCP = vdd - vcpdrop. Sequence: EN rises at 2 us with RST high (four cycles, as the
 * logic holds it), plain ramp from 6 us to 15 us, RST 15-19 us with SRCH rising at 15 us, then a
 * 16 us ramp with SRCH high, long enough to show where the cascode leaves saturation.
@@ -21,7 +21,7 @@ vddr vddr 0 {vdd}
 iref vbp3 0 {iref}
 xmref vbp3 vbp3 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
 i9 vddr t9 {iref/64}
-xmr9 t9 t9 0 0 sky130_fd_pr__nfet_01v8 w=10 l=18 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmr9 t9 t9 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
 vcp vcp 0 {vdd - vcpdrop}
 ven en 0 pwl(0 0 2u 0 2.001u {vdd})
 vrst rst 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 15u 0 15.001u {vdd} 19u {vdd} 19.001u 0)

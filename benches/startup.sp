@@ -10,18 +10,8 @@
 .param tstop={tramp + 200u}
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
-* Logic levels follow the supply: the trim logic holds code 10000, RST high, EN low during start-up.
 vpd pd 0 0
-vref vref 0 0.8
-vclkc clkc 0 0
-erst rst 0 vdd 0 1
-ven en 0 0
-vsrch srch 0 0
-eb4 b4 0 vdd 0 1
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+.include hold.sp
 * t0 as a node, so the control block can read it.
 vt0 t0n 0 {t0}
 

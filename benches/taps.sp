@@ -9,22 +9,7 @@
 * and nothing is printed unless I_m >= 5 uA (design-review R3).
 .include fixture.sp
 
-vvdd vdd 0 {vdd}
-vpd pd 0 0
-vref vref 0 0.8
-vclkc clkc 0 0
-vrst rst 0 {vdd}
-ven en 0 0
-vsrch srch 0 0
-vb4 b4 0 {vdd}
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
-
-.param vn_start=0.45
-.param vr_start=0.09
-.nodeset v(vn)={vn_start} v(vr)={vr_start}
+.include dcdrive.sp
 
 .control
 .include dcsearch.inc

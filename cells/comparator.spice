@@ -18,7 +18,7 @@ XMT cs CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=
 * Input pair: 90 um^2 each, sigma(VT) = 3.36/sqrt(90) = 0.35 mV, 0.50 mV for the pair; W 15 x L 6
 * keeps the gate-drain overlap (kickback into the 12.5 pF ramp node) at ~ 4 fF
 XMI1 X INP cs VSS sky130_fd_pr__nfet_01v8 w=15 l=6 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XMI2 Y INN cs VSS sky130_fd_pr__nfet_01v8 w=15 l=6 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMI2 Y inm cs VSS sky130_fd_pr__nfet_01v8 w=15 l=6 as=4.35 ad=4.35 ps=30.58 pd=30.58
 * Latch nfets: 20 um^2 each, sigma(VT) 0.75 mV, divided by the pair's gain during integration
 * (~ gm/ID x V_tn / 2 ~ 3) before it reaches the input: 0.25 mV each
 XMN1 P Q X VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -57,4 +57,20 @@ XBA1 so S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 XBA2 so S VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBB1 OUT so VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XBB2 OUT so VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Power-up state of the SR latch (docs/failures.md): a symmetric NOR latch with both inputs low has a
+* metastable point at VDD/2, where it draws tens of uA; a supply ramp (and the simulator) can leave it
+* there until the first strobe. XPS pulls S down and XPSB pulls SB up as the supply rises, so the latch
+* powers up with OUT low. 18 fF each: a few percent of the latch nodes' load, nothing at DC.
+XPS S VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XPSB SB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Matched input impedance (docs/failures.md). At CLK's rise the input pair turns on and draws its
+* channel charge from the gates, and the latch kicks back through them as it regenerates: on the
+* 12.5 pF ramp node that was a -15..-18 mV step at each strobe, while the bench's ideal VREF took none,
+* so the decision point sat +7 mV above VREF (~0.9% of the slope). INN now reaches its device through
+* XRM into XCM, a copy of the ramp's MIM: both gates see the same capacitance and the same kick, which
+* becomes common mode. XRM*XCM = 1.2 us: still for the ~30 ns of a decision, settled (to 1e-5)
+* in the 13 us between strobes. What is left is the ramp's own rise during the decision,
+* -2.1..-2.9 mV at ss..ff (a scratch strobe test: ideal 1.25 uA into 12.5 pF).
+XRM INN inm VSS sky130_fd_pr__res_high_po w=0.35 l=109
+XCM inm VSS sky130_fd_pr__cap_mim_m3_1 w=78.35 l=78.35
 .ends comparator

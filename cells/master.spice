@@ -16,9 +16,9 @@
 * mirror gates holds VPG at VDD, so MK1 is off and MK2 injects into VC (the MN2 branch) until the
 * loop runs; then VPG falls, MK1 charges VK to VDD and MK2 turns off (leftover: MK2's leakage).
 * PD high: MPD pulls VC to VSS (MC1, MC2 off), MPN pulls VN to VSS, MPU pulls VPD to VDD (every
-* pfet copy off: IOUT, VCN and VCP branches at zero); VK stays at VDD (MK2 off, no current in MPD).
+* pfet copy off: IOUT, VCN and VCP branches at zero); MKU holds VK at VDD (MK2 off, no current in MPD).
 * PD falling yanks VK low through CK2, and the kick restarts the loop as at power-up.
-* Bias branches: VCN ~ 0.95 V (MNCN, one diode: its L moves the level) and VCP ~ VDD - 0.75 V
+* Bias branches: VCN ~ 0.95 V (MNCN, one diode: its L moves the level) and VCP ~ VDD - 0.95 V
 * (MPCP, one diode: its W moves the level), ~2 uA each, both off in power-down.
 *
 * Sizes from the gm/ID tables (gmid/lookup.py; pfet_01v8_lvt rows from a V_DS-corrected sweep, see
@@ -100,6 +100,11 @@ XMPN VN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=
 XIPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XMPU VPD PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MKU: holds VK at VDD in power-down, so MK2 is off there whatever VK held before. Without it, PD high
+* from power-up left VK at VSS and MK2 drove 14-27 uA into VC against MPD (pdown, docs/failures.md).
+* Off while PD is low; L = 4 keeps its leakage into VK (which would end the kick early on a slow
+* supply ramp) below MK1's.
+XMKU VK PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * --- bias branches ---
 * VCN: MPCN copies I_m/5 (W 32 vs 160, same L) into the diode MNCN; W/L 1/8.5 puts it in strong
@@ -107,8 +112,10 @@ XMPU VPD PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58
 * To move VCN, change MNCN's L (longer = higher, ~ +15 mV per um).
 XMPCN VCN VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMNCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* VCP: MNCP copies MN2 by W 40/200 (I_m/5) out of the lvt diode MPCP, V_SG ~ 0.75 V at tt
-* (0.82 ss, 0.67 ff; V_ov ~ 0.3 V). To move VCP, change MPCP's W (wider = VCP closer to VDD).
+* VCP: MNCP copies MN2 by W 40/200 (I_m/5) out of the lvt diode MPCP. W/L 1.5/4 puts V_SG near
+* 0.95 V (V_ov ~ 0.5 V): the ramp's copy XMR then keeps ~0.5 V of V_SD under its cascode, and its
+* current stays within ~1% of tap 3's output device (at VDD - 0.75 V it was 1.1% low at tt, 3% at ss).
+* To move VCP, change MPCP's W (wider = VCP closer to VDD).
 XMNCP VCP VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 as=0.435 ad=0.435 ps=3.58 pd=3.58
 .ends master

@@ -54,9 +54,10 @@ XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=78.35 l=78.35
 XMRS OUT RST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * --- delta = 1.25 x I_9 while SRCH is high ---
-* T9 copy: same W and L as tap 9's readout (assumed W 10 x L 18, 180 um^2; weak inversion at
-* 19.5 nA): 1:1 with I_9 = I_3/64; sigma(VT) 0.25 mV / 34 mV = 0.7% of delta = 0.014% of slope
-XMD9 d9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=18 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* T9 copy: W and L MUST equal tap 9's readout in cells/splitter.spice (XRO9, W 30 x L 6 = 180 um^2;
+* weak inversion at 19.5 nA): 1:1 with I_9 = I_3/64; sigma(VT) 0.25 mV / 34 mV = 0.7% of delta,
+* 0.014% of the slope
+XMD9 d9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
 * Its cascode (gate on VCP): holds XMD9's V_DS near the readout's (0.4-0.9 V against 0.4-0.5 V)
 * instead of VDD - 0.35 V, where DIBL raised the copy by 10% (first cut, uncascoded).
 * Weak inversion (ID/W 2 nA/um): lowest Vgs, so XMD9 keeps V_DS > 4 U_T at ss

@@ -1,16 +1,18 @@
 // trim_sar: the successive-approximation trim search of Gwadder's master current
-// (architecture.md, Operation 2-4, with the two changes of the second review: four reset
-// cycles before every ramp, and an asynchronous PD abort).
+// (architecture.md, Operation 2-4, with the two changes of the second review: reset cycles
+// before every ramp for tap 3 to settle, and an asynchronous PD abort).
 //
 // Every step is counted from the clock, never waited for, so a missing comparator edge cannot
-// stall the search. One ramp "slot" is 13 cycles, counted from the edge that starts it:
-//   edge +0  code set (trial bit), RST high      (4 cycles: tap 3 and delta settle, tau ~ 1 us)
-//   edge +4  RST released: the ramp starts
-//   edge +12 CLKC strobes: the comparator fires on this edge (8 cycles of ramp)
-//   edge +13 the decision is taken from CMP, and the next slot starts on the same edge
+// stall the search. One ramp "slot" is 14 cycles, counted from the edge that starts it:
+//   edge +0  code set (trial bit), RST high      (5 cycles: tap 3 and delta settle, tau ~ 1.2 us)
+//   edge +5  RST released: the ramp starts
+//   edge +13 CLKC strobes: the comparator fires on this edge (8 cycles of ramp)
+//   edge +14 the decision is taken from CMP, and the next slot starts on the same edge
+// Five reset cycles, not the second review's four: with four, tap 3's settling still cost the
+// search ramps 0.16-0.28% of slope (cal.tap3_settle_pct at tt..ff) against the 0.1% budget line.
 // Slots: 0 the plain ramp (SRCH low: the untrimmed slope), 1..5 the bits B4..B0 (SRCH high),
 // 6 the verify ramp at the final code (SRCH low). Slot 0 starts on the first rising edge after
-// rst_n rises, so DONE rises on edge 1 + 7 x 13 = 92 after reset release (limit 100).
+// rst_n rises, so DONE rises on edge 1 + 7 x 14 = 99 after reset release (limit 100).
 // CMP = 1 (VRAMP above VREF at the strobe: too fast) keeps the bit: code up = R up = slope down.
 //
 // PD before DONE aborts: pd sets the abort flag asynchronously (a pulse shorter than one clock
@@ -33,8 +35,8 @@ module trim_sar (
     output logic       clkc,
     output logic       done
 );
-  localparam logic [3:0] RST_CYCLES  = 4'd4;   // RST high before every ramp
-  localparam logic [3:0] STROBE_STEP = 4'd12;  // RST_CYCLES + 8 ramp cycles
+  localparam logic [3:0] RST_CYCLES  = 4'd5;   // RST high before every ramp
+  localparam logic [3:0] STROBE_STEP = 4'd13;  // RST_CYCLES + 8 ramp cycles
   localparam logic [2:0] LAST_SLOT   = 3'd6;   // the verify ramp
   localparam logic [5:0] RESTART     = 6'd50;     // cycles from PD falling to the restart
   // The abort flag is seen low from the 3rd edge after PD falls (two-flop release), so the
@@ -116,8 +118,8 @@ module trim_sar (
         end
 
         S_RUN: begin
-          arm <= (step == STROBE_STEP - 4'd2);   // set on edge +11, strobe on edge +12
-          if (step == RST_CYCLES - 4'd1) rst <= 1'b0;   // release on the 4th edge
+          arm <= (step == STROBE_STEP - 4'd2);   // set on edge +12, strobe on edge +13
+          if (step == RST_CYCLES - 4'd1) rst <= 1'b0;   // release on the 5th edge
           if (step != STROBE_STEP) begin
             step <= step + 4'd1;
           end else begin

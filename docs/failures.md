@@ -20,3 +20,55 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   the ideal U_T ln 32 / R, while MN2 runs at gm/ID 23 (moderate inversion) and V_R is 109 mV at tt, not
   90 mV. Fix: unit raised from 243 to 290 Ohm and the base set to 26 units from the all-code sweeps
   (trim_sweep: tt lands at code 11, ss at 1, ff at 29).
+- **R-2R splitter divided wrongly by about 8% an octave** (tap 12 +159% at tt; +146% with the well at
+  VDD, +61% with 2R legs of two series units). Cause: in the kit's BSIM4 pfet_01v8 a unit's triode
+  current at V_DS = 20 mV is 1.2-1.5 times I_sat(V_S) - I_sat(V_D) between 1 nA and 200 nA (gate slope
+  n = 1.80, source slope 1.46 instead of 1), so the ladder's series units conduct too much, at every L
+  from 1 to 16 and for the lvt and hvt variants too. Fix: the splitter divides with saturated unit
+  devices only, in two binary-weighted levels of 64 units (32/16/8/4/2/1 and one unit that carries
+  I/64 on to the second level); every tap within ±0.9% at tt, ss, ff and 7-12 uA (splitter_dc).
+- **Fixed-VCN cascode put the output-cell copy -1.8% (tap 1) to +3.2% (tap 12) off its readout at tt.**
+  Cause: nfet_01v8 changes its current by ~12%/V of V_DS in weak inversion (5%/V at 5 uA), longer L does
+  not help, and a fixed VCN makes the copy's V_DS fall with current while the readout's rises. Fix: the
+  cascode gate comes from a replica stack in each output cell (a copy of the cascode on a copy of the
+  readout), so the copy's drain follows V(T) at every current; tap 12 at tt went from +3.2% to -0.2%.
+  VCN is no longer used by the output cells.
+- **ss run stopped with "Pclm = -0.0043 is not positive".** The kit's nfet_01v8 W 0.42 x L 20 bin fails
+  its own parameter check at ss. Fix: the output cell's start-up clamp is W 1 x L 20.
+- **A failed operating point still printed worst_err_pct = 0** in splitter_dc. Cause: the summary
+  variables start at 0. Fix: each run destroys old plots and prints nothing unless V(IN) came from its
+  own operating point.
+- **Output cell start-up clamp with its gate on VCN sank 3.2 nA into the cascode gate at ff, tap 12**,
+  more than the tap's current. Fix: its gate is on T, so it is off in operation.
+- **delta came out 2.40% instead of 1.95%.** Cause: DIBL of the T9 copy at V_DS 1.47 V against 0.45 V on
+  the readout (+10%), and channel-length modulation of the 5/4 mirror's outputs (+11%). Fix: an nfet and
+  a pfet cascode in the delta path, both on VCP (ramp_tr: 2.03% tt, 1.93% ss, 2.19% ff).
+- **Comparator: +0.55 mV of systematic offset.** Cause: the NAND SR latch loaded P and Q differently with
+  its state. Fix: P and Q buffered by identical inverters into a NOR latch.
+- **Comparator bench decided wrongly (-2.3 mV) at a 5-20 ns time step.** Cause: ngspice's step control
+  missed the latch's regeneration. Fix: the comp bench runs with a 1 ns maximum step.
+- **lvt leakage at ff, 70 C: the comparator drew 1.5 uA with its clock stopped, the ramp 146 nA with EN
+  low.** Cause: an off lvt pfet at L 0.35 leaks ~270 nA/um. Fix: static-logic pfets at L 2, EN switch W 200 x L 2.
+- **Comparator drew 56 uA static in its set state** (and 48 uA in the power-down transient). Cause: an
+  internal node `sb` was the same net as the port-side `SB`, since SPICE ignores case. Fix: internal
+  nodes renamed `nsa`/`nsb`.
+- **Ramp slope 1.2% low at tt.** Cause: the comparator's gate adds 0.16 pF to the ramp node. Fix: the MIM
+  is 12.32 pF, so the node carries 12.5 pF.
+- **Ramp copy 1.1% (tt) to 3% (ss) low against tap 3's output device.** Cause: VCP at VDD - 0.75 V left
+  the copy only 0.2-0.35 V of V_SD under its cascode. Fix: the master's VCP diode MPCP at W 1.5
+  (V_SG ~ 0.95 V); VCP is then 0.87-0.96 V below VDD over the corners (master_op).
+- **The trim search at ss stopped at code 0 and verified at +2.6%, and every corner came out high.**
+  Cause: comparator kickback. At CLK's rise the input pair draws its channel charge from its gates and
+  the latch kicks back as it regenerates: on the 12.5 pF ramp node a -15 mV (ss) to -18 mV (ff) step at
+  every strobe, while the bench's ideal VREF took none, so the decision point sat ~7 mV (0.9%) above
+  VREF. The comp bench, with both inputs ideal sources, showed 0.08 mV and hid it. Tried: dummy devices
+  switched by CLK (cancelled the step but put a 0.8 pF voltage-dependent load on the ramp, moving the
+  verify slope by 3%); a weak tail (slow decision: the ramp rose ~7 mV during it). Fix: INN reaches its
+  input device through 100 kOhm into a copy of the ramp's MIM, so both gates see the same capacitance
+  and the same kick; the decision point is now -2.1..-2.9 mV (the ramp's own rise during ~25 ns), and
+  the comp bench drives INP from a current into 12.5 pF as the ramp does.
+- **Tap 3 not settled after a code step** (second review, case 1): with four reset cycles, the search
+  ramps lost 0.16% (tt) to 0.28% (ff) of slope to tap 3's settling (cal.tap3_settle_pct), against the
+  0.1% budget line. Cause: tap 3's gate line carries its output device, the ramp's copy and the next
+  stage (~2,000 um^2 each) and 2 pF, ~50 pF on a gm of ~35 uS: tau ~ 1.3 us. Fix (partial): five reset
+  cycles, 99 cycles to DONE; 0.05% at tt and ss, 0.145% at ff (still over: signoff/pending).

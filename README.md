@@ -24,7 +24,41 @@ VBP1 to VBP12. Every column shares them, so accuracy comes first, then current n
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` as `signoff run signoff/gwadder.toml` wrote it in the last run of
+issue 2, at its last commit (verdict SIGNOFF OPEN: what failed is on `signoff/pending`). Every cell was
+simulated from its schematic; no layout is drawn yet. Corners: tt (1.8 V, 27 C); ss (slow MOS, high R,
+high C, 1.62 V, 0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the worst
+figure. The trim logic runs inside ngspice through d_cosim in the calibration rows. The model, logic
+bench, reset test and flow rows are not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Ramp slope of the 1.25 uA tap after trim, error from 0.1 V/us | at least -3, at most 3 | -1.8951 | % | tt | -1.8951 | -0.73621 | met on the schematic |
+| Ramp slope error before trim (reported only) | no limit | -11.201 | % | tt | -36.334 | 31.555 | measured on the schematic (stretch) |
+| Calibration done, in 1 MHz clock cycles from reset release | at most 100 | 99 | cycles | tt | 99 | 99 | met on the schematic |
+| Supply current after calibration, from the transient | at most 100 | 54.625 | uA | tt | 54.625 | 54.625 | met on the schematic |
+| Comparator input offset, sigma under mismatch (reported only) | no limit | 0.66512 | mV | tt, sigma of 30 samples | 0.66512 | 0.66512 | measured on the schematic (stretch) |
+| Worst \|I_k / (I_m / 2^k) - 1\| over the taps k = 1..12, nominal devices, each tap loaded by its next stage | at most 5 | 2.4479 | % | ff | 0.97653 | 2.4479 | met on the schematic |
+| Sigma of the 2.44 nA tap's ratio error under mismatch, readouts included | at most 3 | 1.0743 | % | tt, sigma of 30 samples | 1.0743 | 1.0743 | met on the schematic |
+| Current noise of the 1.25 uA tap, 10 Hz to 100 kHz, as a share of the tap current | at most 0.25 | 0.041269 | % | ff | 0.039023 | 0.041269 | met on the schematic |
+| Stretch: the same noise at most 0.1% | at most 0.1 | 0.041269 | % | ff | 0.039023 | 0.041269 | met on the schematic (stretch) |
+| Master within 1% of final, from the supply reaching 1.62 V through a ramp of tramp | at most 50 | 0.50803 | us | ss tramp=10u | 0 | 0.50803 | met on the schematic |
+| Master current at the end of the start-up run: never locked at zero | at least 1 | 7.2057 | uA | ss tramp=10u | 7.2057 | 11.54 | met on the schematic |
+| Master within 1% of final, from the power-down pin's release | at most 50 | 6.3483 | us | ss | 2.4351 | 6.3483 | met on the schematic |
+| Open-loop DC sweep of the injected start-up current: operating points found | at least 1, at most 1 | 1 | crossings | tt | 1 | 1 | met on the schematic |
+| Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 5.1954e-08 | % | ff cvr=0.5p | 1.4534e-08 | 5.1954e-08 | met on the schematic |
+| Stretch: supply current in power-down at 70 C | at most 100 | 195.59 | nA | ff temp=70 | 140.56 | 195.59 | missed on the schematic (stretch) |
+| Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Self-checking SystemVerilog bench of the trim search, around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Routing and antenna violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Trimmed ramp slope at typical, while the corners of slope_trimmed are open | at least -3, at most 3 | -1.8951 | % | tt | -1.8951 | -1.8951 | met on the schematic |
+| Kick-start current left at the operating point with VK at VDD, share of I_m (design-review R4) | at most 0.1 | 0.0037629 | % | ff | 2.5454e-07 | 0.0037629 | met on the schematic |
+| Worst Vds - Vdsat of the signal path at the calibrated code (design-review R2; second review, case 2) | at least 0 | 4.3979 | mV | ff | 4.3979 | 120.13 | met on the schematic |
+| Slope error from tap 3 settling after a code step, worst search ramp (second review, case 1; budget line 0.1%) | at most 0.1 | 0.14453 | % | ff | 0.052636 | 0.14453 | missed on the schematic |
+| Trim logic in ngspice: converges to the ideal ramp's code, and a 0.8 us PD pulse mid-search restarts it (second review, case 3) | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 
 ## Use
 

@@ -5,15 +5,16 @@
 #   make gmid    gm/ID tables of the kit devices (build/gmid)
 #   make trim    all-code DC sweep of master and trim resistor at tt: the 32 currents, smallest and largest step
 #   make cal-pd  the cal bench at tt with a PD pulse in the middle of the search (design-review R7)
+#   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 # The PD pulse of make cal-pd: 0.8 us between two clock edges during the MSB ramp (RST_N is released
-# at trel = 59.5 us at tt; the MSB ramp runs from its release at 79 us to its strobe at 87 us).
-CAL_PD_AT ?= 81.1u
+# at trel = 59.5 us at tt; the MSB ramp runs from its release at 73 us to its strobe at 81 us).
+CAL_PD_AT ?= 75.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd clean
+.PHONY: all typ test gmid trim cosim cal-pd plots clean
 
 all: gmid cosim
 
@@ -42,6 +43,10 @@ cal-pd: cosim
 	@echo "--- make cal-pd: the search restarts after PD; its code must equal make typ's (cal_cycles and"
 	@echo "    tap3_settle count the aborted ramps here and are not judged by this run):"
 	@grep -E '^(slope_err_pct|code|cycles) = ' build/cal_pd/spec/cal/*/run.log
+
+# Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
+plots:
+	python3 scripts/plots.py
 
 test: all
 	@status=0; for config in $(CONFIGS); do \

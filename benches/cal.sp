@@ -9,7 +9,8 @@
 *   cycles             rising clock edges from RST_N's release to DONE; code, the final code
 *   idd_ua             mean supply current over 10 us after DONE (the next stages have their own supply)
 *   tap3_err_pct       tap 3's current after DONE against C * 0.1 V/us, C the ramp's MIM capacitor
-*   tapK_ua            each tap's current after DONE, for the datasheet
+*   tapK_ua            each tap's current after DONE, for the datasheet (taps 10-12 are still settling
+*                      here: their bias lines take hundreds of us; the taps bench gives them in DC)
 *   tap3_settle_pct    worst slope error, over the search and verify ramps (2 to 7), that tap 3's settling
 *                      after a code step
 *                      causes: its charge over the ramp against its value at the strobe times 8 us (second
@@ -83,15 +84,21 @@ if im[n] > 5e-6
     echo "cycles = $&cycles"
     meas tran trl when v(rst)=vhalf fall=last to=$&tdone
     let code = 0
+    let unread = 0
     let tc = tdone + 1u
     foreach bit 4 3 2 1 0
       let vb = -1
       meas tran vb find v(b$bit) at=$&tc
+      if vb < 0
+        let unread = unread + 1
+      end
       if vb > vhalf
         let code = code + 2^$bit
       end
     end
-    echo "code = $&code"
+    if unread = 0
+      echo "code = $&code"
+    end
     if trl > 0
       meas tran tv1 when v(xdut.vramp)=0.1 rise=1 from=$&trl
       meas tran tv2 when v(xdut.vramp)=0.7 rise=1 from=$&trl
@@ -107,21 +114,27 @@ if im[n] > 5e-6
     * After DONE: supply current and taps, averaged over 10 us.
     let ta = tdone + 1u
     let tb = tdone + 11u
-    let iddm = -1
+    let iddm = 1
     meas tran iddm avg i(vvdd) from=$&ta to=$&tb
-    let idd_ua = -iddm * 1e6
-    echo "idd_ua = $&idd_ua"
+    if iddm < 0
+      let idd_ua = -iddm * 1e6
+      echo "idd_ua = $&idd_ua"
+    end
     let cval = @c.xdut.xramp.xc1.c1[capacitance]
-    let i3m = -1
+    let i3m = 0
     meas tran i3m avg @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=$&ta to=$&tb
-    let tap3_err_pct = 100 * (abs(i3m) / (cval * 1e5) - 1)
-    echo "tap3_err_pct = $&tap3_err_pct"
+    if abs(i3m) > 0
+      let tap3_err_pct = 100 * (abs(i3m) / (cval * 1e5) - 1)
+      echo "tap3_err_pct = $&tap3_err_pct"
+    end
     set ua = "_ua"
     foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
-      let itap = -1
+      let itap = 0
       meas tran itap avg @m.xdut.xout{$tap}.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=$&ta to=$&tb
-      let itap_ua = abs(itap) * 1e6
-      echo tap$tap$ua = $&itap_ua
+      if abs(itap) > 0
+        let itap_ua = abs(itap) * 1e6
+        echo tap$tap$ua = $&itap_ua
+      end
     end
     * Settling after each code step (second review, case 1): over each ramp, the charge that tap 3's
     * current delivers against what its value at the strobe would deliver in the same 8 us. The ramp's
@@ -130,22 +143,31 @@ if im[n] > 5e-6
     let settle = 0
     foreach ramp 2 3 4 5 6 7
       let tf = -1
+      let ib = -1
+      let qr = -1
       meas tran tf when v(rst)=vhalf fall=$ramp from=$&trel
       if tf > 0
         let tb2 = tf + 8u
-        let ib = -1
-        let qr = -1
         meas tran ib find icopy at=$&tb2
         meas tran qr integ icopy from=$&tf to=$&tb2
-        if ib > 0
+      end
+      * A ramp whose measures failed makes the figure unprinted, never smaller.
+      if ib > 0
+        if qr > 0
           if abs(qr / (ib * 8u) - 1) > settle
             let settle = abs(qr / (ib * 8u) - 1)
           end
+        else
+          let unread = unread + 1
         end
+      else
+        let unread = unread + 1
       end
     end
     let tap3_settle_pct = 100 * settle
-    echo "tap3_settle_pct = $&tap3_settle_pct"
+    if unread = 0
+      echo "tap3_settle_pct = $&tap3_settle_pct"
+    end
   end
 end
 .endc

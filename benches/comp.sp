@@ -1,13 +1,13 @@
 Gwadder comparator: decision offset against VREF with the ramp node as its input (row comp_offset)
 * The comparator sees, as in the top, INP on the ramp node (a current into 12.5 pF, reset between
 * ramps) and INN on an ideal 0.8 V VREF, so its kickback and the ramp's rise during a decision are part
-* of the offset (docs/failures.md). Each 13 us period repeats the search's timing: reset 4 us, then
+* of the offset (docs/failures.md). Each 13 us period is timed as a search ramp: reset 4 us, then
 * a ramp of exactly 8 us to the strobe (CLK's rising edge), then 1 us to the next reset. The ramp's
 * current steps from period to period so that V(INP) at the strobe runs from VREF - 12 mV to VREF + 12 mV
 * in 0.5 mV steps. offset_mv is V(INP) - V(INN) just before the strobe, interpolated between the last
-* period that decided low and the first that decided high. Nothing is printed unless the first
-* decision is low and a later one is high. Time step at most 1 ns: coarser steps let the latch resolve
-* wrongly in ngspice.
+* period that decided low and the first that decided high. Nothing is printed unless every strobe
+* was read, the first decision is low and a later one is high. Time step at most 1 ns: coarser
+* steps let the latch resolve wrongly in ngspice.
 .include ../cells/comparator.spice
 
 .param cramp=12.5p
@@ -33,16 +33,23 @@ save v(out) v(inp) v(clk)
 tran 1n 637u 0 1n
 let first = -1
 let hi = -1
+let unread = 0
 * decisions: OUT sampled 0.5 us after each strobe
 let k = 0
 let vprev = 0
 while k < 49
   let ts = k * 13u + 12u - 1n
   let to = k * 13u + 12.5u
-  let vs = 0
-  let vo = 0
+  let vs = -1
+  let vo = -1
   meas tran vs find v(inp) at=$&ts
   meas tran vo find v(out) at=$&to
+  if vs < 0
+    let unread = unread + 1
+  end
+  if vo < -0.5
+    let unread = unread + 1
+  end
   let dv = 1e3 * (vs - 0.8)
   if k = 0
     let first = vo
@@ -58,9 +65,11 @@ while k < 49
   let vprev = dv
   let k = k + 1
 end
-if first < 0.9
-  if hi > 0
-    echo "offset_mv = $&offset_mv"
+if unread = 0
+  if first < 0.9
+    if hi > 0
+      echo "offset_mv = $&offset_mv"
+    end
   end
 end
 .endc

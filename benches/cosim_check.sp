@@ -8,7 +8,7 @@ Gwadder trim logic in ngspice: trim_sar through d_cosim, an ideal ramp and the t
 * Run 1: RST_N released at 2.2 us (clock edges at 0.5 us + k us); the search must end on the code
 * that the ideal slope implies: the largest code whose slope with delta reaches 0.8 V in 8 us.
 * Run 2: RST_N low at 110 us, released at 112.2 us; a PD pulse of 0.8 us between two rising edges
-* (133.6-134.4 us) during the MSB ramp (release 131.5 us, strobe 139.5 us) must abort the search,
+* (127.6-128.4 us) during the MSB ramp (release 125.5 us, strobe 133.5 us) must abort the search,
 * which restarts from 10000 on the 50th rising edge after PD falls and ends at the same code.
 * Prints: code, code_expected, margin_mv, cycles (rising clock edges from RST_N release to DONE), code_pd,
 * cycles_pd (rising edges from PD falling to DONE), restart_edges (rising edges from PD falling to
@@ -24,7 +24,7 @@ vdd vdd 0 {vdd}
 vref vref 0 0.8
 vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vrstn rstn 0 pwl(0 0 2.2u 0 2.201u {vdd} 110u {vdd} 110.001u 0 112.2u 0 112.201u {vdd})
-vpd pd 0 pwl(0 0 133.6u 0 133.601u {vdd} 134.4u {vdd} 134.401u 0)
+vpd pd 0 pwl(0 0 127.6u 0 127.601u {vdd} 128.4u {vdd} 128.401u 0)
 
 * --- the logic ---
 aadc [clk rstn pd cmp] [dclk drstn dpd dcmp] adcb
@@ -50,11 +50,11 @@ save v(clk) v(rstn) v(pd) v(cmp) v(vramp) v(c4) v(c3) v(c2) v(c1) v(c0) v(rst) v
 tran 0.5n 300u 0 2n
 let fails = 0
 * expected code: the largest code whose ramp with delta passes 0.8 V in 8 us (SAR, monotone),
-* from the plain ramp's own slope (VRAMP at its strobe, edge 14 = 15.5 us, over 8 us): the
+* from the plain ramp's own slope (VRAMP at its strobe, edge 10 = 12.5 us, over 8 us): the
 * comparator's gate adds ~0.17 pF to the ideal 12.5 pF. margin_mv: the smallest distance from
 * 0.8 V of the strobe voltages that decide the expected code (codes cexp and cexp + 1).
 let v0 = -1
-meas tran v0 find v(vramp) at=15.495u
+meas tran v0 find v(vramp) at=12.495u
 let s16e = v0 / 8
 let smaxv = s16e * (1 + 1.2 * 16 / 31)
 let cexp = 0
@@ -114,7 +114,7 @@ else
 end
 * run 2: abort, restart, same code
 let ena = -1
-meas tran ena find v(en) at=134.6u
+meas tran ena find v(en) at=128.6u
 if ena > -1
   let abok = (ena lt 0.9)
   echo "abort_ok = $&abok"
@@ -125,9 +125,9 @@ else
   let fails = fails + 1
 end
 let ten2 = -1
-meas tran ten2 when v(en)=0.9 rise=1 from=134.6u
-if ten2 > 134.6u
-  let redges = floor((ten2 - 0.5u) / 1u + 1e-6) - floor((134.4u - 0.5u) / 1u)
+meas tran ten2 when v(en)=0.9 rise=1 from=128.6u
+if ten2 > 128.6u
+  let redges = floor((ten2 - 0.5u) / 1u + 1e-6) - floor((128.4u - 0.5u) / 1u)
   echo "restart_edges = $&redges"
   if redges <> 50
     let fails = fails + 1
@@ -137,8 +137,8 @@ else
 end
 let td2 = -1
 meas tran td2 when v(done)=0.9 rise=1 from=112.2u
-if td2 > 134.4u
-  let cyc2 = floor((td2 - 0.5u) / 1u + 1e-6) - floor((134.4u - 0.5u) / 1u)
+if td2 > 128.4u
+  let cyc2 = floor((td2 - 0.5u) / 1u + 1e-6) - floor((128.4u - 0.5u) / 1u)
   echo "cycles_pd = $&cyc2"
   let tc2 = td2 + 0.5u
   let b4 = -1

@@ -16,7 +16,7 @@
 * Tail: a switch (triode once CLK is high); W/L 4 sets the evaluation current of ~ 20-40 uA
 XMT cs CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Input pair: 90 um^2 each, sigma(VT) = 3.36/sqrt(90) = 0.35 mV, 0.50 mV for the pair; W 15 x L 6
-* keeps the gate-drain overlap (kickback into the 12.5 pF ramp node) at ~ 4 fF
+* (its kickback on the ramp node is made common mode by XRM and XCM below)
 XMI1 X INP cs VSS sky130_fd_pr__nfet_01v8 w=15 l=6 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XMI2 Y inm cs VSS sky130_fd_pr__nfet_01v8 w=15 l=6 as=4.35 ad=4.35 ps=30.58 pd=30.58
 * Latch nfets: 20 um^2 each, sigma(VT) 0.75 mV, divided by the pair's gain during integration

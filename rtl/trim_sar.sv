@@ -1,18 +1,20 @@
 // trim_sar: the successive-approximation trim search of Gwadder's master current
-// (architecture.md, Operation 2-4, with the two changes of the second review: reset cycles
-// before every ramp for tap 3 to settle, and an asynchronous PD abort).
+// (architecture.md, Operation 2-4, with the two changes of the second review: longer reset
+// before a ramp that follows a code step, for tap 3 to settle, and an asynchronous PD abort).
 //
 // Every step is counted from the clock, never waited for, so a missing comparator edge cannot
-// stall the search. One ramp "slot" is 14 cycles, counted from the edge that starts it:
-//   edge +0  code set (trial bit), RST high      (5 cycles: tap 3 and delta settle, tau ~ 1.2 us)
-//   edge +5  RST released: the ramp starts
-//   edge +13 CLKC strobes: the comparator fires on this edge (8 cycles of ramp)
-//   edge +14 the decision is taken from CMP, and the next slot starts on the same edge
-// Five reset cycles, not the second review's four: with four, tap 3's settling still cost the
-// search ramps 0.16-0.28% of slope (cal.tap3_settle_pct at tt..ff) against the 0.1% budget line.
+// stall the search. One ramp "slot" is R + 9 cycles, counted from the edge that starts it:
+//   edge +0    code set (trial bit), RST high  (R cycles: tap 3 and delta settle, tau ~ 1.3 us)
+//   edge +R    RST released: the ramp starts
+//   edge +R+8  CLKC strobes: the comparator fires on this edge (8 cycles of ramp)
+//   edge +R+9  the decision is taken from CMP, and the next slot starts on the same edge
+// R is 2 where the code has not just changed (slot 0, the plain ramp; slot 1, whose trial is the
+// start code 10000) and 6 after a code step (slots 2..6). The second review asked four everywhere;
+// with four, then five, tap 3's settling still cost the search ramps up to 0.28%, then 0.145% of
+// slope at ff (cal.tap3_settle_pct) against the 0.1% budget line, and six everywhere overruns 100.
 // Slots: 0 the plain ramp (SRCH low: the untrimmed slope), 1..5 the bits B4..B0 (SRCH high),
 // 6 the verify ramp at the final code (SRCH low). Slot 0 starts on the first rising edge after
-// rst_n rises, so DONE rises on edge 1 + 7 x 14 = 99 after reset release (limit 100).
+// rst_n rises, so DONE rises on edge 1 + 2 x 11 + 5 x 15 = 98 after reset release (limit 100).
 // CMP = 1 (VRAMP above VREF at the strobe: too fast) keeps the bit: code up = R up = slope down.
 //
 // PD before DONE aborts: pd sets the abort flag asynchronously (a pulse shorter than one clock
@@ -35,8 +37,11 @@ module trim_sar (
     output logic       clkc,
     output logic       done
 );
-  localparam logic [3:0] RST_CYCLES  = 4'd5;   // RST high before every ramp
-  localparam logic [3:0] STROBE_STEP = 4'd13;  // RST_CYCLES + 8 ramp cycles
+  // RST high before a ramp: short where the code has not just changed (slot 0, and slot 1, whose
+  // trial B4 is the start code), long after a code step (slots 2..6).
+  localparam logic [3:0] RST_SHORT   = 4'd2;
+  localparam logic [3:0] RST_LONG    = 4'd6;
+  localparam logic [3:0] RAMP_CYCLES = 4'd8;
   localparam logic [2:0] LAST_SLOT   = 3'd6;   // the verify ramp
   localparam logic [5:0] RESTART     = 6'd50;     // cycles from PD falling to the restart
   // The abort flag is seen low from the 3rd edge after PD falls (two-flop release), so the
@@ -70,7 +75,10 @@ module trim_sar (
 
   // Bit under trial in slots 1..5 (one-hot, B4 first) and the next one.
   logic [4:0] cur_bit, next_bit;
+  logic [3:0] rst_cycles, strobe_step;
   always_comb begin
+    rst_cycles  = (slot <= 3'd1) ? RST_SHORT : RST_LONG;
+    strobe_step = rst_cycles + RAMP_CYCLES;
     cur_bit  = CODE_START >> (slot - 3'd1);
     next_bit = cur_bit >> 1;
   end
@@ -118,9 +126,9 @@ module trim_sar (
         end
 
         S_RUN: begin
-          arm <= (step == STROBE_STEP - 4'd2);   // set on edge +12, strobe on edge +13
-          if (step == RST_CYCLES - 4'd1) rst <= 1'b0;   // release on the 5th edge
-          if (step != STROBE_STEP) begin
+          arm <= (step == strobe_step - 4'd2);   // set on the edge before the strobe's
+          if (step == rst_cycles - 4'd1) rst <= 1'b0;   // release on edge +rst_cycles
+          if (step != strobe_step) begin
             step <= step + 4'd1;
           end else begin
             // The edge after the strobe: decide, then start the next slot.

@@ -33,10 +33,10 @@ bench, reset test and flow rows are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ramp slope of the 1.25 uA tap after trim, error from 0.1 V/us | at least -3, at most 3 | -1.8951 | % | tt | -1.8951 | -0.73621 | met on the schematic |
-| Ramp slope error before trim (reported only) | no limit | -11.201 | % | tt | -36.334 | 31.555 | measured on the schematic (stretch) |
-| Calibration done, in 1 MHz clock cycles from reset release | at most 100 | 99 | cycles | tt | 99 | 99 | met on the schematic |
-| Supply current after calibration, from the transient | at most 100 | 54.625 | uA | tt | 54.625 | 54.625 | met on the schematic |
+| Ramp slope of the 1.25 uA tap after trim, error from 0.1 V/us | at least -3, at most 3 | -1.8902 | % | tt | -1.8902 | -0.72635 | met on the schematic |
+| Ramp slope error before trim (reported only) | no limit | -11.668 | % | tt | -36.47 | 30.042 | measured on the schematic (stretch) |
+| Calibration done, in 1 MHz clock cycles from reset release | at most 100 | 98 | cycles | tt | 98 | 98 | met on the schematic |
+| Supply current after calibration, from the transient | at most 100 | 54.626 | uA | tt | 54.626 | 54.626 | met on the schematic |
 | Comparator input offset, sigma under mismatch (reported only) | no limit | 0.66512 | mV | tt, sigma of 30 samples | 0.66512 | 0.66512 | measured on the schematic (stretch) |
 | Worst \|I_k / (I_m / 2^k) - 1\| over the taps k = 1..12, nominal devices, each tap loaded by its next stage | at most 5 | 2.4479 | % | ff | 0.97653 | 2.4479 | met on the schematic |
 | Sigma of the 2.44 nA tap's ratio error under mismatch, readouts included | at most 3 | 1.0743 | % | tt, sigma of 30 samples | 1.0743 | 1.0743 | met on the schematic |
@@ -47,17 +47,17 @@ bench, reset test and flow rows are not built yet.
 | Master within 1% of final, from the power-down pin's release | at most 50 | 6.3483 | us | ss | 2.4351 | 6.3483 | met on the schematic |
 | Open-loop DC sweep of the injected start-up current: operating points found | at least 1, at most 1 | 1 | crossings | tt | 1 | 1 | met on the schematic |
 | Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 5.1954e-08 | % | ff cvr=0.5p | 1.4534e-08 | 5.1954e-08 | met on the schematic |
-| Stretch: supply current in power-down at 70 C | at most 100 | 195.59 | nA | ff temp=70 | 140.56 | 195.59 | missed on the schematic (stretch) |
+| Stretch: supply current in power-down at 70 C | at most 100 | 40.06 | nA | ff temp=70 | 6.2507 | 40.06 | met on the schematic (stretch) |
 | Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Self-checking SystemVerilog bench of the trim search, around the model | at most 0 |  | failures |  |  |  | not measured |
 | Outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Routing and antenna violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trimmed ramp slope at typical, while the corners of slope_trimmed are open | at least -3, at most 3 | -1.8951 | % | tt | -1.8951 | -1.8951 | met on the schematic |
+| Trimmed ramp slope at typical, while the corners of slope_trimmed are open | at least -3, at most 3 | -1.8902 | % | tt | -1.8902 | -1.8902 | met on the schematic |
 | Kick-start current left at the operating point with VK at VDD, share of I_m (design-review R4) | at most 0.1 | 0.0037629 | % | ff | 2.5454e-07 | 0.0037629 | met on the schematic |
 | Worst Vds - Vdsat of the signal path at the calibrated code (design-review R2; second review, case 2) | at least 0 | 4.3979 | mV | ff | 4.3979 | 120.13 | met on the schematic |
-| Slope error from tap 3 settling after a code step, worst search ramp (second review, case 1; budget line 0.1%) | at most 0.1 | 0.14453 | % | ff | 0.052636 | 0.14453 | missed on the schematic |
+| Slope error from tap 3 settling after a code step, worst search ramp (second review, case 1; budget line 0.1%) | at most 0.1 | 0.067676 | % | ff | 0.020109 | 0.067676 | met on the schematic |
 | Trim logic in ngspice: converges to the ideal ramp's code, and a 0.8 us PD pulse mid-search restarts it (second review, case 3) | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 
 ## Use
@@ -66,7 +66,8 @@ bench, reset test and flow rows are not built yet.
     make test    # builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending
 
 Also: `make gmid` (gm/ID tables of the kit devices, under build/gmid), `make trim` (the all-code DC sweep of
-master and trim resistor at tt), `make cal-pd` (the cal bench with a PD pulse in the middle of the search).
+master and trim resistor at tt), `make cal-pd` (the cal bench with a PD pulse in the middle of the search),
+`make plots` (the datasheet's plots; needs matplotlib).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
 Verilator and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line: only
@@ -83,4 +84,5 @@ Verilator and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verd
 | `benches/` | plain ngspice decks, one a bench, and the next-stage fixture `loads.sp` |
 | `gmid/` | the gm/ID sweeps of the kit devices and their look-up |
 | `signoff/` | `gwadder.toml` (the sign-off configuration), the locked limits' copy, `pending` |
-| `docs/` | `failures.md` (design failures: cause, fix), `review.md` (the design review's findings, closed or open) |
+| `docs/` | `datasheet.md` (pins, figures, plots in `img/`), `failures.md` (design failures: cause, fix), `review.md` (the design review's findings, closed or open, and where the build departs from the plan) |
+| `scripts/` | `build_cosim.sh` (the Verilator library for d_cosim), `plots.py` (the datasheet's plots) |

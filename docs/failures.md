@@ -67,8 +67,17 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   input device through 100 kOhm into a copy of the ramp's MIM, so both gates see the same capacitance
   and the same kick; the decision point is now -2.1..-2.9 mV (the ramp's own rise during ~25 ns), and
   the comp bench drives INP from a current into 12.5 pF as the ramp does.
-- **Tap 3 not settled after a code step** (second review, case 1): with four reset cycles, the search
-  ramps lost 0.16% (tt) to 0.28% (ff) of slope to tap 3's settling (cal.tap3_settle_pct), against the
-  0.1% budget line. Cause: tap 3's gate line carries its output device, the ramp's copy and the next
-  stage (~2,000 um^2 each) and 2 pF, ~50 pF on a gm of ~35 uS: tau ~ 1.3 us. Fix (partial): five reset
-  cycles, 99 cycles to DONE; 0.05% at tt and ss, 0.145% at ff (still over: signoff/pending).
+- **Tap 3 not settled after a code step** (second review, case 1): with four reset cycles before every
+  ramp, the search ramps lost 0.16% (tt) to 0.28% (ff) of slope to tap 3's settling
+  (cal.tap3_settle_pct), against the 0.1% budget line; with five, 0.145% at ff (99 cycles), and six
+  everywhere would overrun the 100-cycle row. Cause: tap 3's gate line carries its output device, the
+  ramp's copy and the next stage (~2,000 um^2 each) and 2 pF, ~50 pF on a gm of ~35 uS: tau ~ 1.3 us.
+  Fix: the reset is long only where the code has just changed: two cycles before the plain ramp and
+  the B4 trial (whose code is the start code), six before the later trials and the verify ramp; 98
+  cycles to DONE, and 0.023% tt, 0.020% ss, 0.068% ff.
+- **Power-down current read 140-196 nA at 70 C.** Cause: the measure, not the circuit: at 100 us the
+  bias lines (output devices, next-stage gates and 2 pF each) were still drifting up to VDD on
+  leakage, and that charging current was read as supply current. Fix: pdown runs 2 ms and averages
+  over 1.8-2 ms: 9.6 nA tt, 6.3 nA ss, 40 nA ff (stretch limit 100 nA). Before that, a real one:
+  **14-27 uA in power-down** when PD was high from power-up: VK had never been charged, so the kick
+  device MK2 drove into VC against MPD. Fix: MKU holds VK at VDD while PD is high.

@@ -29,7 +29,7 @@ run logs of that session and are not rerun by CI unless the row says so.
 
 | Case | What was found | Shown by | State |
 |---|---|---|---|
-| 1. Tap 3 does not settle in one reset cycle after a code step | Held: tap 3's gate line carries the output device, the ramp's copy and the next stage (~2,000 um^2 each) and 2 pF, ~50 pF, tau ~1.3 us. With four reset cycles the search ramps lost 0.16% (tt) to 0.28% (ff) of slope | trim_sar holds RST five cycles before each ramp (99 cycles to DONE); the cal bench prints `tap3_settle_pct`, the slope error that tap 3's settling causes over each search ramp, project row `tap3_settle` (<= 0.1%, the budget line): 0.053% tt, 0.056% ss, 0.145% ff (sign-off run) | **still open at ff**, listed in signoff/pending |
+| 1. Tap 3 does not settle in one reset cycle after a code step | Held: tap 3's gate line carries the output device, the ramp's copy and the next stage (~2,000 um^2 each) and 2 pF, ~50 pF, tau ~1.3 us. With four reset cycles the search ramps lost 0.16% (tt) to 0.28% (ff) of slope | trim_sar holds RST six cycles before each ramp that follows a code step, two before the plain ramp and the B4 trial (98 cycles to DONE; four, then five everywhere left 0.28%, then 0.145% at ff); the cal bench prints `tap3_settle_pct`, the slope error that tap 3's settling causes over each search ramp, project row `tap3_settle` (<= 0.1%, the budget line): 0.023% tt, 0.020% ss, 0.068% ff (sign-off run) | fixed |
 | 2. Tap accuracy, headroom and noise judged at the untrimmed code | Held for the plan: the calibrated I_m differs from the code-10000 one by up to ~40% at the extremes | taps and noise run the trim search in DC operating points first (`benches/dcsearch.inc`) and are judged at its code: 12 tt, 1 ss, 31 ff (the cal bench reaches 12, 1, 30: within one step); project row `tap_headroom` on the calibrated code | fixed |
 | 3. A PD pulse between two clock edges corrupts the search | Held for the plan: a synchronous PD input misses a sub-cycle pulse | PD sets trim_sar's abort flag asynchronously, released through two flops; project row `pd_glitch` (cosim_check at tt, ss, ff: 0 failures, restart 50 edges after PD falls, same code) and `make cal-pd` (transistors, tt: same code) | fixed; the logic bench's sub-cycle PD case comes with the logic bench (signoff/pending: logic_bench) |
 
@@ -45,7 +45,8 @@ run logs of that session and are not rerun by CI unless the row says so.
 - **trim_res** has an eighth port, VDD, for the inverters that drive its switches (bit high = segment in).
 - **Comparator**: INN reaches its input device through 100 kOhm into a copy of the ramp's MIM (kickback
   matched); its SR latch has power-up capacitors.
-- **Trim search**: five reset cycles before each ramp (second review case 1 asked four): 99 cycles.
+- **Trim search**: six reset cycles before a ramp that follows a code step, two before the plain ramp and
+  the B4 trial (second review case 1 asked four everywhere): 98 cycles.
 - **VCP** sits ~0.9 V below VDD, not 0.75 V.
 - **Wrapper** `rtl/trim_cosim.v`, not `.sv`: vlnggen names the library after its `.v` argument.
 

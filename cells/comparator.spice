@@ -57,12 +57,6 @@ XBA1 so S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 XBA2 so S VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XBB1 OUT so VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XBB2 OUT so VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Power-up state of the SR latch (docs/failures.md): a symmetric NOR latch with both inputs low has a
-* metastable point at VDD/2, where it draws tens of uA; a supply ramp (and the simulator) can leave it
-* there until the first strobe. XPS pulls S down and XPSB pulls SB up as the supply rises, so the latch
-* powers up with OUT low. 18 fF each: a few percent of the latch nodes' load, nothing at DC.
-XPS S VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XPSB SB VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Matched input impedance (docs/failures.md). At CLK's rise the input pair turns on and draws its
 * channel charge from the gates, and the latch kicks back through them as it regenerates: on the
 * 12.5 pF ramp node that was a -15..-18 mV step at each strobe, while the bench's ideal VREF took none,

@@ -114,7 +114,8 @@ XMPCN VCN VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64
 XMNCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * VCP: MNCP copies MN2 by W 40/200 (I_m/5) out of the lvt diode MPCP. W/L 1.5/4 puts V_SG near
 * 0.95 V (V_ov ~ 0.5 V): the ramp's copy XMR then keeps ~0.5 V of V_SD under its cascode, and its
-* current stays within ~1% of tap 3's output device (at VDD - 0.75 V it was 1.1% low at tt, 3% at ss).
+* current is 0.5% (tt) and 1.4% (ss) below its reference in ramp_tr at VDD - 0.95 V, against 1.1%
+* and 3% at VDD - 0.75 V.
 * To move VCP, change MPCP's W (wider = VCP closer to VDD).
 XMNCP VCP VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 as=0.435 ad=0.435 ps=3.58 pd=3.58

@@ -49,9 +49,19 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   missed the latch's regeneration. Fix: the comp bench runs with a 1 ns maximum step.
 - **lvt leakage at ff, 70 C: the comparator drew 1.5 uA with its clock stopped, the ramp 146 nA with EN
   low.** Cause: an off lvt pfet at L 0.35 leaks ~270 nA/um. Fix: static-logic pfets at L 2, EN switch W 200 x L 2.
-- **Comparator drew 56 uA static in its set state** (and 48 uA in the power-down transient). Cause: an
-  internal node `sb` was the same net as the port-side `SB`, since SPICE ignores case. Fix: internal
-  nodes renamed `nsa`/`nsb`.
+- **Comparator drew 56 uA static in its set state.** Cause: an internal node `sb` was the same net as
+  the port-side `SB`, since SPICE ignores case. Fix: internal nodes renamed `nsa`/`nsb`. (A scratch
+  transient that started from an operating point at full supply still showed 48 uA at ff, 70 C: the
+  operating point puts the symmetric SR latch at its metastable solution. With the supply ramped from
+  0 V, as in every bench, the comparator draws 2.9 nA there; power-up capacitors on the latch, tried
+  for it, changed neither figure and were taken out.)
+- **The untrimmed slope was not measured at ss.** The plain ramp reaches only ~0.66 V at ss before RST
+  rises, so a 0.1-0.7 V window never closed. Fix: the untrimmed slope (a reported row) is taken over
+  0.1-0.5 V; the trimmed one keeps 0.1-0.7 V.
+- **cosim_check expected code 12 and got 11.** Cause: the expected code assumed an ideal 12.5 pF while
+  the comparator's gate adds ~0.17 pF. Fix: the expected code comes from the plain ramp's measured slope.
+- **The comp bench missed samples.** Cause: its OUT measure caught the SR latch's first, power-up
+  transition. Fix: decisions are read only at the strobes, and the first must be low.
 - **Ramp slope 1.2% low at tt.** Cause: the comparator's gate adds 0.16 pF to the ramp node. Fix: the MIM
   is 12.32 pF, so the node carries 12.5 pF.
 - **Ramp copy 1.1% (tt) to 3% (ss) low against tap 3's output device.** Cause: VCP at VDD - 0.75 V left

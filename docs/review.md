@@ -44,7 +44,7 @@ run logs of that session and are not rerun by CI unless the row says so.
   and outcell and still made by the master (~2 uA), but no device uses it: for the next issue.
 - **trim_res** has an eighth port, VDD, for the inverters that drive its switches (bit high = segment in).
 - **Comparator**: INN reaches its input device through 100 kOhm into a copy of the ramp's MIM (kickback
-  matched); its SR latch has power-up capacitors.
+  matched).
 - **Trim search**: six reset cycles before a ramp that follows a code step, two before the plain ramp and
   the B4 trial (second review case 1 asked four everywhere): 98 cycles.
 - **VCP** sits ~0.9 V below VDD, not 0.75 V.

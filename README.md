@@ -46,7 +46,7 @@ bench, reset test and flow rows are not built yet.
 | Master current at the end of the start-up run: never locked at zero | at least 1 | 7.2057 | uA | ss tramp=10u | 7.2057 | 11.54 | met on the schematic |
 | Master within 1% of final, from the power-down pin's release | at most 50 | 6.3483 | us | ss | 2.4351 | 6.3483 | met on the schematic |
 | Open-loop DC sweep of the injected start-up current: operating points found | at least 1, at most 1 | 1 | crossings | tt | 1 | 1 | met on the schematic |
-| Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 5.1954e-08 | % | ff cvr=0.5p | 1.4534e-08 | 5.1954e-08 | met on the schematic |
+| Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 5.2528e-08 | % | ff cvr=0.5p | 1.2304e-08 | 5.2528e-08 | met on the schematic |
 | Stretch: supply current in power-down at 70 C | at most 100 | 40.06 | nA | ff temp=70 | 6.2507 | 40.06 | met on the schematic (stretch) |
 | Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Self-checking SystemVerilog bench of the trim search, around the model | at most 0 |  | failures |  |  |  | not measured |

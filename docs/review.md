@@ -21,7 +21,7 @@ run logs of that session and are not rerun by CI unless the row says so.
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
 | R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed for the row; the 200-sample `make mc` is not built (signoff/pending: make_corners_mc) |
 | R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | **open**: model_sweep and the fault are not built (signoff/pending) |
-| R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 5.2e-8 % at both cvr, three corners (sign-off run) | closed |
+| R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 5.3e-8 % at both cvr, three corners (sign-off run) | closed |
 | R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (sign-off run) | closed; the ff next-stage figure is the datasheet's (see R2) |
 | R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` (trim_sweep at tt): I_m from 14.25 uA (code 0) to 6.53 uA (code 31), code 16 8.87 uA; steps in 1/I_m (linear in R) from 0.972 to 1.009 LSB; the tt target (10.04 uA for the kit's 12.5 pF MIM) at code 11. Block runs of the master's helper at ss and ff: 0.985-1.051 and 0.963-1.009 LSB | closed for the DC sweep; model_sweep is open |
 

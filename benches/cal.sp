@@ -48,7 +48,7 @@ adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 rst en src
 
 .control
 save vdd done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdut.xtrim.xr0.rbody[i]
-+ @m.xdut.xramp.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xramp.xro.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout1.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout2.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout4.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout5.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout6.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -139,7 +139,7 @@ if im[n] > 5e-6
     * Settling after each code step (second review, case 1): over each ramp, the charge that tap 3's
     * current delivers against what its value at the strobe would deliver in the same 8 us. The ramp's
     * copy shares tap 3's gate, so this is the slope error that an unsettled tap 3 causes.
-    let icopy = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+    let icopy = abs(@m.xdut.xramp.xro.msky130_fd_pr__pfet_01v8_lvt[id])
     let settle = 0
     foreach ramp 2 3 4 5 6 7
       let tf = -1

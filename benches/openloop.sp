@@ -2,7 +2,7 @@ Gwadder openloop: open-loop DC sweep of the master bias loop (start-up crossings
 * Han Lei et al., "A simple and effective method to achieve the successful start-up of a current
 * reference", sec. 3: open the loop, sweep it, and hold the far side with a voltage-controlled source;
 * every zero of that source's current is an operating point. Here (architecture.md Benches, Start-up;
-* design-review R4) the loop opens at VPD/VPG: VPG (the gates of MP2, MP3, MK1 and the VCN source) is
+* design-review R4) the loop opens at VPD/VPG: VPG (the gates of MP2, MP3 and MK1) is
 * swept, and epd holds VPD (MP1's diode) at V(VPG); its current is I_A - I_MP1, the holding current,
 * I_A being the current the MN1 branch draws from VPD. Steps of 1 mV in VPG are steps of ~3% in the
 * loop current where the mirror is in weak inversion; the crossings are counted where MP1 carries
@@ -20,8 +20,8 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
-xmaster vdd 0 pd vr vn vk vpdn vpg iout vcn vcp master
-xtrim vr 0 b4 b3 b2 b1 b0 vdd trim_res
+xmaster vdd 0 pd vr vn vk vpdn vpg iout vcp master
+xtrim vr 0 b4 b3 b2 b1 b0 0 vdd trim_res
 vio iout ioh 0
 vioh ioh 0 1.25
 vk vk 0 0

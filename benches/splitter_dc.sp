@@ -1,8 +1,7 @@
 * splitter_dc: the octave splitter and twelve output cells at DC, fed by an ideal input current.
 * A design aid for cells/splitter.spice and cells/outcell.spice (no row uses it). The splitter's gate
 * VG is at VSS as in the top; IN takes an ideal current {iin} from VDD (I_m's copy, 7-12 uA over
-* corners and trim codes); VCN comes from an ideal source {vcn} (the master's, 0.95 V at tt; outcell
-* leaves it unused); every VBPk drives its next stage (benches/loads.sp).
+* corners and trim codes); every VBPk drives its next stage (benches/loads.sp).
 * A run whose operating point fails prints nothing (old plots are destroyed before each op).
 * The splitter's units are xsplit.xp1_NN and xsplit.xp2_NN (schematic names; an extracted splitter
 * renumbers them, so run this bench with --schematic).
@@ -20,27 +19,25 @@
 .include loads.sp
 
 .param iin=10u
-.param vcn=0.95
 
 vvdd vdd 0 {vdd}
 iin vdd inm {iin}
 * 0 V source: reads the input current as it is, whatever iin was altered to
 vmin inm in 0
-vvcn vcn 0 {vcn}
 
 xsplit vdd 0 in 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 splitter
-xout1 vdd 0 t1 vcn vbp1 outcell
-xout2 vdd 0 t2 vcn vbp2 outcell
-xout3 vdd 0 t3 vcn vbp3 outcell
-xout4 vdd 0 t4 vcn vbp4 outcell
-xout5 vdd 0 t5 vcn vbp5 outcell
-xout6 vdd 0 t6 vcn vbp6 outcell
-xout7 vdd 0 t7 vcn vbp7 outcell
-xout8 vdd 0 t8 vcn vbp8 outcell
-xout9 vdd 0 t9 vcn vbp9 outcell
-xout10 vdd 0 t10 vcn vbp10 outcell
-xout11 vdd 0 t11 vcn vbp11 outcell
-xout12 vdd 0 t12 vcn vbp12 outcell
+xout1 vdd 0 t1 vbp1 outcell
+xout2 vdd 0 t2 vbp2 outcell
+xout3 vdd 0 t3 vbp3 outcell
+xout4 vdd 0 t4 vbp4 outcell
+xout5 vdd 0 t5 vbp5 outcell
+xout6 vdd 0 t6 vbp6 outcell
+xout7 vdd 0 t7 vbp7 outcell
+xout8 vdd 0 t8 vbp8 outcell
+xout9 vdd 0 t9 vbp9 outcell
+xout10 vdd 0 t10 vbp10 outcell
+xout11 vdd 0 t11 vbp11 outcell
+xout12 vdd 0 t12 vbp12 outcell
 
 * Next stages on a separate supply, drains at VDD/2.
 vddl vddl 0 {vdd}

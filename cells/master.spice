@@ -7,7 +7,7 @@
 * trim_res), so I_m = U_T ln(M) / R (eq. 1), PTAT and free of V_T. MC1 cascodes MN1; its gate VC is
 * the diode MC2 stacked on MN2, so MN1's drain sits at VN like MN2's (equal V_DS, DIBL cancels).
 * MP3, gate VPG, copies I_m to IOUT (the splitter's input). The loop comes out once: MP1's diode node
-* is VPD, the gates it drives (MP2, MP3, MK1, the VCN source) are VPG; the top joins them, the
+* is VPD, the gates it drives (MP2, MP3, MK1) are VPG; the top joins them, the
 * open-loop bench (Han Lei et al., "A simple and effective method to achieve the successful start-up
 * of a current reference", sec. 3) holds VPD at V(VPG) and reads the holding current.
 * Compensation: C_n at VN (MN1's gate plus the MIM CN) is several times V_R's parasitic with 2 pF
@@ -16,14 +16,14 @@
 * mirror gates holds VPG at VDD, so MK1 is off and MK2 injects into VC (the MN2 branch) until the
 * loop runs; then VPG falls, MK1 charges VK to VDD and MK2 turns off (leftover: MK2's leakage).
 * PD high: MPD pulls VC to VSS (MC1, MC2 off), MPN pulls VN to VSS, MPU pulls VPD to VDD (every
-* pfet copy off: IOUT, VCN and VCP branches at zero); MKU holds VK at VDD (MK2 off, no current in MPD).
+* pfet copy off: IOUT and VCP branches at zero); MKU holds VK at VDD (MK2 off, no current in MPD).
 * PD falling yanks VK low through CK2, and the kick restarts the loop as at power-up.
-* Bias branches: VCN ~ 0.95 V (MNCN, one diode: its L moves the level) and VCP ~ VDD - 0.95 V
-* (MPCP, one diode: its W moves the level), ~2 uA each, both off in power-down.
+* Bias branch: VCP ~ VDD - 0.95 V (MPCP, one diode: its W moves the level), ~2 uA, off in
+* power-down. (The first cut's VCN branch had no user and went: design-review R20.)
 *
-* Sizes from the gm/ID tables (gmid/lookup.py; pfet_01v8_lvt rows from a V_DS-corrected sweep, see
-* the lead's note on gmid/sweep.py). Diffusions are plain unshared: as=ad=0.29*w, ps=pd=2*(w+0.29).
-.subckt master VDD VSS PD VR VN VK VPD VPG IOUT VCN VCP
+* Sizes from the gm/ID tables (gmid/lookup.py; every row at V_DS = V_GS/2 + 0.2 V, see
+* gmid/sweep.py). Diffusions are plain unshared: as=ad=0.29*w, ps=pd=2*(w+0.29).
+.subckt master VDD VSS PD VR VN VK VPD VPG IOUT VCP
 
 * --- pfet mirror (pfet_01v8_lvt for headroom, architecture.md Headroom) ---
 * L = 8: gm/gds ~ 450 (V_A ~ 40 V at tt, 45 at ss, 30 at ff) keeps MP3's copy error from its
@@ -107,11 +107,6 @@ XMPU VPD PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58
 XMKU VK PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * --- bias branches ---
-* VCN: MPCN copies I_m/5 (W 32 vs 160, same L) into the diode MNCN; W/L 1/8.5 puts it in strong
-* inversion at V_GS ~ 0.93 V (V_ov ~ 0.4 V; 0.91-0.96 V over tt/ss/ff at code 10000).
-* To move VCN, change MNCN's L (longer = higher, ~ +15 mV per um).
-XMPCN VCN VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XMNCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * VCP: MNCP copies MN2 by W 40/200 (I_m/5) out of the lvt diode MPCP. W/L 1.5/4 puts V_SG near
 * 0.95 V (V_ov ~ 0.5 V): the ramp's copy XMR then keeps ~0.5 V of V_SD under its cascode, and its
 * current is 0.5% (tt) and 1.4% (ss) below its reference in ramp_tr at VDD - 0.95 V, against 1.1%

@@ -10,8 +10,9 @@
 * unit switches, so its R_on is w * R_on(unit) / 16, proportional to the weight (R_on <= u/20 at the
 * LSB): every step is then w * (u - R_on(unit)/16), binary-exact whatever the corner does to R_on.
 * XR0 is the unit that touches VR: I_m = @r.<path>.xr0.rbody[i].
-* Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), VDD (the bit inverters' supply).
-.subckt trim_res VR VSS B4 B3 B2 B1 B0 VDD
+* Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), SRCH (high during the search:
+* the half-unit segment shorted), VDD (the inverters' supply).
+.subckt trim_res VR VSS B4 B3 B2 B1 B0 SRCH VDD
 * Base string: 26 units (sets code 0 at R(ss target)/1.04, architecture.md Trim range).
 XR0 VR nb1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
 XR1 nb1 nb2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
@@ -73,8 +74,13 @@ XR53 s4_3 s2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
 * Segment of 2 unit(s) between s2 and s1, bit B1.
 XR54 s2 s2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
 XR55 s2_1 s1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-* Segment of 1 unit(s) between s1 and VSS, bit B0.
-XR56 s1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Segment of 1 unit(s) between s1 and sh, bit B0.
+XR56 s1 sh VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Half-unit segment between sh and VSS (two units in parallel), shorted while SRCH is high: during
+* the search R is half an LSB lower at every code, so the search decides on the slope half a step
+* above the verify ramp's, which centres the final error in the step (design-review R16).
+XRH0 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XRH1 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
 * Switch of bit B4 (weight 16): 1 unit switch(es) in parallel, R_on = 16/16 of a unit's.
 * Unit switch w=15 l=0.5: R_on ~ 130 ohm at V_GS = VDD (tt), so ~8 ohm per unit of weight = u/36.
 XS4_0 s16 gb4 s8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
@@ -96,22 +102,61 @@ XS1_5 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 
 XS1_6 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XS1_7 s2 gb1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 * Switch of bit B0 (weight 1): 16 unit switch(es) in parallel, R_on = 1/16 of a unit's.
-XS0_0 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_1 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_2 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_3 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_4 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_5 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_6 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_7 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_8 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_9 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_10 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_11 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_12 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_13 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_14 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
-XS0_15 s1 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_0 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_1 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_2 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_3 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_4 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_5 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_6 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_7 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_8 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_9 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_10 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_11 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_12 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_13 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_14 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XS0_15 s1 gb0 sh VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Switch of the half-unit segment (weight 1/2): 32 unit switches in parallel, R_on = 1/32 of a unit's,
+* so the half step is (u - R_on(unit)/16)/2, exactly half of every binary step (as above).
+XSH_0 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_1 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_2 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_3 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_4 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_5 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_6 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_7 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_8 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_9 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_10 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_11 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_12 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_13 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_14 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_15 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_16 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_17 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_18 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_19 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_20 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_21 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_22 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_23 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_24 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_25 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_26 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_27 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_28 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_29 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_30 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSH_31 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* SRCH buffer (two inverters, the same as the bit inverters): gsh = SRCH, driven from VDD.
+XIHP nsh SRCH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIHN nsh SRCH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIGP gsh nsh VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XIGN gsh nsh VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Bit inverters (switch gate = NOT bit): L = 1 pfet and L = 0.5 nfet hold the off device's leakage
 * at ff 70 C to ~1 nA (power-down current); they charge the largest switch gate (~1 pF) in ~50 ns.
 XI4P gb4 B4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

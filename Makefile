@@ -6,6 +6,8 @@
 #   make trim    all-code DC sweep of master and trim resistor at tt: the 32 currents, smallest and largest step
 #   make cal-pd  the cal bench at tt with a PD pulse in the middle of the search (design-review R7)
 #   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
+#   make corners every row bench at tt, ss and ff through signoff sim (no mismatch), with the table
+#   make mc      the fixed-seed mismatch runs: 200 samples at tt of taps (err12_pct) and comp (offset_mv)
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -14,7 +16,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 75.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd plots clean
+.PHONY: all typ test gmid trim cosim cal-pd plots corners mc clean
 
 all: gmid cosim
 
@@ -43,6 +45,19 @@ cal-pd: cosim
 	@echo "--- make cal-pd: the search restarts after PD; its code must equal make typ's (cal_cycles and"
 	@echo "    tap3_settle count the aborted ramps here and are not judged by this run):"
 	@grep -E '^(slope_err_pct|code|cycles) = ' build/cal_pd/spec/cal/*/run.log
+
+# The benches of the specification's rows and the project's own (not the block benches).
+ROW_BENCHES := cal comp taps noise startup pdrelease openloop limitcycle pdown cosim_check
+corners: cosim
+	$(SIGNOFF) sim signoff/gwadder.toml $(ROW_BENCHES) --corner tt,ss,ff --samples 0 --out build/corners -j $(JOBS)
+	@echo "--- make corners: every row bench at tt, ss, ff (build/corners/spec/table.md):"
+	@cat build/corners/spec/table.md
+
+# 200 fixed-seed samples at tt (design-review R9); signoff's seeds are fixed unless --seed is given.
+mc: cosim
+	$(SIGNOFF) sim signoff/gwadder.toml taps comp --corner tt --samples 200 --out build/mc -j $(JOBS)
+	@echo "--- make mc: 200 samples at tt (build/mc/spec/table.md):"
+	@cat build/mc/spec/table.md
 
 # Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
 plots:

@@ -3,19 +3,26 @@
 Gwadder is a bias generator IP for the column readout of a CMOS image sensor, on SKY130, for 1.62 to
 1.98 V and 0 to 70 C. A bootstrapped weak-inversion master makes 10 uA. At power-up a SystemVerilog
 successive-approximation search trims the master's 5-bit resistor so that the 1.25 uA tap ramps a
-12.5 pF MIM capacitor at 0.1 V/us against the 1 MHz clock. An R-2R MOS splitter then gives twelve
-octave taps, I_m/2^k for k = 1 to 12, from 5 uA down to 2.44 nA, and output cells give the biases
-VBP1 to VBP12. Every column shares them, so accuracy comes first, then current noise.
+12.5 pF MIM capacitor at 0.1 V/us against the 1 MHz clock. A splitter of saturated unit pfets then
+gives twelve octave taps, I_m/2^k for k = 1 to 12, from 5 uA down to 2.44 nA, and output cells give
+the biases VBP1 to VBP12. Every column shares them, so accuracy comes first, then current noise.
+
+The splitter is two binary-weighted levels of 64 identical saturated pfet_01v8 units with a common
+gate and one n-well, not the R-2R ladder of Delbrueck and van Schaik: the ladder's series units work
+in triode, and in this kit's BSIM4 pfet model a triode unit carries 1.2 to 1.5 times the current that
+the ladder's division assumes, so every R-2R ladder tried read tap 12 at least 26% high (the best of
+48, at tt, ss and ff; the first cut's own ladder +159%). Saturated units that share source, gate and
+well divide exactly in any region (`docs/failures.md`, `cells/splitter.spice`).
 
 ```
  VDD ─┬──────────────────┬───────────────────────┬────────────────────────────────────┐
       │ master           │ IOUT (I_m copy, lvt)  │                                    │
- PD ─►│  VN VK VPD─VPG   ├────────► splitter ─ T1..T12 ─► outcell ×12 ─► VBP1..VBP12
-      │  VCN VCP         │          VG = VSS, 12 octaves                │ VBP3    T9   VCP
-      │  VR              │          + nfet readouts                     ▼         ▼
-      └──┬───────────────┘                             ramp: lvt copy of tap 3 (+δ from T9 in search)
-         │ VR                                                 RST EN SRCH   │ VRAMP → 12.5 pF MIM
-      trim_res ◄── B[4:0]                                                   ▼
+ PD ─►│  VN VK VPD─VPG   ├────────► splitter (drawn core) ─ T1..T12 ─► outcell ×12 ─► VBP1..VBP12
+      │  VCP             │          2 levels × 64 saturated units       │ T3            VCP
+      │  VR              │          + nfet readouts                     ▼               ▼
+      └──┬───────────────┘                   ramp: its own copy of readout T3 (not the column line VBP3)
+         │ VR                                                 RST EN        │ VRAMP → 12.5 pF MIM
+      trim_res ◄── B[4:0], SRCH (half an LSB out while searching)           ▼
                      ▲                             VREF 0.8 V ─► comparator (StrongARM) ◄─ CLKC
                      │                                                         │ CMP
                      └───────────── trim_sar (SystemVerilog) ◄─────────────────┘

@@ -6,6 +6,8 @@
 #   make trim    all-code DC sweep of master and trim resistor at tt: the 32 currents, smallest and largest step
 #   make cal-pd  the cal bench at tt with a PD pulse in the middle of the search (design-review R7)
 #   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
+#   make core    draws the splitter core (build/gds/splitter.gds) and signs it off alone (signoff/core.toml)
+#   make layout-png  docs/img/layout.png, a picture of the drawn core
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -14,7 +16,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 75.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd plots clean
+.PHONY: all typ test gmid trim cosim cal-pd plots core layout-png clean
 
 all: gmid cosim
 
@@ -47,6 +49,16 @@ cal-pd: cosim
 # Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
 plots:
 	python3 scripts/plots.py
+
+# The drawn splitter core: its GDS (never committed) and its own sign-off.
+build/gds/splitter.gds: layout/splitter.py
+	python3 layout/splitter.py $@
+
+core: build/gds/splitter.gds
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
+
+layout-png: build/gds/splitter.gds layout/png.py
+	python3 layout/png.py build/gds/splitter.gds docs/img/layout.png
 
 test: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""A picture of the drawn splitter core for the datasheet: python3 layout/png.py GDS PNG.
+
+Draws wells, diffusion, taps, poly, met1, met2 and met3 from the GDS that layout/splitter.py writes;
+contacts are left out (too small to see) and the met4 cover on VSS is drawn as an outline only, so
+the array underneath stays visible. Needs matplotlib.
+"""
+import sys
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+from matplotlib.patches import Patch  # noqa: E402
+
+# (layer, datatype): name, face colour, alpha; drawn in this order
+LAYERS = {
+    (64, 20): ("n-well", "#c8b400", 0.18),
+    (65, 20): ("diffusion", "#2e9b2e", 0.55),
+    (65, 44): ("tap", "#7a4a1a", 0.7),
+    (66, 20): ("poly", "#d02020", 0.45),
+    (68, 20): ("met1", "#2040d0", 0.35),
+    (69, 20): ("met2", "#c040c0", 0.35),
+    (70, 20): ("met3", "#00a0a0", 0.55),
+}
+COVER = (71, 20)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 layout/png.py SPLITTER.gds OUT.png")
+    lib = gdstk.read_gds(sys.argv[1])
+    cell = next(c for c in lib.top_level() if c.name == "splitter")
+    shapes = {key: [] for key in [*LAYERS, COVER]}
+    for poly in cell.get_polygons():
+        key = (poly.layer, poly.datatype)
+        if key in shapes:
+            shapes[key].append(poly.points)
+    fig, ax = plt.subplots(figsize=(9.0, 6.8), dpi=110)
+    for key, (name, colour, alpha) in LAYERS.items():
+        ax.add_collection(PolyCollection(shapes[key], facecolors=colour, edgecolors="none", alpha=alpha))
+    ax.add_collection(PolyCollection(shapes[COVER], facecolors="none", edgecolors="#555555", linestyles="--", linewidths=0.8))
+    notes = [((-20, 207), "buses (met3): IN VG J T1..T12 TT, ports labelled", "left", 0),
+             ((124, -30), "<- 13 readouts, nfet W 30 x L 6 (T1..T12, TT), p-taps on VSS", "left", 0),
+             ((333, 207), "dummy row above and below; a dummy column at each end of every row (all on IN)", "right", 0),
+             ((341, 80), "guard ring: n-well, n-tap on VDD", "left", 90)]
+    for (x, y), text, align, angle in notes:
+        ax.annotate(text, (x, y), fontsize=6.5, ha=align, va="bottom", rotation=angle)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    ax.set_xlim(x0 - 2, x1 + 8)
+    ax.set_ylim(y0 - 2, y1 + 10)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.set_title(f"Splitter core, SKY130A: {x1 - x0:.0f} x {y1 - y0:.0f} um; 8 x 16 units with dummy ring, 13 readouts below",
+                 fontsize=9)
+    handles = [Patch(facecolor=c, alpha=a, label=n) for n, c, a in LAYERS.values()]
+    handles.append(Patch(facecolor="none", edgecolor="#555555", linestyle="--", label="met4 cover (VSS)"))
+    ax.legend(handles=handles, loc="lower right", fontsize=6.5, framealpha=0.9)
+    fig.tight_layout()
+    fig.savefig(sys.argv[2], dpi=110)
+
+
+if __name__ == "__main__":
+    main()

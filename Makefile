@@ -8,6 +8,8 @@
 #   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
 #   make corners every row bench at tt, ss and ff through signoff sim (no mismatch), with the table
 #   make mc      the fixed-seed mismatch runs: 200 samples at tt of taps (err12_pct) and comp (offset_mv)
+#   make core    draws the splitter core (build/gds/splitter.gds) and signs it off alone (signoff/core.toml)
+#   make layout-png  docs/img/layout.png, a picture of the drawn core
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -16,7 +18,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 75.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd plots corners mc clean
+.PHONY: all typ test gmid trim cosim cal-pd plots corners mc core layout-png clean
 
 all: gmid cosim
 
@@ -62,6 +64,16 @@ mc: cosim
 # Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
 plots:
 	python3 scripts/plots.py
+
+# The drawn splitter core: its GDS (never committed) and its own sign-off.
+build/gds/splitter.gds: layout/splitter.py
+	python3 layout/splitter.py $@
+
+core: build/gds/splitter.gds
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
+
+layout-png: build/gds/splitter.gds layout/png.py
+	python3 layout/png.py build/gds/splitter.gds docs/img/layout.png
 
 test: all
 	@status=0; for config in $(CONFIGS); do \

@@ -1,10 +1,18 @@
-* trim_res: 5-bit binary trim resistor of the master bias (architecture.md, Budgets: Trim range).
+* trim_res: 5-bit binary trim resistor of the master bias (architecture.md, Budgets: Trim range and
+* Trim quantization; design-review R13, R16).
 * The master sets I_m = U_T ln(M) / R (Delbrueck and van Schaik, "Bias Current Generators with Wide
 * Dynamic Range", sec. 2.1, eq. 1), so R is the trim: code up = R up = I_m down = ramp slope down.
-* R = a fixed base string of 26 units from VR, then segments of 16, 8, 4, 2 and 1 units toward VSS.
-* Every unit u is one res_high_po instance of the same size (w=5.73 l=3.83: 325 ohm/sq body over
-* (l+0.247)/w = 0.71 sq + 346 ohm*um head / 5.89 um: 0.231 + 0.059 = 0.29 kohm; the wide body
-* holds the head (contact) share to a fifth).
+* R = a fixed base string of 23 units from VR, then segments of 16, 8, 4, 2 and 1 units, then a
+* half-unit segment, toward VSS: R = (23 + code + 1/2) u with SRCH low, (23 + code) u with SRCH high.
+* Every unit u is one res_high_po instance of the same size (w=5.73 l=4.16: 325 ohm/sq body over
+* (l+0.247)/w = 0.77 sq + 346 ohm*um head / 5.89 um: 0.250 + 0.059 = 0.31 kohm, 308 ohm in ngspice
+* at tt; the wide body holds the head (contact) share to a fifth).
+* Range: the cal bench put the target (the R whose verify slope is 0.1 V/us) at 26.75, 37.3 and
+* 55.7 units of the first cut's 290 ohm at ss, tt and ff: 2.08:1, 29 codes of 31. The unit went up
+* 6.4% (l 3.83 -> 4.16) and the base down from 26 to 23 units, so the same targets sit at 25.1, 35.1
+* and 52.3 units of 308 ohm: codes ~2 (ss), ~12 (tt), ~29 (ff) with SRCH's half unit, which leaves
+* about two codes (8% of slope) below the ss code and two (4.5%) above the ff code for mismatch.
+* The worst step is then the ss one, u / 25 u = 4.0% (+-2.0% after the centred search).
 * Each segment has an nfet_01v8 switch across it, driven by an inverter of its bit: bit high = switch
 * off = segment in. Design-review R13: the switch of the segment of weight w is made of 16/w parallel
 * unit switches, so its R_on is w * R_on(unit) / 16, proportional to the weight (R_on <= u/20 at the
@@ -13,74 +21,72 @@
 * Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), SRCH (high during the search:
 * the half-unit segment shorted), VDD (the inverters' supply).
 .subckt trim_res VR VSS B4 B3 B2 B1 B0 SRCH VDD
-* Base string: 26 units (sets code 0 at R(ss target)/1.04, architecture.md Trim range).
-XR0 VR nb1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR1 nb1 nb2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR2 nb2 nb3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR3 nb3 nb4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR4 nb4 nb5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR5 nb5 nb6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR6 nb6 nb7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR7 nb7 nb8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR8 nb8 nb9 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR9 nb9 nb10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR10 nb10 nb11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR11 nb11 nb12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR12 nb12 nb13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR13 nb13 nb14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR14 nb14 nb15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR15 nb15 nb16 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR16 nb16 nb17 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR17 nb17 nb18 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR18 nb18 nb19 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR19 nb19 nb20 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR20 nb20 nb21 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR21 nb21 nb22 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR22 nb22 nb23 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR23 nb23 nb24 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR24 nb24 nb25 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR25 nb25 s16 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+* Base string: 23 units from VR (with the unit and the 31 binary units below it, the calibrated
+* code sits near 2 at ss, 12 at tt and 29 at ff: about two codes spare at each end, see the header).
+XR0 VR nb1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR1 nb1 nb2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR2 nb2 nb3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR3 nb3 nb4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR4 nb4 nb5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR5 nb5 nb6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR6 nb6 nb7 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR7 nb7 nb8 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR8 nb8 nb9 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR9 nb9 nb10 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR10 nb10 nb11 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR11 nb11 nb12 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR12 nb12 nb13 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR13 nb13 nb14 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR14 nb14 nb15 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR15 nb15 nb16 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR16 nb16 nb17 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR17 nb17 nb18 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR18 nb18 nb19 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR19 nb19 nb20 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR20 nb20 nb21 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR21 nb21 nb22 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR22 nb22 s16 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Segment of 16 unit(s) between s16 and s8, bit B4.
-XR26 s16 s16_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR27 s16_1 s16_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR28 s16_2 s16_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR29 s16_3 s16_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR30 s16_4 s16_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR31 s16_5 s16_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR32 s16_6 s16_7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR33 s16_7 s16_8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR34 s16_8 s16_9 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR35 s16_9 s16_10 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR36 s16_10 s16_11 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR37 s16_11 s16_12 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR38 s16_12 s16_13 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR39 s16_13 s16_14 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR40 s16_14 s16_15 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR41 s16_15 s8 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR23 s16 s16_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR24 s16_1 s16_2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR25 s16_2 s16_3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR26 s16_3 s16_4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR27 s16_4 s16_5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR28 s16_5 s16_6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR29 s16_6 s16_7 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR30 s16_7 s16_8 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR31 s16_8 s16_9 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR32 s16_9 s16_10 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR33 s16_10 s16_11 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR34 s16_11 s16_12 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR35 s16_12 s16_13 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR36 s16_13 s16_14 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR37 s16_14 s16_15 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR38 s16_15 s8 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Segment of 8 unit(s) between s8 and s4, bit B3.
-XR42 s8 s8_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR43 s8_1 s8_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR44 s8_2 s8_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR45 s8_3 s8_4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR46 s8_4 s8_5 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR47 s8_5 s8_6 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR48 s8_6 s8_7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR49 s8_7 s4 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR39 s8 s8_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR40 s8_1 s8_2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR41 s8_2 s8_3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR42 s8_3 s8_4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR43 s8_4 s8_5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR44 s8_5 s8_6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR45 s8_6 s8_7 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR46 s8_7 s4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Segment of 4 unit(s) between s4 and s2, bit B2.
-XR50 s4 s4_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR51 s4_1 s4_2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR52 s4_2 s4_3 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR53 s4_3 s2 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR47 s4 s4_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR48 s4_1 s4_2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR49 s4_2 s4_3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR50 s4_3 s2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Segment of 2 unit(s) between s2 and s1, bit B1.
-XR54 s2 s2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XR55 s2_1 s1 VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR51 s2 s2_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XR52 s2_1 s1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Segment of 1 unit(s) between s1 and sh, bit B0.
-XR56 s1 sh VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XR53 s1 sh VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Half-unit segment between sh and VSS (two units in parallel), shorted while SRCH is high: during
 * the search R is half an LSB lower at every code, so the search decides on the slope half a step
 * above the verify ramp's, which centres the final error in the step (design-review R16).
-XRH0 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
-XRH1 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
+XRH0 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRH1 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Switch of bit B4 (weight 16): 1 unit switch(es) in parallel, R_on = 16/16 of a unit's.
 * Unit switch w=15 l=0.5: R_on ~ 130 ohm at V_GS = VDD (tt), so ~8 ohm per unit of weight = u/36.
 XS4_0 s16 gb4 s8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58

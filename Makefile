@@ -3,18 +3,23 @@
 #                through d_cosim and Verilator), every tap loaded; prints slope error, code, cycles, supply current
 #   make test    builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending
 #   make gmid    gm/ID tables of the kit devices (build/gmid)
-#   make trim    all-code DC sweep of master and trim resistor at tt: the 32 currents, smallest and largest step
-#   make cal-pd  the cal bench at tt with a PD pulse in the middle of the search (design-review R7)
+#   make trim    all-code DC sweep of master and trim resistor, SRCH low and high, at tt, ss, ff: the 32
+#                currents, smallest and largest step, the half step (the search's delta), the ideal search's code
+#   make cal-pd  the cal bench at tt with a PD pulse during the search's first ramp (design-review R7)
+#   make cal-mc  the cal bench at ss and ff, 10 mismatch samples each, seed 1: each sample's code and slope (R16)
+#   make cal-slow  the cal bench at ff with a 1 ms supply ramp: its code and slope (design-review R21)
 #   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
-# The PD pulse of make cal-pd: 0.8 us between two clock edges during the MSB ramp (RST_N is released
-# at trel = 59.5 us at tt; the MSB ramp runs from its release at 73 us to its strobe at 81 us).
-CAL_PD_AT ?= 75.1u
+# The PD pulse of make cal-pd: 0.8 us between two clock edges during the first ramp, B4's trial (RST_N
+# is released at trel = 59.5 us at tt and ff, 60.5 us at ss; the first ramp runs from its release at
+# 66 us (67 us at ss) to its strobe at 74 us (75 us)). The search restarts on the 50th rising edge
+# after PD falls (118 us) and ends 90 edges later; textra lengthens the run by that much.
+CAL_PD_AT ?= 68.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd plots clean
+.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots clean
 
 all: gmid cosim
 
@@ -33,9 +38,12 @@ typ: cosim
 	@grep -E '^(slope_err_pct|untrimmed_err_pct|code|cycles|idd_ua|tap3_err_pct|tap3_settle_pct) = ' build/typ/spec/cal/tt/run.log
 
 trim:
-	$(SIGNOFF) sim signoff/gwadder.toml trim_sweep --corner tt --out build/trim
-	@echo "--- make trim: all 32 codes at tt (build/trim/spec/trim_sweep/tt/run.log):"
-	@grep -E '^(im[0-9]+_ua|step_min_lsb|step_max_lsb|itarget_ua|code_target) = ' build/trim/spec/trim_sweep/tt/run.log
+	$(SIGNOFF) sim signoff/gwadder.toml trim_sweep --corner tt,ss,ff -j 3 --out build/trim
+	@for corner in tt ss ff; do \
+	  echo "--- make trim: all 32 codes at $$corner (build/trim/spec/trim_sweep/$$corner/run.log):"; \
+	  grep -E '^(im[0-9]+_ua|step_min_lsb|step_max_lsb|half_min_lsb|half_max_lsb|itarget_ua|code_target|code_search|err_search_pct|spare_low|spare_high) = ' \
+	    build/trim/spec/trim_sweep/$$corner/run.log; \
+	done
 
 cal-pd: cosim
 	$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/cal_pd \
@@ -43,6 +51,21 @@ cal-pd: cosim
 	@echo "--- make cal-pd: the search restarts after PD; its code must equal make typ's (cal_cycles and"
 	@echo "    tap3_settle count the aborted ramps here and are not judged by this run):"
 	@grep -E '^(slope_err_pct|code|cycles) = ' build/cal_pd/spec/cal/*/run.log
+
+# Mismatch: cal's rows have no samples of their own, so --samples adds one nameless row of 10 samples
+# (seeds 10001..10010 with --seed 1) beside the plain run; each sample's figures are in its run.log.
+cal-mc: cosim
+	$(SIGNOFF) sim signoff/gwadder.toml cal --corner ss,ff --samples 10 --seed 1 -j 3 --out build/cal_mc || true
+	@echo "--- make cal-mc: code and trimmed slope of each sample (build/cal_mc/spec/cal/*/run.log):"
+	@for log in build/cal_mc/spec/cal/*/run.log; do \
+	  echo "$$log: $$(grep -E '^(code|slope_err_pct|untrimmed_err_pct) = ' $$log | tr '\n' ' ')"; \
+	done
+
+# Slow supply (design-review R21): VDD ramps over 1 ms, RST_N released 50 us after it reaches 1.62 V.
+cal-slow: cosim
+	$(SIGNOFF) sim signoff/gwadder.toml cal --corner ff --at tramp=1m --out build/cal_slow || true
+	@echo "--- make cal-slow: code and slope with a 1 ms supply ramp at ff (compare make typ's at ff):"
+	@grep -E '^(slope_err_pct|code|cycles|tap3_settle_pct) = ' build/cal_slow/spec/cal/*/run.log
 
 # Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
 plots:

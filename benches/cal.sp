@@ -1,21 +1,28 @@
 * Gwadder calibration: the whole generator in transistors, every tap loaded by its next stage, and the
 * trim search (rtl/trim_sar.sv) running inside ngspice through d_cosim (Verilator). The supply ramps
-* 0 -> vdd in 10 us; RST_N is released 50 us after VDD reaches 1.62 V (architecture.md, Operation,
-* integration rule; design-review R6), half a period after a clock edge; the clock is 1 MHz with rising
-* edges on whole microseconds. Prints (architecture.md, Benches):
-*   untrimmed_err_pct  slope of the first (plain) ramp, 0.1 -> 0.5 V (at ss the untrimmed ramp stops
-*                      near 0.66 V), against 0.1 V/us
-*   slope_err_pct      slope of the verify ramp (the last release of RST before DONE), same measure
+* 0 -> vdd in tramp; RST_N is released 50 us after VDD reaches 1.62 V (t0 = tramp min(1, 1.62/vdd);
+* architecture.md, Operation, integration rule; design-review R6, R21), half a period after a clock
+* edge; the clock is 1 MHz with rising edges on whole microseconds. The search (rtl/trim_sar.sv):
+* six ramps of 15 cycles from the first edge after RST_N (RST high 6 cycles, ramp 8, decision 1):
+* B4..B0 with SRCH high, then the verify ramp with SRCH low; DONE on edge 91. Prints
+* (architecture.md, Benches):
+*   untrimmed_err_pct  slope of the first ramp (B4's trial, code 10000, SRCH high: half an LSB fast),
+*                      0.1 -> 0.5 V (at ss the untrimmed ramp stops near 0.66 V), against 0.1 V/us
+*   slope_err_pct      slope of the verify ramp (the last release of RST before DONE), 0.1 -> 0.7 V
 *   cycles             rising clock edges from RST_N's release to DONE; code, the final code
-*   idd_ua             mean supply current over 10 us after DONE (the next stages have their own supply)
-*   tap3_err_pct       tap 3's current after DONE against C * 0.1 V/us, C the ramp's MIM capacitor
-*   tapK_ua            each tap's current after DONE, for the datasheet (taps 10-12 are still settling
-*                      here: their bias lines take hundreds of us; the taps bench gives them in DC)
-*   tap3_settle_pct    worst slope error, over the search and verify ramps (2 to 7), that tap 3's settling
-*                      after a code step
-*                      causes: its charge over the ramp against its value at the strobe times 8 us (second
-*                      review, case 1); the ramp's copy shares tap 3's gate, and tap 3's output device is a
-*                      diode, so VRAMP does not enter
+*   idd_ua             mean supply current over tread to tread + 10 us after DONE (the next stages
+*                      have their own supply)
+*   tap3_err_pct       tap 3's current (its output device) over the same window against C * 0.1 V/us,
+*                      C the ramp's MIM capacitor. The last code step and SRCH edge are at the verify
+*                      ramp's start, 15 us before DONE; with tread = 20 us the window opens 35 us after
+*                      them, 12 time constants of a 50 pF column line with its bypass capacitor (~3 us)
+*   tapK_ua            each tap's current over the same window, for the datasheet (taps 10-12 are still
+*                      settling here: their bias lines take hundreds of us; the taps bench gives them in DC)
+*   tap3_settle_pct    worst slope error, over the six ramps (search and verify), that the settling of
+*                      the ramp's copy after a code step or an SRCH edge causes: the copy's charge over
+*                      the ramp against its value at the strobe times 8 us (second review, case 1).
+*                      The copy is the ramp's own diode XRO (design-review R15), whose current XMR
+*                      copies into the MIM, so VRAMP does not enter
 * Nothing is printed unless the master runs (I_m >= 5 uA) at the end.
 .include fixture.sp
 
@@ -23,7 +30,8 @@
 .param t0={tramp*min(1, 1.62/vdd)}
 .param trel={ceil((t0 + 50u) / 1u) * 1u + 0.5u}
 .param textra=0
-.param tstop={textra + trel + 112u}
+.param tread=20u
+.param tstop={textra + trel + 91u + tread + 11u}
 * A PD pulse of width wpd at tpd (make cal-pd, design-review R7, second review case 3): none here;
 * textra lengthens the run for the restart that such a pulse causes.
 .param tpd=1
@@ -35,6 +43,7 @@ vref vref 0 0.8
 vclk clka 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 vrstn rstna 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 vtrel treln 0 {trel}
+vtread treadn 0 {tread}
 
 * The trim logic: rtl/trim_cosim.v built by scripts/build_cosim.sh.
 aadc [clka rstna pd cmp] [dclk drstn dpd dcmp] adcb
@@ -47,7 +56,7 @@ adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 rst en src
 .tran 20n {tstop}
 
 .control
-save vdd done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdut.xtrim.xr0.rbody[i]
+save vdd treadn done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdut.xtrim.xr0.rbody[i]
 + @m.xdut.xramp.xro.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout1.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout2.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout4.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -111,9 +120,9 @@ if im[n] > 5e-6
         end
       end
     end
-    * After DONE: supply current and taps, averaged over 10 us.
-    let ta = tdone + 1u
-    let tb = tdone + 11u
+    * After DONE, once tap 3 has settled: supply current and taps, averaged over 10 us.
+    let ta = tdone + v(treadn)[0]
+    let tb = ta + 10u
     let iddm = 1
     meas tran iddm avg i(vvdd) from=$&ta to=$&tb
     if iddm < 0
@@ -136,12 +145,12 @@ if im[n] > 5e-6
         echo tap$tap$ua = $&itap_ua
       end
     end
-    * Settling after each code step (second review, case 1): over each ramp, the charge that tap 3's
-    * current delivers against what its value at the strobe would deliver in the same 8 us. The ramp's
-    * copy shares tap 3's gate, so this is the slope error that an unsettled tap 3 causes.
+    * Settling after each code step or SRCH edge (second review, case 1): over each of the six ramps,
+    * the charge that the ramp's copy delivers against what its value at the strobe would deliver in
+    * the same 8 us: the slope error that an unsettled master, tap 3 or copy causes.
     let icopy = abs(@m.xdut.xramp.xro.msky130_fd_pr__pfet_01v8_lvt[id])
     let settle = 0
-    foreach ramp 2 3 4 5 6 7
+    foreach ramp 1 2 3 4 5 6
       let tf = -1
       let ib = -1
       let qr = -1

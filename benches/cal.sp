@@ -13,9 +13,13 @@
 *   idd_ua             mean supply current over tread to tread + 10 us after DONE (the next stages
 *                      have their own supply)
 *   tap3_err_pct       tap 3's current (its output device) over the same window against C * 0.1 V/us,
-*                      C the ramp's MIM capacitor. The last code step and SRCH edge are at the verify
-*                      ramp's start, 15 us before DONE; with tread = 20 us the window opens 35 us after
-*                      them, 12 time constants of a 50 pF column line with its bypass capacitor (~3 us)
+*                      C the ramp's MIM capacitor. Read late (tread = 30 us after DONE): the last code
+*                      step and SRCH edge are 15 us before DONE, and ~6 us after DONE, when EN's fall
+*                      has starved the ramp cell's copy of readout T3, that copy's gate charge pulls T3
+*                      down: tap 3 dips 2.6% (2 pF line, tt) and is back within 0.1% 9 us after DONE;
+*                      with 68 pF from VBP3 to VDD (a 50 pF line and its bypass) the dip is 0.7% and
+*                      tap 3 is within 0.1% from 17 us and 0.01% from 28 us after DONE (time constant
+*                      ~5 us). A larger bypass needs a larger tread (--at tread=...)
 *   tapK_ua            each tap's current over the same window, for the datasheet (taps 10-12 are still
 *                      settling here: their bias lines take hundreds of us; the taps bench gives them in DC)
 *   tap3_settle_pct    worst slope error, over the six ramps (search and verify), that the settling of
@@ -30,7 +34,7 @@
 .param t0={tramp*min(1, 1.62/vdd)}
 .param trel={ceil((t0 + 50u) / 1u) * 1u + 0.5u}
 .param textra=0
-.param tread=20u
+.param tread=30u
 .param tstop={textra + trel + 91u + tread + 11u}
 * A PD pulse of width wpd at tpd (make cal-pd, design-review R7, second review case 3): none here;
 * textra lengthens the run for the restart that such a pulse causes.

@@ -41,7 +41,7 @@ trim:
 	$(SIGNOFF) sim signoff/gwadder.toml trim_sweep --corner tt,ss,ff -j 3 --out build/trim
 	@for corner in tt ss ff; do \
 	  echo "--- make trim: all 32 codes at $$corner (build/trim/spec/trim_sweep/$$corner/run.log):"; \
-	  grep -E '^(im[0-9]+_ua|step_min_lsb|step_max_lsb|half_min_lsb|half_max_lsb|itarget_ua|code_target|code_search|err_search_pct|spare_low|spare_high) = ' \
+	  grep -E '^(im[0-9]+_ua|step_min_lsb|step_max_lsb|half_min_lsb|half_max_lsb|half_ratio_min|half_ratio_max|itarget_ua|code_target|code_search|err_search_pct|spare_low|spare_high) = ' \
 	    build/trim/spec/trim_sweep/$$corner/run.log; \
 	done
 

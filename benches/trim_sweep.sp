@@ -8,7 +8,10 @@ Gwadder trim_sweep: master bias current at all 32 trim codes, SRCH low and high 
 *   im0_ua .. im31_ua      I_m (XR0's current) at each code, SRCH low (the verify ramp's and DONE's R)
 *   step_min_lsb, step_max_lsb  smallest and largest code step, SRCH low (a repeated code gives ~0)
 *   half_min_lsb, half_max_lsb  smallest and largest half step, 1/I(c, SRCH low) - 1/I(c, SRCH high),
-*                          over the 32 codes (0.5 is exact: delta is half of every step)
+*                          over the 32 codes, in mean LSB
+*   half_ratio_min, half_ratio_max  the half step at each code over that code's own step (the mean of
+*                          the steps on either side; one step at codes 0 and 31): 0.5 when delta is
+*                          exactly half of every binary step
 *   itarget_ua             the corner's target I_m = 8 C 0.1 V/us (slope = I_3/C = I_m/(8C),
 *                          architecture.md Slope), C from an equal cap_mim_m3_1 instance (xcref,
 *                          79.06 um square, 12.5 pF nominal), so the target follows the corner's MIM
@@ -91,6 +94,16 @@ if vecmin(im) >= 5e-6 & vecmin(imh) >= 5e-6
   let halves = (inv - invh) / mean_step
   let step_min_lsb = vecmin(steps)
   let step_max_lsb = vecmax(steps)
+  let ratios = vector(32)
+  let ratios[0] = halves[0] / steps[0]
+  let ratios[31] = halves[31] / steps[30]
+  let k = 1
+  while k < 31
+    let ratios[k] = 2 * halves[k] / (steps[k-1] + steps[k])
+    let k = k + 1
+  end
+  let half_ratio_min = vecmin(ratios)
+  let half_ratio_max = vecmax(ratios)
   let half_min_lsb = vecmin(halves)
   let half_max_lsb = vecmax(halves)
   let itarget = 8 * $crefv * 1e5
@@ -122,6 +135,8 @@ if vecmin(im) >= 5e-6 & vecmin(imh) >= 5e-6
   echo "step_max_lsb = $&step_max_lsb"
   echo "half_min_lsb = $&half_min_lsb"
   echo "half_max_lsb = $&half_max_lsb"
+  echo "half_ratio_min = $&half_ratio_min"
+  echo "half_ratio_max = $&half_ratio_max"
   echo "itarget_ua = $&itarget_ua"
   echo "code_target = $&code_target"
   echo "code_search = $&code_search"

@@ -10,8 +10,9 @@
 * Range: the cal bench put the target (the R whose verify slope is 0.1 V/us) at 26.75, 37.3 and
 * 55.7 units of the first cut's 290 ohm at ss, tt and ff: 2.08:1, 29 codes of 31. The unit went up
 * 6.4% (l 3.83 -> 4.16) and the base down from 26 to 23 units, so the same targets sit at 25.1, 35.1
-* and 52.3 units of 308 ohm: codes ~2 (ss), ~12 (tt), ~29 (ff) with SRCH's half unit, which leaves
-* about two codes (8% of slope) below the ss code and two (4.5%) above the ff code for mismatch.
+* and 52.3 units of 308 ohm: codes 2 (ss), 12 (tt), 29 (ff) in cal with SRCH's half unit, which
+* leaves 2.2 codes (8.6% of slope) below the ss target and 2.7 codes (5.2%) above the ff one for
+* mismatch (a code's window reaches half a code beyond it).
 * The worst step is then the ss one, u / 25 u = 4.0% (+-2.0% after the centred search).
 * Each segment has an nfet_01v8 switch across it, driven by an inverter of its bit: bit high = switch
 * off = segment in. Design-review R13: the switch of the segment of weight w is made of 16/w parallel
@@ -88,7 +89,7 @@ XR53 s1 sh VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 XRH0 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 XRH1 sh VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
 * Switch of bit B4 (weight 16): 1 unit switch(es) in parallel, R_on = 16/16 of a unit's.
-* Unit switch w=15 l=0.5: R_on ~ 130 ohm at V_GS = VDD (tt), so ~8 ohm per unit of weight = u/36.
+* Unit switch w=15 l=0.5: R_on ~ 130 ohm at V_GS = VDD (tt), so ~8 ohm per unit of weight = u/38.
 XS4_0 s16 gb4 s8 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 * Switch of bit B3 (weight 8): 2 unit switch(es) in parallel, R_on = 8/16 of a unit's.
 XS3_0 s8 gb3 s4 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58

@@ -4,6 +4,8 @@
 .include ../cells/trim_res.spice
 .include ../cells/splitter.spice
 .include ../cells/outcell.spice
+.include ../cells/outcell_mid.spice
+.include ../cells/outcell_low.spice
 .include ../cells/ramp.spice
 .include ../cells/comparator.spice
 
@@ -17,18 +19,21 @@ xmaster VDD VSS PD VR VN vk vpg vpg iout VCP master
 xtrim VR VSS B4 B3 B2 B1 B0 SRCH VDD trim_res
 * Splitter: common gate VG at VSS (architecture.md, Headroom).
 xsplit VDD VSS iout VSS t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 splitter
+* Output cells (design-review R14): a column copies each tap's output device, whose type and size
+* follow the tap current: outcell (pfet_01v8_lvt W 100 x L 20) on taps 1-3, outcell_mid
+* (pfet_01v8_lvt W 20 x L 20) on taps 4-6, outcell_low (pfet_01v8 W 100 x L 4) on taps 7-12.
 xout1 VDD VSS t1 VBP1 outcell
 xout2 VDD VSS t2 VBP2 outcell
 xout3 VDD VSS t3 VBP3 outcell
-xout4 VDD VSS t4 VBP4 outcell
-xout5 VDD VSS t5 VBP5 outcell
-xout6 VDD VSS t6 VBP6 outcell
-xout7 VDD VSS t7 VBP7 outcell
-xout8 VDD VSS t8 VBP8 outcell
-xout9 VDD VSS t9 VBP9 outcell
-xout10 VDD VSS t10 VBP10 outcell
-xout11 VDD VSS t11 VBP11 outcell
-xout12 VDD VSS t12 VBP12 outcell
+xout4 VDD VSS t4 VBP4 outcell_mid
+xout5 VDD VSS t5 VBP5 outcell_mid
+xout6 VDD VSS t6 VBP6 outcell_mid
+xout7 VDD VSS t7 VBP7 outcell_low
+xout8 VDD VSS t8 VBP8 outcell_low
+xout9 VDD VSS t9 VBP9 outcell_low
+xout10 VDD VSS t10 VBP10 outcell_low
+xout11 VDD VSS t11 VBP11 outcell_low
+xout12 VDD VSS t12 VBP12 outcell_low
 * Calibration ramp: its own copy of tap 3's readout t3, never the column line VBP3 (design-review R15).
 xramp VDD VSS t3 VCP RST EN vramp ramp
 xcomp VDD VSS vramp VREF CLKC CMP comparator

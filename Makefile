@@ -25,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean
 
-all: gmid cosim
+all: gmid cosim build/gds/splitter.gds
 
 gmid: build/gmid/.done
 build/gmid/.done: gmid/sweep.py

@@ -20,8 +20,9 @@
 *                      with 68 pF from VBP3 to VDD (a 50 pF line and its bypass) the dip is 0.7% and
 *                      tap 3 is within 0.1% from 17 us and 0.01% from 28 us after DONE (time constant
 *                      ~5 us). A larger bypass needs a larger tread (--at tread=...)
-*   tapK_ua            each tap's current over the same window, for the datasheet (taps 10-12 are still
-*                      settling here: their bias lines take hundreds of us; the taps bench gives them in DC)
+*   tapK_ua            taps 1-6's currents over the same window, for the datasheet. Taps 7-12 are still
+*                      slewing their bypass and line here at their own few nA (up to ms: startup's
+*                      taps_ready_us); the taps bench gives them at DC
 *   tap3_settle_pct    worst slope error, over the six ramps (search and verify), that the settling of
 *                      the ramp's copy after a code step or an SRCH edge causes: the copy's charge over
 *                      the ramp against its value at the strobe times 8 us (second review, case 1).
@@ -65,9 +66,6 @@ save vdd treadn done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdu
 + @m.xdut.xout1.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout2.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout4.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout5.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout6.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xout7.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout8.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout10.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xout11.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout12.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 run
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
@@ -141,7 +139,7 @@ if im[n] > 5e-6
       echo "tap3_err_pct = $&tap3_err_pct"
     end
     set ua = "_ua"
-    foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
+    foreach tap 1 2 3 4 5 6
       let itap = 0
       meas tran itap avg @m.xdut.xout{$tap}.xmo.msky130_fd_pr__pfet_01v8_lvt[id] from=$&ta to=$&tb
       if abs(itap) > 0

@@ -1,33 +1,32 @@
-Gwadder ramp cell alone: slope, delta, pedestal and copy ratio with ideal bias drives
-* VBP3 comes from a diode-connected pfet_01v8_lvt of the copy's size (W 100 x L 20, as outcell's
-* XMO) fed by 1.25 uA; T9 from a diode-connected nfet of the readout's size (splitter XRO9, W 30 x L 6)
-* fed by I_3/64; VCP = vdd - vcpdrop. Sequence: EN rises at 2 us with RST high (four cycles, as the
-* logic holds it), plain ramp from 6 us to 15 us, RST 15-19 us with SRCH rising at 15 us, then a
-* 16 us ramp with SRCH high, long enough to show where the cascode leaves saturation.
-* Prints: slope_vus (plain, 0.1 to 0.7 V), delta_pct (slope increase with SRCH), pedestal_mv
-* (the plain ramp's line extrapolated to the release of RST), copy_ratio (copy current over the
-* reference, at VRAMP = 0.4 V), vramp_sat_v (VRAMP where the copy current has fallen 0.5% below its
-* value at 0.4 V), idd_off_na (supply current of the cell with EN low, before EN rises).
+Gwadder ramp cell alone: slope, pedestal and copy ratio with an ideal tap-3 readout
+* T3 comes from a diode-connected nfet_01v8 of the splitter's readout size (XRO3, W 30 x L 6) fed by
+* iref = 1.25 uA, as the splitter's tap 3 gives it; VCP = vdd - vcpdrop, vcpdrop 0.9 V as the master
+* makes it (cells/master.spice, MPCP). Sequence: EN rises at 2 us with RST high (four cycles, as the
+* logic holds it), a ramp from 6 us to 15 us, RST 15-19 us, then a 16 us ramp, long enough to show
+* where the copy's cascode leaves saturation.
+* Prints: slope_vus (first ramp, 0.1 to 0.7 V), slope2_vus (second ramp), pedestal_mv (the first
+* ramp's line extrapolated to the release of RST), copy_ratio (the copy XMR's current over iref, at
+* VRAMP = 0.4 V: the cell's whole chain from T3), vramp_sat_v (VRAMP where the copy current has
+* fallen 0.5% below its value at 0.4 V on the second ramp), idd_off_na (the cell's supply current
+* with EN low, before EN rises).
 * OUT is loaded by the comparator, as in the top (its gate is part of the ramp's capacitance);
 * comp_idd_na is the comparator's supply current with its clock stopped low (after one strobe).
 .include ../cells/ramp.spice
 .include ../cells/comparator.spice
 
 .param iref = 1.25u
-.param vcpdrop = 0.75
+.param vcpdrop = 0.9
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
-* ideal drives: tap 3's output device and tap 9's readout
-iref vbp3 0 {iref}
-xmref vbp3 vbp3 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
-i9 vddr t9 {iref/64}
-xmr9 t9 t9 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* ideal drive: tap 3's readout
+vi3 vddr t3a 0
+i3 t3a t3 {iref}
+xmr3 t3 t3 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
 vcp vcp 0 {vdd - vcpdrop}
 ven en 0 pwl(0 0 2u 0 2.001u {vdd})
 vrst rst 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 15u 0 15.001u {vdd} 19u {vdd} 19.001u 0)
-vsrch srch 0 pwl(0 0 15u 0 15.001u {vdd})
 
-xdut vdd 0 vbp3 t9 vcp rst en srch out ramp
+xdut vdd 0 t3 vcp rst en out ramp
 * OUT's load in the top: the comparator's INP, its clock held low (as between strobes)
 xcomp vddc 0 out vref clkc cmp comparator
 * one strobe at 0.2 us sets its SR latch, then the clock stays low
@@ -37,10 +36,10 @@ vref vref 0 0.8
 
 .control
 set num_threads=1
-save v(out) i(vdd) i(vddc) @m.xdut.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xmref.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) i(vdd) i(vddc) i(vi3) @m.xdut.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 35u 0 5n
 let icopy = abs(@m.xdut.xmr.msky130_fd_pr__pfet_01v8_lvt[id])
-let irefd = abs(@m.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
+let irefd = abs(i(vi3))
 let ok = 1
 * every measure starts from a sentinel, so that a failed one cannot leave an old value
 let t1 = -1
@@ -68,8 +67,7 @@ if t1 > 6u
     if s1 > 19u
       if s7 > s1
         let slope2 = 0.6 / (s7 - s1) / 1e6
-        let dpct = 100 * (slope2 / slope - 1)
-        echo "delta_pct = $&dpct"
+        echo "slope2_vus = $&slope2"
       end
     end
   end

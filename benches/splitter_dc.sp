@@ -7,6 +7,7 @@
 * renumbers them, so run this bench with --schematic).
 * Prints, at iin (default 10 uA):
 *   err1_pct .. err12_pct  I_k / (I_IN / 2^k) - 1, in %, I_k = drain current of tap k's XMO
+*                          (pfet_01v8_lvt on taps 1-6, pfet_01v8 on taps 7-12)
 *   worst_err_pct          the largest |errk_pct|
 *   nextstage_worst_pct    the same with the next stage's current (drain at VDD/2), for the datasheet
 *   headroom_mv            the worst Vds - Vdsat over the splitter's 128 units, readouts, copies,
@@ -16,6 +17,8 @@
 * err12_pct_i7 (and _i12).
 .include ../cells/splitter.spice
 .include ../cells/outcell.spice
+.include ../cells/outcell_mid.spice
+.include ../cells/outcell_low.spice
 .include loads.sp
 
 .param iin=10u
@@ -26,18 +29,19 @@ iin vdd inm {iin}
 vmin inm in 0
 
 xsplit vdd 0 in 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 splitter
+* Output cells as in top/gwadder.spice: outcell on taps 1-3, outcell_mid on 4-6, outcell_low on 7-12.
 xout1 vdd 0 t1 vbp1 outcell
 xout2 vdd 0 t2 vbp2 outcell
 xout3 vdd 0 t3 vbp3 outcell
-xout4 vdd 0 t4 vbp4 outcell
-xout5 vdd 0 t5 vbp5 outcell
-xout6 vdd 0 t6 vbp6 outcell
-xout7 vdd 0 t7 vbp7 outcell
-xout8 vdd 0 t8 vbp8 outcell
-xout9 vdd 0 t9 vbp9 outcell
-xout10 vdd 0 t10 vbp10 outcell
-xout11 vdd 0 t11 vbp11 outcell
-xout12 vdd 0 t12 vbp12 outcell
+xout4 vdd 0 t4 vbp4 outcell_mid
+xout5 vdd 0 t5 vbp5 outcell_mid
+xout6 vdd 0 t6 vbp6 outcell_mid
+xout7 vdd 0 t7 vbp7 outcell_low
+xout8 vdd 0 t8 vbp8 outcell_low
+xout9 vdd 0 t9 vbp9 outcell_low
+xout10 vdd 0 t10 vbp10 outcell_low
+xout11 vdd 0 t11 vbp11 outcell_low
+xout12 vdd 0 t12 vbp12 outcell_low
 
 * Next stages on a separate supply, drains at VDD/2.
 vddl vddl 0 {vdd}
@@ -45,15 +49,15 @@ vhalf vhalf 0 {vdd/2}
 xload1 vddl 0 vbp1 vhalf nextstage
 xload2 vddl 0 vbp2 vhalf nextstage
 xload3 vddl 0 vbp3 vhalf nextstage
-xload4 vddl 0 vbp4 vhalf nextstage
-xload5 vddl 0 vbp5 vhalf nextstage
-xload6 vddl 0 vbp6 vhalf nextstage
-xload7 vddl 0 vbp7 vhalf nextstage
-xload8 vddl 0 vbp8 vhalf nextstage
-xload9 vddl 0 vbp9 vhalf nextstage
-xload10 vddl 0 vbp10 vhalf nextstage
-xload11 vddl 0 vbp11 vhalf nextstage
-xload12 vddl 0 vbp12 vhalf nextstage
+xload4 vddl 0 vbp4 vhalf nextstage_mid
+xload5 vddl 0 vbp5 vhalf nextstage_mid
+xload6 vddl 0 vbp6 vhalf nextstage_mid
+xload7 vddl 0 vbp7 vhalf nextstage_low
+xload8 vddl 0 vbp8 vhalf nextstage_low
+xload9 vddl 0 vbp9 vhalf nextstage_low
+xload10 vddl 0 vbp10 vhalf nextstage_low
+xload11 vddl 0 vbp11 vhalf nextstage_low
+xload12 vddl 0 vbp12 vhalf nextstage_low
 
 .control
 * Three operating points: the default iin (names without a suffix), then 7 uA and 12 uA (_i7, _i12).
@@ -76,8 +80,12 @@ foreach run 0 7 12
   let nsworst = 0
   let err12 = 0
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+    set mo = pfet_01v8_lvt
+    if $k > 6
+      set mo = pfet_01v8
+    end
     let ideal = iinv / 2^$k
-    let ik = abs(@m.xout{$k}.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+    let ik = abs(@m.xout{$k}.xmo.msky130_fd_pr__{$mo}[id])
     let ink = abs(i(v.xload{$k}.vns))
     let errk = 100 * (ik / ideal - 1)
     let nsk = 100 * (ink / ideal - 1)
@@ -95,19 +103,25 @@ foreach run 0 7 12
 * Headroom: Vds - Vdsat of every device that must stay saturated (diodes included).
   let hr = 10
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+    set mo = pfet_01v8_lvt
+    set mk = nfet_01v8_lvt
+    if $k > 6
+      set mo = pfet_01v8
+      set mk = nfet_01v8
+    end
     let h = abs(@m.xsplit.xro{$k}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsplit.xro{$k}.msky130_fd_pr__nfet_01v8[vdsat])
     let hr = min(hr, h)
     let h = abs(@m.xout{$k}.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xout{$k}.xmc.msky130_fd_pr__nfet_01v8[vdsat])
     let hr = min(hr, h)
-    let h = abs(@m.xout{$k}.xmk.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xout{$k}.xmk.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let h = abs(@m.xout{$k}.xmk.msky130_fd_pr__{$mk}[vds]) - abs(@m.xout{$k}.xmk.msky130_fd_pr__{$mk}[vdsat])
     let hr = min(hr, h)
-    let h = abs(@m.xout{$k}.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xout{$k}.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let h = abs(@m.xout{$k}.xmb.msky130_fd_pr__{$mo}[vds]) - abs(@m.xout{$k}.xmb.msky130_fd_pr__{$mo}[vdsat])
     let hr = min(hr, h)
-    let h = abs(@m.xout{$k}.xmd.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xout{$k}.xmd.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let h = abs(@m.xout{$k}.xmd.msky130_fd_pr__{$mk}[vds]) - abs(@m.xout{$k}.xmd.msky130_fd_pr__{$mk}[vdsat])
     let hr = min(hr, h)
     let h = abs(@m.xout{$k}.xr2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xout{$k}.xr2.msky130_fd_pr__nfet_01v8[vdsat])
     let hr = min(hr, h)
-    let h = abs(@m.xout{$k}.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xout{$k}.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let h = abs(@m.xout{$k}.xmo.msky130_fd_pr__{$mo}[vds]) - abs(@m.xout{$k}.xmo.msky130_fd_pr__{$mo}[vdsat])
     let hr = min(hr, h)
   end
   foreach u 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64

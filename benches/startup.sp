@@ -7,13 +7,13 @@
 * benches/loads.sp, i(v.xloadK.vns)) is within 1% of its final current. The final current is the
 * run's last value, and counts only where the run has ended flat: each copy moved by less than 0.1%
 * over the last tail of the run; otherwise taps_ready_us is not printed. The lowest taps settle on
-* their line and bypass capacitance at a few nA: the run is tramp + trun long (3 ms by default,
+* their line and bypass capacitance at a few nA: the run is tramp + trun long (10 ms by default,
 * enough with the default 2 pF line; with --at cline=50p give a longer trun).
 .include fixture.sp
 
 .param tramp=10u
 .param t0={tramp*min(1, 1.62/vdd)}
-.param trun=3m
+.param trun=10m
 .param tstop={tramp + trun}
 .param ttail={trun / 10}
 
@@ -24,14 +24,15 @@ vpd pd 0 0
 vt0 t0n 0 {t0}
 vtt ttn 0 {tstop - ttail}
 
-* Steps of at most 200 ns: the master's 1% settling is read to a fraction of a microsecond. Gear
+* Steps of at most 1 us: the master's 1% settling (limit 50 us) is read to about a microsecond, and
+* the 10 ms that the lowest taps take stay affordable (200 ns steps took 5.7 minutes at tt). Gear
 * integration: with the trapezoidal rule the nA currents of the low taps' copies rang from step to
 * step (1.4 and 3.1 nA on alternate points on tap 12), which no settling figure survives.
 .option method=gear
-.tran 20n {tstop} 0 200n
+.tran 20n {tstop} 0 1u
 
 .control
-save vdd t0n ttn @r.xdut.xtrim.xr0.rbody[i] @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+save vdd t0n ttn @r.xdut.xtrim.xr0.rbody[i] @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8[id]
 + v.xload1.vns#branch v.xload2.vns#branch v.xload3.vns#branch v.xload4.vns#branch v.xload5.vns#branch
 + v.xload6.vns#branch v.xload7.vns#branch v.xload8.vns#branch v.xload9.vns#branch v.xload10.vns#branch
 + v.xload11.vns#branch v.xload12.vns#branch
@@ -40,7 +41,7 @@ let t0 = v(t0n)[0]
 let ttail = v(ttn)[0]
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
 let i3 = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
-let i9 = abs(@m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
+let i9 = abs(@m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8[id])
 let n = length(im) - 1
 let imf = im[n]
 let i3f = i3[n]

@@ -91,3 +91,32 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   over 1.8-2 ms: 9.6 nA tt, 6.3 nA ss, 40 nA ff (stretch limit 100 nA). Before that, a real one:
   **14-27 uA in power-down** when PD was high from power-up: VK had never been charged, so the kick
   device MK2 drove into VC against MPD. Fix: MKU holds VK at VDD while PD is high.
+
+## Issue 6: usable taps at every corner and line load, the drawn core
+
+- **The ramp's own copy stayed dead after EN rose.** The cell's cascode start-up device XCL had its gate
+  on T3 and lifted the cascode gate only to V(T3) - V_th (~0.13 V): the branch carried nothing for tens
+  of microseconds. Fix: XCL's gate on the cell's diode VBR, which sits ~1.6 V above G in the dead state
+  and at most 0.2 V above it in operation (cells/ramp.spice).
+- **Tap 12's column copy rang between 1.4 and 3.1 nA from step to step** in the startup bench, so no
+  settling figure could be read. Cause: trapezoidal integration on nA currents into pF nodes. Fix:
+  `.option method=gear` in startup.
+- **A column's copy of the low taps read up to +27% at ff** (design-review R14) with outcell's
+  pfet_01v8_lvt W 100 x L 20 on every tap: at 2.44 nA and 70 C its diode sat at V_SD = 43 mV (1.5 U_T),
+  in triode, while the column's copy sits at VDD/2. Fix: three output cells by tap current; taps 7-12
+  take a pfet_01v8 W 100 x L 4 (V_SG 0.57-0.93 V, gm/gds 1,300-1,800), taps 4-6 a pfet_01v8_lvt
+  W 20 x L 20 (moderate inversion). This kit's pfet_01v8 reads 1-3% worse at L 8 and L 20 than at L 4.
+- **The lvt replica diode sat at the edge of saturation at 2.44 nA, ff, 70 C** (V_GS 0.13 V, 4.3 U_T).
+  Fix: outcell_low's cascode and its replica are nfet_01v8, ~0.2 V higher.
+- **Taps 7-12 took milliseconds to start** (taps 9 and 12 still dead 4 ms after the supply ramp, and in
+  the cal bench). Cause: with the replica's feed XMB gated by OUT, the replica is off while XMO is, and
+  the start-up device XCL, gated by T, lifted G only to T - V_th: XMK passed 1-3% of I_k into the 12 pF
+  on OUT. Tried: XCL as nfet_01v8_lvt, W 1 x L 20, W 10 x L 2 and W 10 x L 1 (1.7 ms for tap 9, tap 12
+  not started in 4 ms). Fix: outcell_low feeds its replica from T (XMC2, a 1/8 copy of the readout,
+  into the pfet mirror XMP1/XMB), so G is right as soon as T is and OUT slews at the full I_k: taps
+  ready 3.1 ms after the supply at tt (startup).
+- **The DC search reached another code than the loop at ff.** Cause: the DC search's ramp capacitance
+  left out the comparator's input and the junctions on the ramp node. Fix: benches/dcsearch.inc takes
+  them in.
+- **tap3_err_pct read the kick that EN's fall gives T3** through the ramp's own copy. Fix: tap 3 and the
+  supply current are read 30 us after DONE.

@@ -72,7 +72,7 @@ mc: cosim cal-mc
 # Mismatch: cal's rows have no samples of their own, so --samples adds one nameless row of 10 samples
 # (seeds 10001..10010 with --seed 1) beside the plain run; each sample's figures are in its run.log.
 cal-mc: cosim
-	$(SIGNOFF) sim signoff/gwadder.toml cal --corner ss,ff --samples 10 --seed 1 -j 3 --out build/cal_mc; rc=$$?; \
+	$(SIGNOFF) sim signoff/gwadder.toml cal --corner ss,ff --samples 10 --seed 1 -j $(JOBS) --out build/cal_mc; rc=$$?; \
 	echo "--- make cal-mc: code and trimmed slope of each sample (build/cal_mc/spec/cal/*/run.log):"; \
 	for log in build/cal_mc/spec/cal/*/run.log; do \
 	  echo "$$log: $$(grep -E '^(code|slope_err_pct|untrimmed_err_pct) = ' $$log | tr '\n' ' ')"; \

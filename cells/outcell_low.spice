@@ -39,6 +39,11 @@ XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=
 XMB G P VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58
 XMD G G S VSS sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=6 as=1.09 ad=1.09 ps=8.08 pd=8.08
-* XCB, bypass of OUT to VDD (design-review R22): MIM, top plate on OUT, bottom plate on VDD.
+* XCB, bypass of OUT to VDD (design-review R22): MIM, top plate on OUT, bottom plate on VDD. Sizing rule:
+* above the diode's pole (gm/C, ~1 Hz here) V_SG follows VDD by C_vss / (C_vss + C_vdd), and a column's
+* copy moves by gm/ID times that. The cell's own capacitance from OUT to VSS (XMK's drain junction and
+* overlap) is some tens of fF; 10 pF (4,980 um^2, 2 fF/um^2) keeps the ratio near 0.3%, ~8%/V at gm/ID
+* 25 (psr bench: tap 12 at most 7.4%/V over 10 Hz-100 kHz, three corners, line to VDD). A line to VSS
+* adds its own C_vss: hence the datasheet's rule that the line is shielded by VDD.
 XCB OUT VDD sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 .ends outcell_low

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots of Gwadder, from the run logs that `make test` and `make trim` leave under build/.
 
-  docs/img/taps.png  tap currents 1-11 us after DONE in the calibration transient (cal bench; taps 10-12
-                     are still settling there: their bias lines take hundreds of us, startup bench) and
-                     tap ratio errors at the calibrated code in DC (taps bench), k = 1..12, at tt, ss, ff
-  docs/img/trim.png  master current against trim code at tt (trim_sweep, make trim)
+  docs/img/taps.png  tap ratio errors at the calibrated code in DC (taps bench), k = 1..12, at tt, ss, ff:
+                     the output device's own current (row tap_ratio) and a column's 1:1 copy with its
+                     drain at VDD/2 (row tap_nextstage), from the sign-off run (make test)
+  docs/img/trim.png  master current against trim code at tt, ss, ff (trim_sweep, make trim)
 Needs matplotlib (pip install matplotlib); `make plots` runs it. The PNGs are generated files: this
 script is their source, and each plot's title names the runs it was read from.
 """
@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RUNS = Path("build/signoff/gwadder/spec")
-TRIM = Path("build/trim/spec/trim_sweep/tt/run.log")
+TRIM = Path("build/trim/spec/trim_sweep")
 CORNERS = {"tt": "tt 1.8 V 27 C", "ss": "ss 1.62 V 0 C", "ff": "ff 1.98 V 70 C"}
 OUT = Path("docs/img")
 
@@ -38,34 +38,38 @@ def taps():
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     ks = list(range(1, 13))
     for corner, label in CORNERS.items():
-        cal = figures(RUNS / "cal" / corner / "run.log")
         tap = figures(RUNS / "taps" / corner / "run.log")
-        top.semilogy(ks, [cal[f"tap{k}_ua"] * 1e3 for k in ks], "o-", label=f"{label}, code {int(cal['code'])}")
-        bottom.plot(ks, [tap[f"err{k}_pct"] for k in ks], "o-", label=f"{label}, code {int(tap['code'])}")
-    top.set_ylabel("tap current, 1-11 us after DONE (nA)")
-    top.grid(True, which="both", alpha=0.3)
-    top.legend(fontsize=8)
-    top.set_title("Gwadder taps (signoff run). Top: cal transient, taps 10-12 still settling;\nbottom: taps bench, DC at the calibrated code", fontsize=9)
-    bottom.axhline(5, color="r", lw=0.8)
-    bottom.axhline(-5, color="r", lw=0.8)
-    bottom.set_ylabel("I_k / (I_m / 2^k) - 1 (%)")
+        top.plot(ks, [tap[f"err{k}_pct"] for k in ks], "o-", label=f"{label}, code {int(tap['code'])}")
+        bottom.plot(ks, [tap[f"nerr{k}_pct"] for k in ks], "o-", label=f"{label}, code {int(tap['code'])}")
+    top.set_title("Gwadder taps, DC at the calibrated code (taps bench, sign-off run).\n"
+                  "Top: the output device's current; bottom: a column's 1:1 copy, drain at VDD/2", fontsize=9)
+    for axis in (top, bottom):
+        axis.axhline(5, color="r", lw=0.8)
+        axis.axhline(-5, color="r", lw=0.8)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    top.set_ylabel("I_k / (I_m / 2^k) - 1 (%)")
+    bottom.set_ylabel("column copy error (%)")
     bottom.set_xlabel("tap k")
-    bottom.grid(True, alpha=0.3)
-    bottom.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "taps.png", dpi=80)
 
 
 def trim():
-    found = figures(TRIM)
     codes = list(range(32))
     fig, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(codes, [found[f"im{c}_ua"] for c in codes], "o-", ms=3)
+    steps = []
+    for corner, label in CORNERS.items():
+        found = figures(TRIM / corner / "run.log")
+        axis.plot(codes, [found[f"im{c}_ua"] for c in codes], "o-", ms=3,
+                  label=f"{label}: target {found['itarget_ua']:.2f} uA at code {int(found['code_search'])}")
+        steps.append(f"{corner} {found['step_min_lsb']:.2f}-{found['step_max_lsb']:.2f}")
     axis.set_xlabel("trim code")
     axis.set_ylabel("I_m (uA)")
-    axis.set_title(f"Master current against code at tt (make trim): steps {found['step_min_lsb']:.3f}"
-                   f"-{found['step_max_lsb']:.3f} LSB in 1/I_m", fontsize=10)
+    axis.set_title("Master current against code (make trim); steps in LSB of 1/I_m:\n" + ", ".join(steps),
+                   fontsize=9)
     axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "trim.png", dpi=80)
 

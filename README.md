@@ -73,11 +73,16 @@ bench, reset test and flow rows are not built yet.
     make test    # builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending
 
 Also: `make gmid` (gm/ID tables of the kit devices, under build/gmid), `make trim` (the all-code DC sweep of
-master and trim resistor at tt), `make cal-pd` (the cal bench with a PD pulse in the middle of the search),
-`make plots` (the datasheet's plots; needs matplotlib).
+master and trim resistor at tt, ss and ff), `make cal-pd` (the cal bench with a PD pulse in the middle of
+the search), `make core` (draws the splitter core with `layout/splitter.py` and signs it off alone,
+`signoff/core.toml`), `make corners` (every row bench at tt, ss and ff, no mismatch, with a table),
+`make mc` (200 fixed-seed mismatch samples of taps and comp at tt, and `make cal-mc`: 10 samples of the
+calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms supply ramp), `make plots`
+and `make layout-png` (the datasheet's pictures; need matplotlib).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
-Verilator and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line: only
+Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and gdstk from PyPI (`.ci/run`
+installs it). `signoff run` ends with one verdict line: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `make test` prints: the figures not yet met and the parts not built yet.
 
@@ -85,11 +90,13 @@ Verilator and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verd
 
 | Folder | What it holds |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a file: master, trim_res, splitter, outcell, ramp, comparator |
-| `top/gwadder.spice` | wires the six cells; holds no device |
+| `cells/` | one hand-written SPICE subcircuit a file: master, trim_res, splitter, outcell, outcell_mid, outcell_low, ramp, comparator |
+| `top/gwadder.spice` | wires the cells; holds no device |
 | `rtl/` | `trim_sar.sv`, the trim search; `trim_cosim.v`, its wrapper for ngspice's d_cosim |
 | `benches/` | plain ngspice decks, one a bench, and the next-stage fixture `loads.sp` |
 | `gmid/` | the gm/ID sweeps of the kit devices and their look-up |
-| `signoff/` | `gwadder.toml` (the sign-off configuration), the locked limits' copy, `pending` |
+| `signoff/` | `gwadder.toml` (the sign-off configuration, the splitter from its extracted layout), `core.toml` (the drawn splitter alone: drc, lvs, pex, one row), the locked limits' copy, `pending` |
+| `layout/` | `splitter.py`, the gdstk script that draws the splitter core (GDS under build/, never committed); `png.py`, its picture |
+| `tests/faults/` | the planted faults, patches that signoff's faults check applies to a copy |
 | `docs/` | `datasheet.md` (pins, figures, plots in `img/`), `failures.md` (design failures: cause, fix), `review.md` (the design review's findings, closed or open, and where the build departs from the plan) |
 | `scripts/` | `build_cosim.sh` (the Verilator library for d_cosim), `plots.py` (the datasheet's plots) |

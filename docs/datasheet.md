@@ -1,10 +1,17 @@
-# Gwadder datasheet (first cut)
+# Gwadder datasheet
 
 Bias generator IP for CMOS image sensor column readout, SKY130 (`$PDK_ROOT/sky130A`), 1.62-1.98 V,
-0-70 C. Every figure below comes from the sign-off run of issue 2 (`signoff run
-signoff/gwadder.toml`, verdict SIGNOFF OPEN, every cell from its schematic; no layout yet) unless it
-names another run. Corners: tt 1.8 V 27 C; ss slow MOS, high R, high C, 1.62 V, 0 C; ff fast MOS,
-low R, low C, 1.98 V, 70 C.
+0-70 C. Corners: tt 1.8 V 27 C; ss slow MOS, high R, high C, 1.62 V, 0 C; ff fast MOS, low R, low C,
+1.98 V, 70 C. Every figure names the run that made it, all at the design of issue 6's last commit:
+
+- **corners run**: `make corners` (every row bench at tt, ss, ff through `signoff sim`, no mismatch);
+- **sign-off run**: `make test` (`signoff run` of `signoff/gwadder.toml` and `signoff/core.toml`; its
+  table is the README's);
+- **mc run**: `make mc` (200 fixed-seed mismatch samples at tt of taps and comp; 10 of cal at ss and ff);
+- recorded single runs, named where they are cited.
+
+In every run the splitter core is simulated from its drawn and extracted layout (`layout/splitter.py`,
+capacitance only); the other cells from their schematics.
 
 ## Pins (`top/gwadder.spice`, subcircuit `gwadder`)
 
@@ -13,42 +20,91 @@ low R, low C, 1.98 V, 70 C.
 | VDD, VSS | supply | 1.62-1.98 V |
 | PD | in | power-down, high = off; before DONE it aborts the trim search, which restarts 50 cycles after PD falls |
 | VREF | in | 0.8 V comparator reference (the system supplies it) |
-| CLKC, RST, EN, SRCH, B4..B0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, delta, code) |
+| CLKC, RST, EN, SRCH, B4..B0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code) |
 | CMP | out | comparator decision, to the trim logic |
-| VBP1..VBP12 | out | bias gates: a column's pfet_01v8_lvt W 100 x L 20, source on VDD, copies I_m/2^k |
-| VCP | out | cascode bias of the calibration ramp |
+| VBP1..VBP3 | out | bias gates of taps 1-3 (5, 2.5, 1.25 uA): a column copies with a pfet_01v8_lvt W 100 x L 20, source on VDD |
+| VBP4..VBP6 | out | bias gates of taps 4-6 (625, 312, 156 nA): a column copies with a pfet_01v8_lvt W 20 x L 20, source on VDD |
+| VBP7..VBP12 | out | bias gates of taps 7-12 (78 nA to 2.44 nA): a column copies with a pfet_01v8 W 100 x L 4, source on VDD |
+| VCP | out | cascode bias of the calibration ramp (~0.9 V below VDD) |
 | VN, VR | test | compensation and test pins, open in use |
 
-Trim logic `trim_sar` (clk 1 MHz, rst_n, pd, cmp -> code[4:0], rst, en, srch, clkc, done). Release rst_n
-no earlier than 50 us after VDD reaches 1.62 V or PD falls; DONE rises 98 clock edges later.
+A column's copy is 1:1 with the tap's own output device; the figures below are for that copy with its
+drain at VDD/2. Another ratio or device is the column designer's own mirror error.
+
+## Integration rules
+
+- **Reset**: release RST_N of `trim_sar` (clk 1 MHz) no earlier than 50 us after VDD reaches 1.62 V or
+  PD falls. DONE rises on the 91st clock edge. With a 1 ms supply ramp at ff (recorded run,
+  `make cal-slow`) the search reaches code 29, as with a 10 us ramp (corners run), slope error -0.60%
+  against -0.40%: releasing RST_N 50 us after 1.62 V is enough; the rule need not wait for VDD's
+  final value.
+- **Taps ready**: the taps are usable once every column copy is within 1% of its final current
+  (`startup.taps_ready_us`, from VDD reaching 1.62 V). The low taps slew their bypass and line at
+  their own few nA, so this takes milliseconds, well after DONE:
+
+  | Line, supply ramp | tt | ss | ff | Run |
+  |---|---|---|---|---|
+  | 2 pF, 10 us | 3.1 ms | 5.7 ms | 1.2 ms | corners run |
+  | 2 pF, 1 ms | 2.8 ms | 5.3 ms | 0.55 ms | corners run |
+  | 50 pF, 10 us | 4.8 ms | 5.4 ms | 4.0 ms | `signoff sim signoff/gwadder.toml startup --corner tt,ss,ff --at cline=50p --at trun=40m` |
+  | 50 pF, 1 ms | 5.1 ms | 5.8 ms | 4.2 ms | the same run |
+
+  Tap 3, which the calibration uses, is within 0.1% 15-22 us after 1.62 V (10 us ramp, corners run).
+- **Bias lines shielded by VDD**: each VBPk is bypassed to VDD inside its output cell (2, 5 and 10 pF
+  MIM for taps 1-3, 4-6 and 7-12), so that V_SG, and with it every column's current, follows the
+  supply. Route each line with its capacitance to VDD (a VDD shield or a VDD-referenced neighbour),
+  not over substrate or beside VSS. With the line to VDD, a column copy's current moves at most
+  7.4 %/V of supply over 10 Hz-100 kHz (tap 12; tap 3 at most 6.0 %/V; `benches/psr.sp`, corners
+  run). With 5 pF of a 50 pF line to VSS instead (recorded run, `signoff sim signoff/gwadder.toml psr
+  --corner tt,ss,ff --at cline=50p --at cline_vss=5p`) tap 12 moves up to 278 %/V and tap 3 up to
+  100 %/V at high frequency.
+- **Line capacitance**: the figures hold with 2 pF and with 50 pF of line on each VBPk
+  (`tap3_settle` and `taps_ready_us` at both).
 
 ## Figures
 
-| Figure | tt | ss | ff | Bench |
+| Figure | tt | ss | ff | Run, bench |
 |---|---|---|---|---|
-| Trimmed ramp slope error (limit ±3%) | -1.89% | -1.13% | -0.73% | cal |
-| Untrimmed slope error | -11.7% | -36.5% | +30.0% | cal |
-| Final trim code | 12 | 1 | 30 | cal |
-| Cycles to DONE (limit 100) | 98 | 98 | 98 | cal |
-| Supply current after calibration (limit 100 uA, tt) | 54.6 uA | 60.6 uA | 49.8 uA | cal |
-| Worst tap ratio error, k = 1..12 (limit 5%) | 0.98% | 1.12% | 2.45% | taps |
-| Tap 12 ratio error sigma, 30 samples (limit 3%) | 1.07% | | | taps |
-| Next stage at VDD/2, worst error against I_m/2^k | 5.5% | 2.7% | 29.5% | taps |
-| Tap 3 current noise, 10 Hz-100 kHz (limit 0.25%, stretch 0.1%) | 0.040% | 0.039% | 0.041% | noise |
-| Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.51 / 0 us | 0 / 0 us | startup |
-| Master settling after PD release (limit 50 us) | 3.3 us | 6.3 us | 2.5 us | pdrelease |
-| Power-down current at 70 C (stretch 100 nA) | 9.6 nA | 6.3 nA | 40 nA | pdown |
-| Comparator decision offset sigma, 30 samples | 0.67 mV | | | comp |
-| Master current I_m, code 10000 | 8.87 uA | 7.21 uA | 11.54 uA | startup |
+| Trimmed ramp slope error (limit ±3%) | -1.12% | -1.29% | -0.40% | corners run, cal |
+| Untrimmed slope error (B4's trial at code 10000) | -9.9% | -35.4% | +33.5% | corners run, cal |
+| Final trim code | 12 | 2 | 29 | corners run, cal |
+| Cycles to DONE (limit 100) | 91 | 91 | 91 | corners run, cal |
+| Slope error from tap 3's settling, 2 pF / 50 pF line (limit 0.1%) | 0.006 / 0.006% | 0.007 / 0.008% | 0.010 / 0.010% | corners run, cal |
+| Tap 3 after DONE against C x 0.1 V/us | +0.59% | +0.88% | +0.79% | corners run, cal |
+| Supply current after calibration (limit 100 uA) | 42.8 uA | 47.9 uA | 38.2 uA | corners run, cal |
+| Worst tap ratio error, own output device, k = 1..12 (limit 5%) | 1.09% | 1.14% | 2.05% | corners run, taps |
+| Worst column copy error, drain at VDD/2, k = 1..12 (limit 5%) | 2.22% | 1.27% | 3.88% | corners run, taps |
+| Worst headroom, V_DS - max(V_dsat, 4 U_T), signal path | 186 mV | 76 mV | 89 mV | corners run, taps |
+| Tap 3 current noise, 10 Hz-100 kHz (limit 0.25%, stretch 0.1%) | 0.040% | 0.039% | 0.041% | corners run, noise |
+| Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 7.2 %/V | 7.4 %/V | 6.8 %/V | corners run, psr |
+| Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.48 / 0 us | 0 / 0 us | corners run, startup |
+| Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.6 / 3.8 us | 6.3 / 5.7 / 6.9 us | 2.4 / 1.8 / 3.0 us | corners run, pdrelease |
+| Power-down current at 70 C (stretch 100 nA) | 8.4 nA | 2.2 nA | 52 nA | corners run, pdown |
+| Master current I_m at code 10000 | 8.86 uA | 7.20 uA | 11.53 uA | corners run, startup |
+| Comparator decision point from VREF, nominal devices | -0.77 mV | +0.58 mV | -2.08 mV | corners run, comp |
 
-"0 us" settling: the master was within 1% before the supply reached 1.62 V. The next-stage figure is for
-the column designer: at ff, 70 C, tap 12's output device runs near triode (V_SG ~ 50 mV at 2.44 nA), so
-a column copy at VDD/2 takes up to 29.5% more than the tap's own current; the tap's own current (the
-specification's figure) is within 2.5%. Taps 10-12 reach their final current only hundreds of
-microseconds after power-up (their bias lines carry ~20 pF each): tap 9 settles to 0.1% in 139-317 us.
+"0 us" settling: the master was within 1% before the supply reached 1.62 V.
+
+## Mismatch
+
+MISMATCH
+
+## The drawn splitter core
+
+`layout/splitter.py` draws the splitter as 8 x 16 units of pfet_01v8 W 40 x L 4 (four fingers of
+W 10) in one n-well on IN, each group of each level in common centroid about the array's centre, a ring
+of dummy units, the 13 readouts (nfet_01v8 W 30 x L 6) in a row beside it, a met4 cover on VSS and an
+n-well guard ring on VDD apart from the IN well. `make core` (`signoff/core.toml`, sign-off run): drc
+clean, lvs match, extracted wiring capacitance 14.2 pF in all, area 93,287 um^2 (362 x 258 um); the
+splitter alone (`benches/split.sp`, 10 uA in) divides within 0.57-0.85% on every tap at tt, ss, ff.
+
+![layout](img/layout.png)
+
+## Plots
 
 ![taps](img/taps.png)
 
 ![trim](img/trim.png)
 
-`make plots` remakes both pictures from the logs of `make test` and `make trim` (`scripts/plots.py`).
+`make plots` remakes both from the logs of `make test` and `make trim` (`scripts/plots.py`);
+`make layout-png` remakes the layout picture (`layout/png.py`).

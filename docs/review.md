@@ -1,29 +1,47 @@
 # Review table
 
-Each finding of the design review (`design-review.md` of the project's shared documents, R1-R13) and
+Each finding of the design review (`design-review.md` of the project's shared documents, R1-R22) and
 each case of the second review of the plan (issue 4, cases 1-3), with the test or run that shows it
-closed, and its state. "Sign-off run" below is `signoff run signoff/gwadder.toml` of issue 2's last
-commit (SIGNOFF OPEN; every cell from its schematic, no layout drawn yet); its figures are in the
-README's results table. Other runs are named where they are cited; their figures were read from the
-run logs of that session and are not rerun by CI unless the row says so.
+closed, and its state. In the R1-R13 table, "sign-off run" is `signoff run signoff/gwadder.toml` at the
+last commit of issue 2 (every cell from its schematic), kept as the first cut's record; where a finding
+was taken up again in issue 6, the R14-R22 table gives the new figures. In the R14-R22 table,
+"corners run" is `make corners` (every row bench at tt, ss and ff, no mismatch, the splitter from its
+extracted layout, every other cell from its schematic) at the design of issue 6's last commit, and
+"sign-off run" is `make test` of that commit, whose table is the README's. Other runs are named where
+they are cited; they were run once and are not rerun by CI unless the row says so.
 
 ## Design review, R1-R13
 
 | ID | Finding | Shown by | State |
 |---|---|---|---|
 | R1 | model_agree compared two quantized searches; the model lacked the ramp cell's C and gain | the model bench (evaluates the model at the transistor loop's final code, without delta, against the verify slope) | **open**: the model is not built (signoff/pending: model_agree, model) |
-| R2 | headroom at ss, 0 C, 1.62 V | `taps.headroom_mv` at every corner, at the calibrated code, project row `tap_headroom` (>= 0): 120 mV tt, 118 mV ss, 4.4 mV ff (sign-off run). Every pfet outside the splitter is lvt; the splitter's common gate is VSS | closed at ss; **thin at ff**: tap 12's output device (lvt, W/L 5) carries 2.44 nA at V_SG ~ 50 mV at 70 C, near triode; its own current is the row's and is within 2.4%, but a next stage at VDD/2 receives +29% (`nextstage_worst_pct`, datasheet only, R12). Taken up with the corners |
+| R2 | headroom at ss, 0 C, 1.62 V | `taps.headroom_mv` at every corner, at the calibrated code, project row `tap_headroom` (>= 0): 120 mV tt, 118 mV ss, 4.4 mV ff (sign-off run). Every pfet outside the splitter is lvt; the splitter's common gate is VSS | closed: issue 6 (R14) counts saturation from max(V_dsat, 4 U_T) and gives taps 7-12 a pfet_01v8 output device; `tap_headroom` 186 mV tt, 76 mV ss, 89 mV ff (corners run) |
 | R3 | the capacitive kick-start does nothing at DC: DC benches may settle at zero current | every DC and .noise bench sets `.nodeset` on VN and VR (`benches/dcdrive.sp`) and prints nothing unless I_m >= 5 uA. Recorded run, VN's nodeset at 0 V: `signoff sim signoff/gwadder.toml taps --corner tt --samples 0 --at vn_start=0 --at vr_start=0` printed im_ua = 9.80 (code 12): the operating point found the running master, and the figures equal the ordinary run's | closed |
 | R4 | the open-loop sweep could not see the kick-start | `openloop.crossings` with VK forced to VSS: 1 at tt, ss, ff; `openloop.kick_leak_pct` with VK at VDD, project row `kick_leak` (<= 0.1%): 3.5e-5 % tt, 2.5e-7 % ss, 0.0038 % ff (sign-off run) | closed |
 | R5 | pd_settle and vr_limit_cycle passed a master that never restarts | pdrelease settles toward I_m before the pulses and prints only while I_m >= 5 uA at the end; limitcycle likewise. Recorded run with PD never released: `signoff sim signoff/gwadder.toml pdrelease --corner tt --at hold=1` printed im_ua = 0.0004 and no settle_us; the row was "not measured" | closed |
 | R6 | RST_N released too early; delta's settling under load | the cal bench releases RST_N 50 us after VDD reaches 1.62 V (`trel`); delta is taken from T9, the readout, not VBP9. startup prints tap 3's and tap 9's 0.1% settling from t0 (sign-off run): tap 3 13.7 / 17.5 / 10.6 us (10 us ramp, tt/ss/ff), 103 / 2.9 / 185 us (1 ms ramp); tap 9's output 162 / 190 / 139 us and 257 / 172 / 317 us | closed for the search (tap 3 settles well inside the 50 us); tap 9's output at VBP9 (next-stage load) takes up to 317 us, which the search does not use |
 | R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed (the self-checking logic bench is still to come: signoff/pending) |
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
-| R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed for the row; the 200-sample `make mc` is not built (signoff/pending: make_corners_mc) |
+| R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
 | R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | **open**: model_sweep and the fault are not built (signoff/pending) |
 | R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 5.3e-8 % at both cvr, three corners (sign-off run) | closed |
-| R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (sign-off run) | closed; the ff next-stage figure is the datasheet's (see R2) |
-| R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` (trim_sweep at tt): I_m from 14.25 uA (code 0) to 6.53 uA (code 31), code 16 8.87 uA; steps in 1/I_m (linear in R) from 0.972 to 1.009 LSB; the tt target (10.04 uA for the kit's 12.5 pF MIM) at code 11. Block runs of the master's helper at ss and ff: 0.985-1.051 and 0.963-1.009 LSB | closed for the DC sweep; model_sweep is open |
+| R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (sign-off run) | closed; the next stage is a project row since issue 6 (R14) |
+| R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` (trim_sweep at tt): I_m from 14.25 uA (code 0) to 6.53 uA (code 31), code 16 8.87 uA; steps in 1/I_m (linear in R) from 0.972 to 1.009 LSB; the tt target (10.04 uA for the kit's 12.5 pF MIM) at code 11. Block runs of trim_sweep at ss and ff in issue 2: 0.985-1.051 and 0.963-1.009 LSB | closed for the DC sweep; model_sweep is open |
+
+## Review of the first cut, R14-R22 (issue 6)
+
+| ID | Finding | Shown by | State |
+|---|---|---|---|
+| R14 | a column's copy at VDD/2 missed the low taps by up to 29.5% (ff): tap 12's lvt diode sat in triode while Vds - Vdsat passed | three output cells by tap current, each column copying that cell's device (datasheet, pins); `benches/loads.sp` copies the same device; `headroom.inc` counts saturation from max(V_dsat, 4 U_T). Project row `tap_nextstage` (<= 5%): 2.22% tt, 1.27% ss, 3.88% ff; `tap_headroom` 186 / 76 / 89 mV (corners run) | closed |
+| R15 | the ramp copied the column line VBP3: line load in the search, EN kicked the columns | the ramp's own cascoded copy of readout T3 and its own diode (`cells/ramp.spice`); `cline` is a parameter of `benches/loads.sp` (2 pF); row `tap3_settle` at cline 2p and 50p: 0.0059 / 0.0062% tt, 0.0070 / 0.0084% ss, 0.0097 / 0.0097% ff (corners run); tap3_err_pct read 30 us after DONE: +0.59% tt, +0.88% ss, +0.79% ff | closed |
+| R16 | the fixed delta centred only the ss step | delta is a half-unit segment of trim_res shorted while SRCH is high; B4's trial is the first ramp; row `slope_trimmed`: -1.12% tt, -1.29% ss, -0.40% ff, codes 12, 2, 29, `cal_cycles` 91 (corners run). Recorded 10-sample fixed-seed mismatch runs of cal at ss and ff (`make cal-mc`, seeds 10001-10010): ss codes 1-2, slope errors -1.71, +0.92, -1.58, -1.71, +1.66, -1.45, +1.00, -1.37, -1.53, -1.47%; ff codes 28-29, -0.82, -0.06, -0.75, -0.83, +0.62, -0.54, +0.00, -0.44, -0.64, -0.68% | closed |
+| R17 | extracted devices are renamed: probes into the splitter void or pass stale | benches probe only ports and schematic cells; the splitter's own figures come from `benches/split.sp` (ports and labelled nets) in core.toml. Recorded run with the output cell probe renamed (`xmc` to `xmcx` in headroom.inc, `signoff sim signoff/gwadder.toml taps --corner tt --samples 0`): ngspice "no such device", rows tap_ratio and tap_headroom "not measured". tap_ratio and tap12_sigma on the extracted core: sign-off run | closed |
+| R18 | no figure said when the biases can be used | `startup.taps_ready_us` (every column copy within 1% of its final current, from the supply reaching 1.62 V), 10 us / 1 ms supply ramp, 2 pF line: 3096 / 2780 us tt, 5656 / 5322 us ss, 1228 / 548 us ff (corners run); 50 pF line (`signoff sim signoff/gwadder.toml startup --corner tt,ss,ff --at cline=50p --at trun=40m`): 4792 / 5076 us tt, 5420 / 5833 us ss, 4025 / 4222 us ff | closed; the datasheet gives both |
+| R19 | the layout plan no longer fitted the splitter | `layout/splitter.py`: 8 x 16 units in one n-well on IN, each group in common centroid over its level, a dummy ring, 13 readouts beside, VSS met4 cover, VDD guard ring apart from the IN well; `make core` (signoff/core.toml): drc, lvs and pex pass, split_ratio 0.57-0.85% at tt, ss, ff on the extracted core, area 93,287 um^2; planted fault fault_layout_tap caught by lvs | closed |
+| R20 | supply 54.6 uA: VCN's unused branch, replica stacks at ~I_k | VCN and its branch removed from master and outcell; replica stacks at I_k/8. `supply_current`: 42.8 uA tt, 47.9 uA ss, 38.2 uA ff (corners run) | closed (aim <= 45 uA at tt met) |
+| R21 | the search never ran on a slow supply | recorded run `make cal-slow` (ff, tramp = 1 ms, RST_N released 50 us after VDD reaches 1.62 V): code 29, slope error -0.60%, as the 10 us ramp's code 29 (-0.40%, corners run) | closed: the code does not move, so the integration rule stays at 50 us after 1.62 V (datasheet) |
+| R22 | supply ripple reached every column through the lines | a MIM bypass from each VBPk to VDD in every output cell (outcell 2.0 pF, outcell_mid 5.0 pF, outcell_low 10.0 pF); the bench's line to VDD (`cline`) and the datasheet's routing rule; `benches/psr.sp` (AC, 10 Hz-100 kHz, the column's drain following VDD): worst tap 7.2 %/V tt, 7.4 %/V ss, 6.8 %/V ff (tap 12; tap 3 3.4 / 6.0 / 2.3 %/V) (corners run). Recorded run with 5 pF of a 50 pF line to VSS (`signoff sim signoff/gwadder.toml psr --corner tt,ss,ff --at cline=50p --at cline_vss=5p`): tap 12 270 / 258 / 278 %/V, tap 3 97 / 100 / 91 %/V | closed; the routing rule is binding (datasheet) |
+| Lesser | stale comments, R2's state, pdrelease only at code 10000, spare range | VCP comments (ramp, ramp_tr) say ~0.9 V; R2's row above; project row `pd_settle_codes` (codes 0 and 31, three corners): at most 6.9 us (corners run); trim_res leaves 2.2 codes below the ss target and 2.7 above the ff one (`make trim`); "lead", "helper" and "session" gone from project files | closed |
 
 ## Second review of the plan (issue 4)
 
@@ -37,20 +55,25 @@ run logs of that session and are not rerun by CI unless the row says so.
 
 - **Splitter**: not an R-2R ladder. In this kit's pfet_01v8 model the R-2R divides wrongly by ~8% an
   octave (tap 12 +159% at tt; docs/failures.md). The splitter is two binary-weighted levels of 64
-  saturated unit devices (W 40 x L 4, one n-well tied to IN, common gate at VSS). The layout plan's
-  "units in one row" grows to 128 units and 13 readouts.
-- **Output cell**: its cascode gate comes from a replica stack in the cell, not from VCN (a fixed VCN
-  could not hold the copy's V_DS at the readout's over 5 uA to 2.44 nA). VCN is still a port of master
-  and outcell and still made by the master (~2 uA), but no device uses it: for the next issue.
-- **trim_res** has an eighth port, VDD, for the inverters that drive its switches (bit high = segment in).
+  saturated unit devices (W 40 x L 4, one n-well tied to IN, common gate at VSS), drawn as an 8 x 16
+  array with a ring of dummies and 13 readouts beside it (R19).
+- **Output cells**: three, by tap current (design-review R14): outcell (pfet_01v8_lvt W 100 x L 20) on
+  taps 1-3, outcell_mid (pfet_01v8_lvt W 20 x L 20) on taps 4-6, outcell_low (pfet_01v8 W 100 x L 4)
+  on taps 7-12. Each cascode gate comes from a replica stack at I_k/8 in the cell, not from VCN, which
+  is gone (R20); outcell_low feeds its replica from T, the others from OUT. Each cell bypasses VBPk to
+  VDD with a MIM (R22).
+- **Ramp**: its own copy of readout T3, cascoded, into its own diode (R15); it no longer takes VBP3 or
+  T9. The search's delta is a half-unit segment of trim_res, shorted while SRCH is high (R16).
+- **trim_res** has two more ports than the plan: VDD, for the inverters that drive its switches (bit high =
+  segment in), and SRCH, which shorts the half-unit segment (R16).
 - **Comparator**: INN reaches its input device through 100 kOhm into a copy of the ramp's MIM (kickback
   matched).
-- **Trim search**: six reset cycles before a ramp that follows a code step, two before the plain ramp and
-  the B4 trial (second review case 1 asked four everywhere): 98 cycles.
+- **Trim search**: no plain ramp; B4's trial (code 10000, SRCH high) is the first ramp and gives the
+  untrimmed slope; six reset cycles before each of the six ramps: DONE on edge 91 (R16).
 - **VCP** sits ~0.9 V below VDD, not 0.75 V.
 - **Wrapper** `rtl/trim_cosim.v`, not `.sv`: vlnggen names the library after its `.v` argument.
 
 ## Checks done once
 
 - Poly resistors make thermal noise in `.noise`: a res_high_po of ~2.35 kOhm gave 6.10 nV/sqrt(Hz)
-  against 6.24 for 4kTR from its nominal sheet resistance (a scratch deck at tt, this issue).
+  against 6.24 for 4kTR from its nominal sheet resistance (a scratch deck at tt, issue 2).

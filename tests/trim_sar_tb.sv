@@ -1,0 +1,376 @@
+// trim_sar_tb: self-checking bench of the trim search (rtl/trim_sar.sv) around the behavioural
+// master, ramp and comparator of tests/trim_model.sv (architecture.md, Logic; specification,
+// "The check"; second review case 3). Bench code: not synthesisable.
+//
+// Run (tests/logic.sh does this in $SIGNOFF_DIR):
+//   iverilog -g2012 -o logic.vvp rtl/trim_sar.sv tests/trim_model.sv tests/trim_sar_tb.sv
+//   vvp -n logic.vvp +cases=tests/cases/logic_cases.txt
+// Prints each failing case by name (with its first five failed checks) and ends with one line
+// "failures = N", N the number of failing cases. A case list that cannot be read, or a run that
+// reaches its bound of MAX_EDGES clock cycles, stops with $fatal and prints no "failures" line.
+//
+// Clock: 1 MHz, rising edges at 0.5 us + k us. Each case pulls rst_n low 200 ns after a falling
+// edge, releases it 3 us later (t_rel, 300 ns before a rising edge) and then applies its own
+// events at t_rel + at_ns. Stimuli never fall within 5 ns of a clock edge.
+//
+// Reference (written from the header of rtl/trim_sar.sv and architecture.md, Operation 2-4): an
+// edge-by-edge expectation of every output. On the first rising edge after rst_n rises the search
+// starts: slot k of 15 edges (k = 0..4 the trials of B4..B0 with SRCH high, k = 5 the verify ramp
+// with SRCH low); in a slot, RST high for edges +0..+5, released on +6, CLKC once on +14 (the 8th
+// rising edge after RST's release, and on no other edge), the decision on +15 from the CMP that the
+// strobe left: CMP = 1 keeps the bit, the next bit is set for its trial. After the verify ramp's
+// decision edge (edge 91 from rst_n's release): EN low, RST high, DONE high, code kept and nothing
+// changes until rst_n. PD high at a rising edge, or a PD pulse since the last one, before DONE:
+// outputs at their reset values from that edge (code 10000, RST high, EN, SRCH, CLKC and DONE low),
+// and the search starts again on the 50th rising edge after PD falls. After DONE, PD changes
+// nothing. rst_n low: reset values at once (checked 1 ns after its fall) and while it stays low.
+// CLKC: every rise on a rising clock edge and every fall on a falling one (or on rst_n's fall), so
+// a pulse is exactly one high half-period: no glitch. No output is ever X or Z after the first reset.
+//
+// Case kinds (tests/cases/logic_cases.txt; the right code is the one whose window (c - 1/2,
+// c + 1/2] holds the target, at a half-code point either neighbour, and 0 or 31 beyond the range):
+//   clean     ideal comparator: the right code, DONE within 100 cycles of rst_n's release, and the
+//             verify ramp (SRCH low, at that code) within half a step of VREF at its strobe
+//   noisy     the comparator's decision is a random bit within +-band_mv of VREF ($urandom, seed):
+//             the code within one code of the target, DONE within 100 cycles
+//   pd_pulse  PD high at at_ns for width_ns (less than a clock period) during the search: the
+//             restart and then the right code
+//   pd_held   PD high at at_ns (negative: before rst_n's release) for width_ns: reset values,
+//             nothing advances, DONE low; then the restart and the right code
+//   pd_done   PD at at_ns for width_ns after DONE: the code and every output kept
+//   rstn      rst_n low at at_ns for width_ns: reset values at once, then a clean search from its
+//             release (the right code, DONE within 100 cycles of that release)
+`timescale 1ns / 1ps
+module trim_sar_tb;
+  localparam realtime TCLK      = 1000.0;   // ns: 1 MHz
+  localparam integer  MAX_EDGES = 400000;   // bound of the whole run, in clock cycles
+  localparam integer  CASE_EDGES = 400;     // bound for DONE after a case's last event
+  localparam integer  AFTER_DONE = 60;      // cycles watched after DONE
+  localparam integer  DONE_LIMIT = 100;     // cycles from rst_n's release to DONE (cal_cycles)
+  localparam integer  RESTART   = 50;       // the restart's rising edge after PD falls
+  localparam logic [4:0] CODE_START = 5'b10000;
+
+  logic       clk = 1'b0, rst_n = 1'b1, pd = 1'b0;
+  logic       cmp;
+  logic [4:0] code;
+  logic       rst, en, srch, clkc, done;
+
+  trim_sar   dut  (.clk, .rst_n, .pd, .cmp, .code, .rst, .en, .srch, .clkc, .done);
+  trim_model model(.code, .srch, .rst, .en, .clkc, .cmp);
+
+  // ---------------------------------------------------------------- clock and its edge record
+  integer  edge_n = 0;                // rising edges so far (edge_n is set before clk rises)
+  realtime t_rise = -1.0, t_fall = -1.0;
+  logic    pd_at_edge = 1'b0;         // PD at the last rising edge
+  logic    pd_rose = 1'b0;            // PD rose since the last rising edge (set by its posedge)
+  logic    pd_rose_at_edge = 1'b0;
+  logic    clkc_rose = 1'b0;          // CLKC rose since the last sample
+  always @(posedge pd) pd_rose = 1'b1;
+
+  initial forever begin
+    #(TCLK / 2);
+    edge_n          = edge_n + 1;
+    t_rise          = $realtime;
+    pd_at_edge      = pd;
+    pd_rose_at_edge = pd_rose;
+    pd_rose         = 1'b0;
+    clk             = 1'b1;
+    #(TCLK / 2);
+    t_fall = $realtime;
+    clk    = 1'b0;
+  end
+
+  always @(posedge clk) if (edge_n >= MAX_EDGES)
+    $fatal(1, "trim_sar_tb: bound of %0d clock cycles reached before the case list ended", MAX_EDGES);
+
+  // ---------------------------------------------------------------- failure record
+  string  case_name = "power-up";
+  integer case_errs = 0;               // failed checks in this case
+  integer failures  = 0;               // failing cases
+  integer n_cases   = 0;
+  integer rel_edge  = 0;               // edge_n when rst_n last rose
+
+  task automatic fail(input string msg);
+    if (case_errs < 5)
+      $display("FAIL %s: %s (rising edge %0d after rst_n's release)", case_name, msg, edge_n - rel_edge);
+    case_errs = case_errs + 1;
+  endtask
+
+  // ---------------------------------------------------------------- reference of the slot timing
+  typedef enum {P_OFF, P_RESET, P_IDLE, P_RUN, P_ABORT, P_DONE} phase_t;
+  phase_t     phase = P_OFF;           // P_OFF: before the first reset, nothing is checked
+  integer     slot_start = 0;          // edge on which the current slot started
+  integer     slot = 0;                // 0..4 trials of B4..B0, 5 verify
+  logic [4:0] ref_code = CODE_START;
+  integer     fall_count = 0;          // rising edges since PD fell, while aborted
+  integer     done_edge = -1;          // edge of DONE
+  realtime    t_done = 0;              // time of DONE
+  integer     restarts = 0;            // search starts after a PD abort
+  logic [4:0] done_code;
+  real        v_verify = -1.0;         // VRAMP at the verify ramp's strobe
+  logic       prev_cmp = 1'b0;         // CMP after the previous edge (the strobe's decision)
+
+  function automatic logic [4:0] sar_step(input logic [4:0] c, input integer k, input logic d);
+    logic [4:0] bit_k, bit_next;
+    bit_k    = CODE_START >> k;
+    bit_next = bit_k >> 1;
+    return (c & ~bit_k) | (d ? bit_k : 5'b0) | bit_next;
+  endfunction
+
+  // Any X or Z bit. (Icarus 13's $isunknown reads a concatenation as unknown: an XOR reduction
+  // is X exactly when a bit is X or Z.)
+  function automatic logic has_x(input logic [9:0] v);
+    return (^v) === 1'bx;
+  endfunction
+
+  task automatic expect_outputs(input string what, input logic [4:0] c, input logic r, input logic e,
+                                input logic s, input logic d);
+    if (has_x({code, rst, en, srch, clkc, done}))
+      fail($sformatf("%s: an output is unknown (code %b rst %b en %b srch %b clkc %b done %b)",
+                     what, code, rst, en, srch, clkc, done));
+    else if (code !== c || rst !== r || en !== e || srch !== s || done !== d)
+      fail($sformatf("%s: code %b rst %b en %b srch %b done %b, expected %b %b %b %b %b",
+                     what, code, rst, en, srch, done, c, r, e, s, d));
+  endtask
+
+  task automatic expect_reset(input string what);
+    expect_outputs(what, CODE_START, 1'b1, 1'b0, 1'b0, 1'b0);
+    if (clkc !== 1'b0) fail($sformatf("%s: CLKC is %b, expected 0", what, clkc));
+  endtask
+
+  task automatic start_search();
+    slot_start = edge_n;
+    slot       = 0;
+    ref_code   = CODE_START;
+    phase      = P_RUN;
+    expect_outputs("search start (B4's trial)", CODE_START, 1'b1, 1'b1, 1'b1, 1'b0);
+  endtask
+
+  // CLKC: rises only on a rising clock edge, falls only on a falling one (or at rst_n's fall).
+  always @(posedge clkc) begin
+    clkc_rose = 1'b1;
+    if (phase != P_OFF && !(clk === 1'b1 && $realtime == t_rise))
+      fail("CLKC rose away from a rising clock edge (glitch)");
+  end
+  always @(negedge clkc) begin
+    if (phase != P_OFF && !(clk === 1'b0 && $realtime == t_fall) && rst_n !== 1'b0)
+      fail("CLKC fell away from a falling clock edge (glitch)");
+  end
+  always @(clkc) if (phase != P_OFF && has_x({9'b0, clkc})) fail("CLKC unknown");
+
+  // rst_n: reset values at once.
+  always @(negedge rst_n) begin
+    phase = P_RESET;
+    #1;
+    expect_reset("1 ns after rst_n fell");
+  end
+  always @(posedge rst_n) begin
+    rel_edge = edge_n;
+    pd_rose  = 1'b0;   // a PD pulse inside the reset is the reset's (only PD high at an edge counts)
+    if (phase != P_OFF) phase = P_IDLE;
+  end
+
+  // Every rising edge, 1 ns after it (every output of the edge has settled; no stimulus moves
+  // within 5 ns of an edge): the outputs against the reference.
+  always @(posedge clk) begin
+    logic   abort_now;
+    integer step;
+    logic   strobe_expected, strobe_seen, abort_edge;
+    #1;
+    strobe_seen = clkc_rose;
+    clkc_rose   = 1'b0;
+    strobe_expected = 1'b0;
+    abort_edge = 1'b0;
+    abort_now = (pd_at_edge === 1'b1 || pd_rose_at_edge === 1'b1);
+    case (phase)
+      P_OFF: ;
+      P_RESET: expect_reset("rst_n low");
+      P_DONE: begin
+        expect_outputs("after DONE", done_code, 1'b1, 1'b0, 1'b0, 1'b1);
+      end
+      default: begin
+        if (abort_now) begin
+          abort_edge = (phase != P_ABORT);
+          phase      = P_ABORT;
+          fall_count = (pd_at_edge === 1'b1) ? 0 : 1;
+          // The abort edge itself may carry the strobe that the falling edge before PD armed
+          // (its decision is never taken); CLKC is checked from the next edge.
+          if (abort_edge)
+            expect_outputs("PD: aborted", CODE_START, 1'b1, 1'b0, 1'b0, 1'b0);
+          else
+            expect_reset("PD: aborted");
+        end else if (phase == P_ABORT) begin
+          fall_count = fall_count + 1;
+          if (fall_count == RESTART) begin
+            restarts = restarts + 1;
+            start_search();
+          end else begin
+            expect_reset($sformatf("PD: waiting, edge %0d after PD fell", fall_count));
+          end
+        end else if (phase == P_IDLE) begin
+          if (edge_n != rel_edge + 1) fail("idle past the first edge after rst_n's release");
+          start_search();
+        end else begin  // P_RUN
+          step = edge_n - slot_start;
+          if (step == 15) begin
+            // Decision edge: CMP as the strobe left it.
+            if (slot < 5) begin
+              ref_code   = sar_step(ref_code, slot, prev_cmp);
+              slot       = slot + 1;
+              slot_start = edge_n;
+              expect_outputs($sformatf("slot %0d start (decision %b)", slot, prev_cmp),
+                             ref_code, 1'b1, 1'b1, slot < 5, 1'b0);
+            end else begin
+              phase     = P_DONE;
+              done_edge = edge_n;
+              t_done    = t_rise;
+              done_code = ref_code;
+              v_verify  = model.v_strobe;
+              expect_outputs("DONE", ref_code, 1'b1, 1'b0, 1'b0, 1'b1);
+            end
+          end else begin
+            strobe_expected = (step == 14);
+            expect_outputs($sformatf("slot %0d, edge +%0d", slot, step), ref_code, step < 6,
+                           1'b1, slot < 5, 1'b0);
+          end
+        end
+      end
+    endcase
+    // CLKC once on the strobe edge, on no other edge; an abort edge may carry the strobe that the
+    // falling edge before it armed.
+    if (phase != P_OFF && !abort_edge) begin
+      if (strobe_expected && !strobe_seen)
+        fail($sformatf("no CLKC on the 8th rising edge after RST's release (slot %0d)", slot));
+      if (!strobe_expected && strobe_seen)
+        fail("CLKC on an edge that is not a strobe");
+    end
+    if (phase != P_OFF && phase != P_RESET && has_x({9'b0, cmp})) fail("CMP unknown");
+    prev_cmp = cmp;
+  end
+
+  // ---------------------------------------------------------------- cases
+  function automatic logic code_right(input integer c, input real t);
+    real lo, hi;
+    lo = (c == 0)  ? -1.0e9 : c - 0.5;
+    hi = (c == 31) ?  1.0e9 : c + 0.5;
+    return (t >= lo - 1.0e-9) && (t <= hi + 1.0e-9);
+  endfunction
+
+  task automatic wait_done();
+    integer e0;
+    e0 = edge_n;
+    while (phase != P_DONE && edge_n < e0 + CASE_EDGES) @(posedge clk);
+    #2;
+  endtask
+
+  task automatic run_case(input string name, input string kind, input real target, input integer seed,
+                          input real band_mv, input real at_ns, input real width_ns);
+    realtime t_rel;
+    integer  cycles;
+    real     half_step_v;
+    case_name = name;
+    case_errs = 0;
+    n_cases   = n_cases + 1;
+    if (kind != "clean" && kind != "noisy" && kind != "pd_pulse" && kind != "pd_held" &&
+        kind != "pd_done" && kind != "rstn")
+      $fatal(1, "trim_sar_tb: case %s has an unknown kind %s", name, kind);
+    if (kind == "pd_pulse" && width_ns >= TCLK)
+      $fatal(1, "trim_sar_tb: case %s: a pd_pulse is shorter than a clock period", name);
+    if (at_ns < -2500.0)
+      $fatal(1, "trim_sar_tb: case %s: events start at most 2.5 us before the release", name);
+
+    // Reset: rst_n low 200 ns after a falling edge, for 3 us; the model takes the case's master.
+    @(negedge clk);
+    #200;
+    pd            = 1'b0;
+    rst_n         = 1'b0;
+    model.target  = target;
+    model.band_mv = (kind == "noisy") ? band_mv : 0.0;
+    model.seed    = seed;
+    done_edge     = -1;
+    restarts      = 0;
+    v_verify      = -1.0;
+    t_rel         = $realtime + 3000.0;
+    fork
+      begin
+        #3000 rst_n = 1'b1;
+      end
+      begin
+        if (kind == "pd_pulse" || kind == "pd_held" || kind == "pd_done") begin
+          #(3000.0 + at_ns) pd = 1'b1;
+          #(width_ns) pd = 1'b0;
+        end
+      end
+      begin
+        if (kind == "rstn") begin
+          #(3000.0 + at_ns) rst_n = 1'b0;
+          #(width_ns) rst_n = 1'b1;
+        end
+      end
+    join
+    wait_done();
+    if (phase != P_DONE) begin
+      fail($sformatf("no DONE within %0d cycles of the case's last event", CASE_EDGES));
+    end else begin
+      repeat (AFTER_DONE) @(posedge clk);
+      #2;
+      cycles = done_edge - rel_edge;
+      if (!code_right(done_code, target) && kind != "noisy")
+        fail($sformatf("ended on code %0d; the target %0.2f lies outside its window", done_code, target));
+      if (kind == "noisy" && (done_code > target + 1.0 + 1.0e-9 || done_code < target - 1.0 - 1.0e-9))
+        fail($sformatf("ended on code %0d, more than one code from the target %0.2f", done_code, target));
+      if ((kind == "clean" || kind == "noisy" || kind == "rstn" || kind == "pd_done") && cycles > DONE_LIMIT)
+        fail($sformatf("DONE %0d cycles after rst_n's release (limit %0d)", cycles, DONE_LIMIT));
+      if (kind == "pd_pulse" || kind == "pd_held") begin
+        if (restarts != 1) fail($sformatf("%0d restarts after PD, expected 1", restarts));
+      end else if (restarts != 0) begin
+        fail($sformatf("%0d restarts, expected none", restarts));
+      end
+      // Verify ramp: SRCH low at the final code; in range, its strobe within half a step of VREF.
+      half_step_v = 0.8 * 0.5 / (23.5 + done_code);
+      if (kind != "noisy" && target >= 0.0 && target <= 31.0 &&
+          (v_verify > 0.8 + half_step_v + 1.0e-9 || v_verify < 0.8 - half_step_v - 1.0e-9))
+        fail($sformatf("verify ramp at %0.4f V at its strobe, more than half a step (%0.4f V) from 0.8 V",
+                       v_verify, half_step_v));
+      if (kind == "pd_done" && (t_rel + at_ns) < t_done)
+        fail("pd_done: PD came before DONE; the case's at_ns is too early");
+    end
+    if (case_errs > 0) begin
+      failures = failures + 1;
+      $display("case %s failed: %0d failed checks", name, case_errs);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- the case list
+  initial begin
+    string  path, line, name, kind;
+    logic [8*400-1:0] buf_r;  // one line of the case list, at most 400 characters
+    integer fd, n, seed, lines;
+    real    target, band_mv, at_ns, width_ns;
+    if (!$value$plusargs("cases=%s", path))
+      $fatal(1, "trim_sar_tb: no +cases=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "trim_sar_tb: cannot read %s", path);
+    // Power-up: rst_n high with every register unknown (nothing checked) until the first case's
+    // reset.
+    lines = 0;
+    while (!$feof(fd)) begin
+      buf_r = '0;
+      n = $fgets(buf_r, fd);  // into a reg: Icarus 12 reads no string here
+      line = string'(buf_r);
+      lines = lines + 1;
+      // Blank lines and comments (#) are skipped.
+      if (n != 0 && line.len() != 0 && line[0] != "#" && line[0] != "\n") begin
+        n = $sscanf(line, "%s %s %f %d %f %f %f", name, kind, target, seed, band_mv, at_ns, width_ns);
+        if (n != 7) $fatal(1, "trim_sar_tb: %s line %0d: 7 fields expected: %s", path, lines, line);
+        run_case(name, kind, target, seed, band_mv, at_ns, width_ns);
+      end
+    end
+    $fclose(fd);
+    if (n_cases == 0) $fatal(1, "trim_sar_tb: no case in %s", path);
+    $display("cases = %0d", n_cases);
+    $display("random_decisions = %0d", model.random_decisions);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule

@@ -18,9 +18,11 @@
 //
 // PD before DONE aborts: pd sets the abort flag asynchronously (a pulse shorter than one clock
 // period still aborts) and the flag is released through two flops on the clock (synchronous
-// release). While aborted the outputs sit at their reset values; the search restarts from 10000
-// on the 50th rising edge after PD falls (the master needs 50 us). After DONE the code is kept
-// and PD is ignored. rst_n low: code 10000, RST high, EN low, SRCH low, CLKC low, DONE low.
+// release); PD high at a rising edge aborts as well (PD held through rst_n's release, as at a
+// power-up with PD high, when rst_n has held the flag clear). While aborted the outputs sit at
+// their reset values; the search restarts from 10000 on the 50th rising edge after PD falls (the
+// master needs 50 us). After DONE the code is kept and PD is ignored. rst_n low: code 10000, RST
+// high, EN low, SRCH low, CLKC low, DONE low.
 //
 // CLKC is the clock gated by an enable registered on the falling edge (glitch-free), so the
 // comparator fires exactly on the 8th rising edge of the ramp.
@@ -61,7 +63,10 @@ module trim_sar (
   logic       arm;       // the next rising edge is the strobe
   logic       strobe_en; // arm, retimed on the falling edge: gates CLKC
 
-  wire abort = abort_q[1];
+  // PD itself joins the flag: rst_n holds abort_q clear even while PD is high, and only PD's
+  // rising edge sets it, so with PD held through rst_n's release the flag alone would let the
+  // first edge start the search (EN and SRCH high for a cycle) before the next edge aborts it.
+  wire abort = abort_q[1] | pd;
 
   // Abort flag: set at once by PD (level or short pulse), cleared two edges after PD falls.
   always_ff @(posedge clk or negedge rst_n or posedge pd) begin

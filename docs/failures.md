@@ -120,3 +120,14 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   them in.
 - **tap3_err_pct read the kick that EN's fall gives T3** through the ramp's own copy. Fix: tap 3 and the
   supply current are read 30 us after DONE.
+
+## Issue 7, part 2: the logic bench and the reset test
+
+- **trim_sar started the search for one cycle with PD held through rst_n's release** (logic bench,
+  cases pd_held_power, pd_held_power_long and pd_held_at_release: on the first rising edge after the
+  release EN and SRCH rose, and only the next edge aborted). Cause: rst_n holds the abort flag clear
+  even while PD is high, and only PD's rising edge sets it, so after the release the flag stayed low
+  until the first edge had already started slot 0; a gate-level flop whose set is a level would
+  have aborted at once, so RTL and gates also disagreed. Fix: PD itself joins the flag
+  (`abort = abort_q[1] | pd`); nothing changes while PD is low, so cal and cosim_check keep their
+  timing (cosim_check at tt: code 11, 91 cycles, restart on edge 50, failures 0).

@@ -13,6 +13,8 @@
 #   make mc      the fixed-seed mismatch runs: 200 samples at tt of taps (err12_pct) and comp (offset_mv)
 #   make core    draws the splitter core (build/gds/splitter.gds) and signs it off alone (signoff/core.toml)
 #   make layout-png  docs/img/layout.png, a picture of the drawn core
+#   make logic   the trim logic in Icarus: the self-checking bench over tests/cases/logic_cases.txt
+#                (failures) and the reset test (unknowns), through signoff sim (build/logic)
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -23,7 +25,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 68.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean
+.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean logic
 
 all: gmid cosim build/gds/splitter.gds
 
@@ -108,3 +110,10 @@ test: all
 
 clean:
 	rm -rf build spec
+
+# --- Part (b): the trim logic's Icarus benches (tests/logic.sh; one core, about a second) ---
+logic:
+	$(SIGNOFF) sim signoff/gwadder.toml logic logic_reset --corner tt --out build/logic; rc=$$?; \
+	echo "--- make logic: the logic bench and the reset test (build/logic/spec/*/tt/command.log):"; \
+	grep -hE '^(FAIL|UNKNOWN|case |cases|random_decisions|failures|scenarios|scenarios_without_done|unknowns)( |=)' \
+	  build/logic/spec/logic/tt/command.log build/logic/spec/logic_reset/tt/command.log; exit $$rc

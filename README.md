@@ -36,7 +36,9 @@ issue 2, at its last commit (verdict SIGNOFF OPEN: what failed is on `signoff/pe
 simulated from its schematic; no layout is drawn yet. Corners: tt (1.8 V, 27 C); ss (slow MOS, high R,
 high C, 1.62 V, 0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the worst
 figure. The trim logic runs inside ngspice through d_cosim in the calibration rows. The model, logic
-bench, reset test and flow rows are not built yet.
+bench, reset test and flow rows were not built at that run. The logic bench and the reset test are
+built since: `make logic` (signoff sim of benches logic and logic_reset, build/logic) gives
+logic.failures = 0 over 227 cases and logic_reset.unknowns = 0 over 8 power-up scenarios, both met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +79,8 @@ master and trim resistor at tt, ss and ff), `make cal-pd` (the cal bench with a 
 the search), `make core` (draws the splitter core with `layout/splitter.py` and signs it off alone,
 `signoff/core.toml`), `make corners` (every row bench at tt, ss and ff, no mismatch, with a table),
 `make mc` (200 fixed-seed mismatch samples of taps and comp at tt, and `make cal-mc`: 10 samples of the
-calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms supply ramp), `make plots`
+calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms supply ramp), `make logic` (the trim logic in Icarus: the
+self-checking bench around a behavioural master, ramp and comparator, and the reset test), `make plots`
 and `make layout-png` (the datasheet's pictures; need matplotlib).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
@@ -97,6 +100,7 @@ installs it). `signoff run` ends with one verdict line: only
 | `gmid/` | the gm/ID sweeps of the kit devices and their look-up |
 | `signoff/` | `gwadder.toml` (the sign-off configuration, the splitter from its extracted layout), `core.toml` (the drawn splitter alone: drc, lvs, pex, one row), the locked limits' copy, `pending` |
 | `layout/` | `splitter.py`, the gdstk script that draws the splitter core (GDS under build/, never committed); `png.py`, its picture |
+| `tests/` | the trim logic's Icarus benches: `trim_sar_tb.sv` (self-checking, around the behavioural master, ramp and comparator of `trim_model.sv`), `trim_sar_reset_tb.sv` (the reset test), `logic.sh` (runs either in signoff's run folder); `cases/logic_cases.txt`, the bench's case list, written by `cases/logic_cases.py` |
 | `tests/faults/` | the planted faults, patches that signoff's faults check applies to a copy |
 | `docs/` | `datasheet.md` (pins, figures, plots in `img/`), `failures.md` (design failures: cause, fix), `review.md` (the design review's findings, closed or open, and where the build departs from the plan) |
 | `scripts/` | `build_cosim.sh` (the Verilator library for d_cosim), `plots.py` (the datasheet's plots) |

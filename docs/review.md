@@ -20,7 +20,7 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 | R4 | the open-loop sweep could not see the kick-start | `openloop.crossings` with VK forced to VSS: 1 at tt, ss, ff; `openloop.kick_leak_pct` with VK at VDD, project row `kick_leak` (<= 0.1%): 3.5e-5 % tt, 2.5e-7 % ss, 0.0038 % ff (sign-off run) | closed |
 | R5 | pd_settle and vr_limit_cycle passed a master that never restarts | pdrelease settles toward I_m before the pulses and prints only while I_m >= 5 uA at the end; limitcycle likewise. Recorded run with PD never released: `signoff sim signoff/gwadder.toml pdrelease --corner tt --at hold=1` printed im_ua = 0.0004 and no settle_us; the row was "not measured" | closed |
 | R6 | RST_N released too early; delta's settling under load | the cal bench releases RST_N 50 us after VDD reaches 1.62 V (`trel`); delta is taken from T9, the readout, not VBP9. startup prints tap 3's and tap 9's 0.1% settling from t0 (sign-off run): tap 3 13.7 / 17.5 / 10.6 us (10 us ramp, tt/ss/ff), 103 / 2.9 / 185 us (1 ms ramp); tap 9's output 162 / 190 / 139 us and 257 / 172 / 317 us | closed for the search (tap 3 settles well inside the 50 us); tap 9's output at VBP9 (next-stage load) takes up to 317 us, which the search does not use |
-| R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed (the self-checking logic bench is still to come: signoff/pending) |
+| R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed; the logic bench (`make logic`, build/logic) holds eleven sub-cycle PD pulses through the search, PD held mid-search and through rst_n's release, and PD after DONE: 0 failures of 227 cases |
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
 | R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
 | R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | **open**: model_sweep and the fault are not built (signoff/pending) |
@@ -49,7 +49,7 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 |---|---|---|---|
 | 1. Tap 3 does not settle in one reset cycle after a code step | Held: tap 3's gate line carries the output device, the ramp's copy and the next stage (~2,000 um^2 each) and 2 pF, ~50 pF, tau ~1.3 us. With four reset cycles the search ramps lost 0.16% (tt) to 0.28% (ff) of slope | trim_sar holds RST six cycles before each ramp that follows a code step, two before the plain ramp and the B4 trial (98 cycles to DONE; four, then five everywhere left 0.28%, then 0.145% at ff); the cal bench prints `tap3_settle_pct`, the slope error that tap 3's settling causes over each search ramp, project row `tap3_settle` (<= 0.1%, the budget line): 0.023% tt, 0.020% ss, 0.068% ff (sign-off run) | fixed |
 | 2. Tap accuracy, headroom and noise judged at the untrimmed code | Held for the plan: the calibrated I_m differs from the code-10000 one by up to ~40% at the extremes | taps and noise run the trim search in DC operating points first (`benches/dcsearch.inc`) and are judged at its code: 12 tt, 1 ss, 31 ff (the cal bench reaches 12, 1, 30: within one step); project row `tap_headroom` on the calibrated code | fixed |
-| 3. A PD pulse between two clock edges corrupts the search | Held for the plan: a synchronous PD input misses a sub-cycle pulse | PD sets trim_sar's abort flag asynchronously, released through two flops; project row `pd_glitch` (cosim_check at tt, ss, ff: 0 failures, restart 50 edges after PD falls, same code) and `make cal-pd` (transistors, tt: same code) | fixed; the logic bench's sub-cycle PD case comes with the logic bench (signoff/pending: logic_bench) |
+| 3. A PD pulse between two clock edges corrupts the search | Held for the plan: a synchronous PD input misses a sub-cycle pulse | PD sets trim_sar's abort flag asynchronously, released through two flops; project row `pd_glitch` (cosim_check at tt, ss, ff: 0 failures, restart 50 edges after PD falls, same code) and `make cal-pd` (transistors, tt: same code) | fixed; the logic bench (row logic_bench, `make logic`, build/logic) holds eleven PD pulses shorter than a clock period, from before slot 0 to just before DONE's edge: each restarts on the 50th edge after PD falls and ends on the right code (0 failures of 227 cases) |
 
 ## Where the build departs from architecture.md
 

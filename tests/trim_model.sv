@@ -15,8 +15,7 @@
 // Comparator (cells/comparator.spice): on each rising edge of CLKC, CMP = 1 when VRAMP is above
 // VREF = 0.8 V; the decision holds until the next strobe. Within +-band_mv of VREF the decision
 // is a random bit from $urandom with the case's fixed seed (band_mv = 0: an ideal comparator).
-// CMP starts at 0, as the comparator's latch leaves power-up in the bench (the reset test,
-// tests/trim_sar_reset_tb.sv, starts it unknown).
+// CMP starts at 0 here; the reset test (tests/trim_sar_reset_tb.sv) starts it unknown.
 `timescale 1ns / 1ps
 module trim_model (
     input  logic [4:0] code,
@@ -38,8 +37,7 @@ module trim_model (
   real      vramp   = 0.0;       // V, at t_last
   realtime  t_last  = 0;         // ns
   real      v_strobe = 0.0;      // VRAMP at the last strobe, for the bench
-  integer   strobes = 0;         // strobes so far, for the bench
-  integer   random_decisions = 0;
+  integer   random_decisions = 0; // decisions drawn at random (noisy cases), for the bench
 
   initial cmp = 1'b0;
 
@@ -69,7 +67,6 @@ module trim_model (
     real d_mv;
     v_strobe = v_at_strobe($realtime);
     d_mv = (v_strobe - VREF) * 1000.0;
-    strobes = strobes + 1;
     if (band_mv > 0.0 && d_mv < band_mv && d_mv > -band_mv) begin
       cmp <= $urandom(seed) & 1;
       random_decisions = random_decisions + 1;

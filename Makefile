@@ -13,6 +13,9 @@
 #   make mc      the fixed-seed mismatch runs: 200 samples at tt of taps (err12_pct) and comp (offset_mv)
 #   make core    draws the splitter core (build/gds/splitter.gds) and signs it off alone (signoff/core.toml)
 #   make layout-png  docs/img/layout.png, a picture of the drawn core
+#   make flow    trim_sar through the stock OpenROAD flow with sky130_fd_sc_hd (flow/run.sh, signoff's
+#                bench flow): routing and antenna violations, worst setup and hold slack at ss and ff
+#   make flow-png  docs/img/flow_routed.png, the routed trim_sar from make flow's run
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -23,7 +26,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 68.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean
+.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean flow flow-png
 
 all: gmid cosim build/gds/splitter.gds
 
@@ -108,3 +111,15 @@ test: all
 
 clean:
 	rm -rf build spec
+
+# The trim logic through the stock OpenROAD flow (flow/run.sh: ORFS in the run folder on two cores,
+# then OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with the 5% derate), and its figures.
+FLOW_RUN := build/flow/spec/flow/tt
+flow:
+	$(SIGNOFF) sim signoff/gwadder.toml flow --corner tt --out build/flow; rc=$$?; \
+	echo "--- make flow: trim_sar through ORFS with sky130_fd_sc_hd ($(FLOW_RUN)/command.log):"; \
+	grep -E '^[a-z_]+ = ' $(FLOW_RUN)/command.log; exit $$rc
+
+# The routed block's picture for the datasheet, from the image that the flow's final report saves.
+flow-png: flow/png.py
+	python3 flow/png.py $(FLOW_RUN)/orfs/reports/sky130hd/trim_sar/base/final_routing.webp.png docs/img/flow_routed.png

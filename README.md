@@ -78,7 +78,9 @@ the search), `make core` (draws the splitter core with `layout/splitter.py` and 
 `signoff/core.toml`), `make corners` (every row bench at tt, ss and ff, no mismatch, with a table),
 `make mc` (200 fixed-seed mismatch samples of taps and comp at tt, and `make cal-mc`: 10 samples of the
 calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms supply ramp), `make plots`
-and `make layout-png` (the datasheet's pictures; need matplotlib).
+and `make layout-png` (the datasheet's pictures; need matplotlib), `make flow` (the trim logic through the
+stock OpenROAD flow with sky130_fd_sc_hd: violations, worst setup and hold slack at ss and ff) and
+`make flow-png` (its routed block's picture).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
 Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and gdstk from PyPI (`.ci/run`
@@ -99,4 +101,5 @@ installs it). `signoff run` ends with one verdict line: only
 | `layout/` | `splitter.py`, the gdstk script that draws the splitter core (GDS under build/, never committed); `png.py`, its picture |
 | `tests/faults/` | the planted faults, patches that signoff's faults check applies to a copy |
 | `docs/` | `datasheet.md` (pins, figures, plots in `img/`), `failures.md` (design failures: cause, fix), `review.md` (the design review's findings, closed or open, and where the build departs from the plan) |
+| `flow/` | `run.sh` (trim_sar through the stock OpenROAD flow scripts in `$FLOW_HOME`, then OpenSTA at the slow and fast Liberty corners), `config.mk`, `trim_sar.sdc`, `sta.tcl`, `png.py` (the routed block's picture) |
 | `scripts/` | `build_cosim.sh` (the Verilator library for d_cosim), `plots.py` (the datasheet's plots) |

@@ -108,3 +108,46 @@ splitter alone (`benches/split.sp`, 10 uA in) divides within 0.57-0.85% on every
 
 `make plots` remakes both from the logs of `make test` and `make trim` (`scripts/plots.py`);
 `make layout-png` remakes the layout picture (`layout/png.py`).
+
+## The trim logic, placed and routed
+
+`make flow` (`flow/run.sh`, signoff's bench `flow`) takes `rtl/trim_sar.sv` through the stock
+OpenROAD flow scripts with sky130_fd_sc_hd (`flow/config.mk`, `flow/trim_sar.sdc`): RTL to the final
+routed design on two cores, then OpenSTA on it, one Liberty corner a session, with the extracted
+parasitics and a 5% derate (early 0.95, late 1.05). The corners are the kit's slowest and fastest
+views around 0-70 C: ss_n40C_1v60 (at 1.60 V the cells are slower cold than hot) and ff_n40C_1v95
+(the shortest register clock-to-Q, the main part of a hold path). Figures of the **flow run**
+(`make flow`, `build/flow/spec/flow/tt`; wall time 120 s on two cores at nice 10, the flow itself
+118 s; an earlier run of the same flow files took 130 s with the machine busier):
+
+| Figure | ss_n40C_1v60 | ff_n40C_1v95 | Limit |
+|---|---|---|---|
+| Routing DRC and antenna violations | 0 (DRC 0, antenna 0) | | 0 |
+| Worst setup-type slack (setup, recovery, data checks, outputs) | 6.397 ns (code[4] at its pin, 10 ns budget) | 8.826 ns | >= 0 |
+| Worst hold-type slack (hold, removal, data checks, outputs) | 0.327 ns (removal of strobe_en's reset) | 0.184 ns (code[0] to itself) | >= 0 |
+| CLKC's gate: enable against clk at the gate, setup / hold | 498.6 / 0.83 ns | 499.5 / 0.19 ns | >= 0 |
+
+The two other views bound nothing tighter: timed once on the flow run's design (`flow/sta.tcl` by
+hand, STA_LIBS set to the view), ss_100C_1v60 gives setup 6.916 ns and hold 0.635 ns, ff_100C_1v95
+setup 8.848 ns and hold 0.190 ns (CLKC's gate hold 0.190 ns).
+
+Block: 90 x 90 um die, 70 x 70 um core; 29 registers and 142 other cells (11 clock buffers, 16
+buffers from timing repair).
+
+Timing at the pins (`flow/trim_sar.sdc`), for the integration:
+
+- **CLK**: 1 MHz. **CLKC** = CLK gated by an enable registered on CLK's falling edge: a generated
+  clock, its edges on CLK's, with no glitch (the enable changes only while CLK is low at the gate).
+- **CMP**: taken on the CLK edge after CLKC's strobe; the comparator's decision must reach CMP between
+  2 ns and 300 ns after the strobe.
+- **B4..B0, RST, EN, SRCH, DONE**: at their pins within 10 ns of CLK's rising edge, 50 fF each.
+- **RST_N**: asserted at any time; **released synchronously**, 1 to 100 ns after a falling edge of
+  CLK (as the cal bench does, half a period after a rising edge). trim_sar has no synchroniser on
+  RST_N: a release near a rising edge can let some registers leave reset an edge before others.
+- **PD**: asynchronous at any time; its release is resynchronised inside (two registers), so no path
+  from PD is timed.
+
+![routed trim_sar](img/flow_routed.png)
+
+`make flow-png` remakes the picture from the flow run (`flow/png.py`, from the image of the routed
+block that the flow's final report saves).

@@ -120,3 +120,19 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   them in.
 - **tap3_err_pct read the kick that EN's fall gives T3** through the ramp's own copy. Fix: tap 3 and the
   supply current are read 30 us after DONE.
+
+## Issue 7, part 3: the trim logic through the OpenROAD flow
+
+- **Yosys's slang front end refused `rtl/trim_sar.sv`**: "multiple asynchronous loads unsupported" at
+  the abort flag (`always_ff @(posedge clk or negedge rst_n or posedge pd)`: rst_n clears it, pd sets
+  it). Fix: the flow reads the RTL with Yosys's own front end (`read_verilog -sv`, ORFS's default with
+  SYNTH_HDL_FRONTEND empty), which maps the flag to sky130_fd_sc_hd__dfbbp_1 with rst_n first; the RTL
+  is unchanged (`flow/config.mk`).
+- **CLKC's clock gate had no timing check.** OpenSTA infers no clock gating check at a gate whose
+  output reaches only a port: a report through the gate's enable found no path, so a glitch on CLKC
+  (the enable changing while clk is high at the gate) would have passed. Fix: a data check from the
+  gate's clock pin to its enable pin in `flow/trim_sar.sdc`. Its first form read -501 ns: OpenSTA takes
+  a data check as zero-cycle, against the rising edge before the launching fall; a setup multicycle of
+  1 and a hold multicycle of -1 put the checks on the next rising edge and on the launching falling
+  edge (slack 498.6 ns and 0.83 ns at ss, 499.5 ns and 0.19 ns at ff, flow run). `flow/sta.tcl` stops
+  if the check is missing.

@@ -15,6 +15,9 @@
 #   make layout-png  docs/img/layout.png, a picture of the drawn core
 #   make logic   the trim logic in Icarus: the self-checking bench over tests/cases/logic_cases.txt
 #                (failures) and the reset test (unknowns), through signoff sim (build/logic)
+#   make flow    trim_sar through the stock OpenROAD flow with sky130_fd_sc_hd (flow/run.sh, signoff's
+#                bench flow): routing and antenna violations, worst setup and hold slack at ss and ff
+#   make flow-png  docs/img/flow_routed.png, the routed trim_sar from make flow's run
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -25,7 +28,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 68.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean logic
+.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean logic flow flow-png
 
 all: gmid cosim build/gds/splitter.gds
 
@@ -117,3 +120,15 @@ logic:
 	echo "--- make logic: the logic bench and the reset test (build/logic/spec/*/tt/command.log):"; \
 	grep -hE '^(FAIL|UNKNOWN|case |cases|random_decisions|failures|scenarios|scenarios_without_done|unknowns)( |=)' \
 	  build/logic/spec/logic/tt/command.log build/logic/spec/logic_reset/tt/command.log; exit $$rc
+
+# The trim logic through the stock OpenROAD flow (flow/run.sh: ORFS in the run folder on two cores,
+# then OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with the 5% derate), and its figures.
+FLOW_RUN := build/flow/spec/flow/tt
+flow:
+	$(SIGNOFF) sim signoff/gwadder.toml flow --corner tt --out build/flow; rc=$$?; \
+	echo "--- make flow: trim_sar through ORFS with sky130_fd_sc_hd ($(FLOW_RUN)/command.log):"; \
+	grep -E '^[a-z_]+ = ' $(FLOW_RUN)/command.log; exit $$rc
+
+# The routed block's picture for the datasheet, from the image that the flow's final report saves.
+flow-png: flow/png.py
+	python3 flow/png.py $(FLOW_RUN)/orfs/reports/sky130hd/trim_sar/base/final_routing.webp.png docs/img/flow_routed.png

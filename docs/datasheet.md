@@ -34,7 +34,9 @@ drain at VDD/2. Another ratio or device is the column designer's own mirror erro
 ## Integration rules
 
 - **Reset**: release RST_N of `trim_sar` (clk 1 MHz) no earlier than 50 us after VDD reaches 1.62 V or
-  PD falls. DONE rises on the 91st clock edge. With a 1 ms supply ramp at ff (recorded run,
+  PD falls, and release it synchronously with CLK, 1 to 100 ns after a falling edge (trim_sar has no
+  synchroniser on RST_N; its timing at the pins is below, "The trim logic, placed and routed"). DONE
+  rises on the 91st clock edge. With a 1 ms supply ramp at ff (recorded run,
   `make cal-slow`) the search reaches code 29, as with a 10 us ramp (corners run), slope error -0.60%
   against -0.40%: releasing RST_N 50 us after 1.62 V is enough; the rule need not wait for VDD's
   final value.

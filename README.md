@@ -31,43 +31,55 @@ well divide exactly in any region (`docs/failures.md`, `cells/splitter.spice`).
 
 ## Results
 
-The table below is `spec/table.md` as `signoff run signoff/gwadder.toml` wrote it in the last run of
-issue 2, at its last commit (verdict SIGNOFF OPEN: what failed is on `signoff/pending`). Every cell was
-simulated from its schematic; no layout is drawn yet. Corners: tt (1.8 V, 27 C); ss (slow MOS, high R,
-high C, 1.62 V, 0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the worst
-figure. The trim logic runs inside ngspice through d_cosim in the calibration rows. The model, logic
-bench, reset test and flow rows were not built at that run. The logic bench and the reset test are
-built since: `make logic` (signoff sim of benches logic and logic_reset, build/logic) gives
-logic.failures = 0 over 227 cases and logic_reset.unknowns = 0 over 8 power-up scenarios, both met.
+The tables below are the `spec/table.md` files that `signoff run` wrote in the **sign-off run**: `.ci/run`
+on a clean clone of the project as issue 6 left it, with the trim logic's bench, reset test and flow
+merged (17 min 44 s on 8 cores with an empty HOME; `make test` itself 1,064 s). Verdicts: `signoff/core.toml`
+SIGNOFF PASS; `signoff/gwadder.toml` SIGNOFF OPEN, the one open row being model_agree, whose model is
+not built yet (`signoff/pending`). Corners: tt (1.8 V, 27 C); ss (slow MOS, high R, high C, 1.62 V,
+0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the worst figure. In
+`signoff/gwadder.toml` the splitter core is simulated from its drawn and extracted layout
+(capacitance only) and every other cell from its schematic; signoff's status "on the schematic" says
+that some cells of the bench are schematics. The trim logic runs inside ngspice through d_cosim in the
+calibration rows. Per-corner figures are in the datasheet (`docs/datasheet.md`).
+
+`signoff/gwadder.toml`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Ramp slope of the 1.25 uA tap after trim, error from 0.1 V/us | at least -3, at most 3 | -1.8902 | % | tt | -1.8902 | -0.72635 | met on the schematic |
-| Ramp slope error before trim (reported only) | no limit | -11.668 | % | tt | -36.47 | 30.042 | measured on the schematic (stretch) |
-| Calibration done, in 1 MHz clock cycles from reset release | at most 100 | 98 | cycles | tt | 98 | 98 | met on the schematic |
-| Supply current after calibration, from the transient | at most 100 | 54.626 | uA | tt | 54.626 | 54.626 | met on the schematic |
-| Comparator input offset, sigma under mismatch (reported only) | no limit | 0.66512 | mV | tt, sigma of 30 samples | 0.66512 | 0.66512 | measured on the schematic (stretch) |
-| Worst \|I_k / (I_m / 2^k) - 1\| over the taps k = 1..12, nominal devices, each tap loaded by its next stage | at most 5 | 2.4479 | % | ff | 0.97653 | 2.4479 | met on the schematic |
-| Sigma of the 2.44 nA tap's ratio error under mismatch, readouts included | at most 3 | 1.0743 | % | tt, sigma of 30 samples | 1.0743 | 1.0743 | met on the schematic |
-| Current noise of the 1.25 uA tap, 10 Hz to 100 kHz, as a share of the tap current | at most 0.25 | 0.041269 | % | ff | 0.039023 | 0.041269 | met on the schematic |
-| Stretch: the same noise at most 0.1% | at most 0.1 | 0.041269 | % | ff | 0.039023 | 0.041269 | met on the schematic (stretch) |
-| Master within 1% of final, from the supply reaching 1.62 V through a ramp of tramp | at most 50 | 0.50803 | us | ss tramp=10u | 0 | 0.50803 | met on the schematic |
-| Master current at the end of the start-up run: never locked at zero | at least 1 | 7.2057 | uA | ss tramp=10u | 7.2057 | 11.54 | met on the schematic |
-| Master within 1% of final, from the power-down pin's release | at most 50 | 6.3483 | us | ss | 2.4351 | 6.3483 | met on the schematic |
+| Ramp slope of the 1.25 uA tap after trim, error from 0.1 V/us | at least -3, at most 3 | -1.2931 | % | ss | -1.2931 | -0.3951 | met on the schematic |
+| Ramp slope error before trim (reported only) | no limit | -9.9357 | % | tt | -35.431 | 33.531 | measured on the schematic (stretch) |
+| Calibration done, in 1 MHz clock cycles from reset release | at most 100 | 91 | cycles | tt | 91 | 91 | met on the schematic |
+| Supply current after calibration, from the transient | at most 100 | 42.834 | uA | tt | 42.834 | 42.834 | met on the schematic |
+| Comparator input offset, sigma under mismatch (reported only) | no limit | 0.6521 | mV | tt, sigma of 30 samples | 0.6521 | 0.6521 | measured on the schematic (stretch) |
+| Worst \|I_k / (I_m / 2^k) - 1\| over the taps k = 1..12, nominal devices, each tap loaded by its next stage | at most 5 | 2.0522 | % | ff | 1.0921 | 2.0522 | met on the schematic |
+| Sigma of the 2.44 nA tap's ratio error under mismatch, readouts included | at most 3 | 1.5544 | % | tt, sigma of 30 samples | 1.5544 | 1.5544 | met on the schematic |
+| Current noise of the 1.25 uA tap, 10 Hz to 100 kHz, as a share of the tap current | at most 0.25 | 0.041209 | % | ff | 0.039126 | 0.041209 | met on the schematic |
+| Stretch: the same noise at most 0.1% | at most 0.1 | 0.041209 | % | ff | 0.039126 | 0.041209 | met on the schematic (stretch) |
+| Master within 1% of final, from the supply reaching 1.62 V through a ramp of tramp | at most 50 | 0.48418 | us | ss tramp=10u | 0 | 0.48418 | met on the schematic |
+| Master current at the end of the start-up run: never locked at zero | at least 1 | 7.1971 | uA | ss tramp=10u | 7.1971 | 11.527 | met on the schematic |
+| Master within 1% of final, from the power-down pin's release | at most 50 | 6.3018 | us | ss | 2.4009 | 6.3018 | met on the schematic |
 | Open-loop DC sweep of the injected start-up current: operating points found | at least 1, at most 1 | 1 | crossings | tt | 1 | 1 | met on the schematic |
-| Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 5.2528e-08 | % | ff cvr=0.5p | 1.2304e-08 | 5.2528e-08 | met on the schematic |
-| Stretch: supply current in power-down at 70 C | at most 100 | 40.06 | nA | ff temp=70 | 6.2507 | 40.06 | met on the schematic (stretch) |
+| Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 2.4497e-07 | % | ff cvr=2p | 5.7061e-09 | 2.4497e-07 | met on the schematic |
+| Stretch: supply current in power-down at 70 C | at most 100 | 52.102 | nA | ff temp=70 | 2.23 | 52.102 | met on the schematic (stretch) |
 | Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
-| Self-checking SystemVerilog bench of the trim search, around the model | at most 0 |  | failures |  |  |  | not measured |
-| Outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Routing and antenna violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Trimmed ramp slope at typical, while the corners of slope_trimmed are open | at least -3, at most 3 | -1.8902 | % | tt | -1.8902 | -1.8902 | met on the schematic |
-| Kick-start current left at the operating point with VK at VDD, share of I_m (design-review R4) | at most 0.1 | 0.0037629 | % | ff | 2.5454e-07 | 0.0037629 | met on the schematic |
-| Worst Vds - Vdsat of the signal path at the calibrated code (design-review R2; second review, case 2) | at least 0 | 4.3979 | mV | ff | 4.3979 | 120.13 | met on the schematic |
-| Slope error from tap 3 settling after a code step, worst search ramp (second review, case 1; budget line 0.1%) | at most 0.1 | 0.067676 | % | ff | 0.020109 | 0.067676 | met on the schematic |
+| Self-checking SystemVerilog bench of the trim search, around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 6.3609 | ns | tt | 6.3609 | 6.3609 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1892 | ns | tt | 0.1892 | 0.1892 | met |
+| Kick-start current left at the operating point with VK at VDD, share of I_m (design-review R4) | at most 0.1 | 0.0037675 | % | ff | 2.5486e-07 | 0.0037675 | met on the schematic |
+| Worst Vds - Vdsat of the signal path at the calibrated code (design-review R2; second review, case 2) | at least 0 | 75.983 | mV | ss | 75.983 | 186.35 | met on the schematic |
+| Worst column copy (1:1 copy of tap k's output device, drain at VDD/2) against I_m/2^k over the taps (design-review R14) | at most 5 | 3.8837 | % | ff | 1.2651 | 3.8837 | met on the schematic |
+| Slope error from tap 3 settling after a code step, worst search ramp, with a 2 pF and a 50 pF column line (second review, case 1; design-review R15; budget line 0.1%) | at most 0.1 | 0.009745 | % | ff cline=2p | 0.0058837 | 0.009745 | met on the schematic |
+| Master within 1% of final after power-down release, at both ends of the trim range (codes 0 and 31 bound every calibrated code) | at most 50 | 6.8624 | us | ss code=31 | 1.7679 | 6.8624 | met on the schematic |
 | Trim logic in ngspice: converges to the ideal ramp's code, and a 0.8 us PD pulse mid-search restarts it (second review, case 3) | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+
+`signoff/core.toml` (the drawn splitter core alone: drc clean, lvs match, pex capacitance only; the
+fault fault_layout_tap caught by lvs):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst \|I_k / (I_IN / 2^k) - 1\| of the splitter alone over k = 1..12, I_IN = 10 uA, extracted core | at most 5 | 0.85024 | % | ss | 0.57498 | 0.85024 | met |
 
 ## Use
 

@@ -2,12 +2,12 @@
 
 Each finding of the design review (`design-review.md` of the project's shared documents, R1-R22) and
 each case of the second review of the plan (issue 4, cases 1-3), with the test or run that shows it
-closed, and its state. In the R1-R13 table, "sign-off run" is `signoff run signoff/gwadder.toml` at the
-last commit of issue 2 (every cell from its schematic), kept as the first cut's record; where a finding
-was taken up again in issue 6, the R14-R22 table gives the new figures. In the R14-R22 table,
-"corners run" is `make corners` (every row bench at tt, ss and ff, no mismatch, the splitter from its
-extracted layout, every other cell from its schematic) at the design of issue 6's last commit, and
-"sign-off run" is `make test` of that commit, whose table is the README's. Other runs are named where
+closed, and its state. "Sign-off run" is `.ci/run` (`make test`: `signoff run` of both configurations)
+on a clean clone at the end of issue 6, whose tables are the README's; "first-cut run" is `signoff run
+signoff/gwadder.toml` at the last commit of issue 2 (every cell from its schematic), kept as the first
+cut's record; "corners run" is `make corners` (every row bench at tt, ss and ff, no mismatch) at the
+design of issue 6. In the sign-off and corners runs the splitter is simulated from its extracted
+layout and every other cell from its schematic. Other runs are named where
 they are cited; they were run once and are not rerun by CI unless the row says so.
 
 ## Design review, R1-R13
@@ -15,18 +15,18 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 | ID | Finding | Shown by | State |
 |---|---|---|---|
 | R1 | model_agree compared two quantized searches; the model lacked the ramp cell's C and gain | the model bench (evaluates the model at the transistor loop's final code, without delta, against the verify slope) | **open**: the model is not built (signoff/pending: model_agree, model) |
-| R2 | headroom at ss, 0 C, 1.62 V | `taps.headroom_mv` at every corner, at the calibrated code, project row `tap_headroom` (>= 0): 120 mV tt, 118 mV ss, 4.4 mV ff (sign-off run). Every pfet outside the splitter is lvt; the splitter's common gate is VSS | closed: issue 6 (R14) counts saturation from max(V_dsat, 4 U_T) and gives taps 7-12 a pfet_01v8 output device; `tap_headroom` 186 mV tt, 76 mV ss, 89 mV ff (corners run) |
+| R2 | headroom at ss, 0 C, 1.62 V | `taps.headroom_mv` at every corner, at the calibrated code, project row `tap_headroom` (>= 0): 120 mV tt, 118 mV ss, 4.4 mV ff (first-cut run). Every pfet outside the splitter is lvt; the splitter's common gate is VSS | closed: issue 6 (R14) counts saturation from max(V_dsat, 4 U_T) and gives taps 7-12 a pfet_01v8 output device; `tap_headroom` 186 mV tt, 76 mV ss, 89 mV ff (corners run) |
 | R3 | the capacitive kick-start does nothing at DC: DC benches may settle at zero current | every DC and .noise bench sets `.nodeset` on VN and VR (`benches/dcdrive.sp`) and prints nothing unless I_m >= 5 uA. Recorded run, VN's nodeset at 0 V: `signoff sim signoff/gwadder.toml taps --corner tt --samples 0 --at vn_start=0 --at vr_start=0` printed im_ua = 9.80 (code 12): the operating point found the running master, and the figures equal the ordinary run's | closed |
 | R4 | the open-loop sweep could not see the kick-start | `openloop.crossings` with VK forced to VSS: 1 at tt, ss, ff; `openloop.kick_leak_pct` with VK at VDD, project row `kick_leak` (<= 0.1%): 3.5e-5 % tt, 2.5e-7 % ss, 0.0038 % ff (sign-off run) | closed |
 | R5 | pd_settle and vr_limit_cycle passed a master that never restarts | pdrelease settles toward I_m before the pulses and prints only while I_m >= 5 uA at the end; limitcycle likewise. Recorded run with PD never released: `signoff sim signoff/gwadder.toml pdrelease --corner tt --at hold=1` printed im_ua = 0.0004 and no settle_us; the row was "not measured" | closed |
-| R6 | RST_N released too early; delta's settling under load | the cal bench releases RST_N 50 us after VDD reaches 1.62 V (`trel`); delta is taken from T9, the readout, not VBP9. startup prints tap 3's and tap 9's 0.1% settling from t0 (sign-off run): tap 3 13.7 / 17.5 / 10.6 us (10 us ramp, tt/ss/ff), 103 / 2.9 / 185 us (1 ms ramp); tap 9's output 162 / 190 / 139 us and 257 / 172 / 317 us | closed for the search (tap 3 settles well inside the 50 us); tap 9's output at VBP9 (next-stage load) takes up to 317 us, which the search does not use |
+| R6 | RST_N released too early; delta's settling under load | the cal bench releases RST_N 50 us after VDD reaches 1.62 V (`trel`); delta is taken from T9, the readout, not VBP9. startup prints tap 3's and tap 9's 0.1% settling from t0 (sign-off run): tap 3 18.2 / 22.4 / 15.7 us (10 us ramp, tt/ss/ff), 102 / 2.4 / 184 us (1 ms ramp); tap 9's output 600 / 987 / 305 us and 255 / 662 / 321 us (the low taps slew their bypass at their own current: R18) | closed for the search (tap 3 settles well inside the 50 us); tap 9's output at VBP9 (next-stage load) takes up to 317 us, which the search does not use |
 | R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed; the logic bench (`make logic`, build/logic) holds eleven sub-cycle PD pulses through the search, PD held mid-search and through rst_n's release, and PD after DONE: 0 failures of 227 cases |
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
-| R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
+| R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.55% at tt, 30 samples (sign-off run, the splitter extracted); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
 | R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | **open**: model_sweep and the fault are not built (signoff/pending) |
-| R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 5.3e-8 % at both cvr, three corners (sign-off run) | closed |
-| R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (sign-off run) | closed; the next stage is a project row since issue 6 (R14) |
-| R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` (trim_sweep at tt): I_m from 14.25 uA (code 0) to 6.53 uA (code 31), code 16 8.87 uA; steps in 1/I_m (linear in R) from 0.972 to 1.009 LSB; the tt target (10.04 uA for the kit's 12.5 pF MIM) at code 11. Block runs of trim_sweep at ss and ff in issue 2: 0.985-1.051 and 0.963-1.009 LSB | closed for the DC sweep; model_sweep is open |
+| R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 2.5e-7 % at both cvr, three corners (sign-off run) | closed |
+| R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (first-cut run) | closed; the next stage is a project row since issue 6 (R14) |
+| R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` at the end of issue 6 (trim_sweep, SRCH low): at tt I_m from 14.81 uA (code 0) to 6.42 uA (code 31), code 16 8.86 uA; steps in 1/I_m (linear in R) 0.988-1.009 LSB at tt, 0.986-1.010 at ss, 0.987-1.009 at ff; the ideal search's code 11 tt, 2 ss, 28 ff | closed for the DC sweep; model_sweep is open |
 
 ## Review of the first cut, R14-R22 (issue 6)
 

@@ -20,7 +20,7 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 | R4 | the open-loop sweep could not see the kick-start | `openloop.crossings` with VK forced to VSS: 1 at tt, ss, ff; `openloop.kick_leak_pct` with VK at VDD, project row `kick_leak` (<= 0.1%): 3.5e-5 % tt, 2.5e-7 % ss, 0.0038 % ff (sign-off run) | closed |
 | R5 | pd_settle and vr_limit_cycle passed a master that never restarts | pdrelease settles toward I_m before the pulses and prints only while I_m >= 5 uA at the end; limitcycle likewise. Recorded run with PD never released: `signoff sim signoff/gwadder.toml pdrelease --corner tt --at hold=1` printed im_ua = 0.0004 and no settle_us; the row was "not measured" | closed |
 | R6 | RST_N released too early; delta's settling under load | the cal bench releases RST_N 50 us after VDD reaches 1.62 V (`trel`); delta is taken from T9, the readout, not VBP9. startup prints tap 3's and tap 9's 0.1% settling from t0 (sign-off run): tap 3 18.2 / 22.4 / 15.7 us (10 us ramp, tt/ss/ff), 102 / 2.4 / 184 us (1 ms ramp); tap 9's output 600 / 987 / 305 us and 255 / 662 / 321 us (the low taps slew their bypass at their own current: R18) | closed for the search (tap 3 settles well inside the 50 us); tap 9's output at VBP9 (next-stage load) takes up to 317 us, which the search does not use |
-| R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed; the logic bench (`make logic`, build/logic) holds eleven sub-cycle PD pulses through the search, PD held mid-search and through rst_n's release, and PD after DONE: 0 failures of 227 cases |
+| R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` at the end of issue 6 (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp, 2 pF and 50 pF line): code 12 and slope -1.124%, equal to the uninterrupted run's (sign-off run), DONE 149 cycles after RST_N with the restart; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed; the logic bench (`make logic`, build/logic) holds eleven sub-cycle PD pulses through the search, PD held mid-search and through rst_n's release, and PD after DONE: 0 failures of 227 cases |
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
 | R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.55% at tt, 30 samples (sign-off run, the splitter extracted); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
 | R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | **open**: model_sweep and the fault are not built (signoff/pending) |

@@ -67,6 +67,11 @@ save vdd treadn done rst clkc cmp b4 b3 b2 b1 b0 treln xdut.vramp i(vvdd) @r.xdu
 + @m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout4.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xout5.xmo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xout6.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 run
+* The calibration transient for the datasheet's plot (scripts/plots.py), in the run's folder: the
+* ramp, RST, the code bits, DONE and the supply.
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave.txt v(xdut.vramp) v(rst) v(done) v(b4) v(b3) v(b2) v(b1) v(b0) v(vdd)
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
 let n = length(im) - 1

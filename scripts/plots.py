@@ -5,6 +5,8 @@
                      the output device's own current (row tap_ratio) and a column's 1:1 copy with its
                      drain at VDD/2 (row tap_nextstage), from the sign-off run (make test)
   docs/img/trim.png  master current against trim code at tt, ss, ff (trim_sweep, make trim)
+  docs/img/cal.png   the calibration transient at tt (cal bench, sign-off run): the ramp against VREF,
+                     RST, the code that the search holds, DONE
 Needs matplotlib (pip install matplotlib); `make plots` runs it. The PNGs are generated files: this
 script is their source, and each plot's title names the runs it was read from.
 """
@@ -74,8 +76,39 @@ def trim():
     fig.savefig(OUT / "trim.png", dpi=80)
 
 
+def cal(corner="tt"):
+    path = RUNS / "cal" / corner / "cal_wave.txt"
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing; run make test first")
+    rows = [line.split() for line in path.read_text().split("\n")[1:] if line.strip()]
+    t = [float(r[0]) * 1e6 for r in rows]
+    vdd = [float(r[9]) for r in rows]
+    half = max(vdd) / 2
+    code = [sum(2 ** (4 - i) for i in range(5) if float(r[4 + i]) > half) for r in rows]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True,
+                                      gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(t, [float(r[1]) for r in rows], lw=0.8, label="VRAMP")
+    top.plot(t, [float(r[2]) for r in rows], lw=0.6, alpha=0.6, label="RST")
+    top.plot(t, [float(r[3]) for r in rows], lw=0.8, label="DONE")
+    top.axhline(0.8, color="r", lw=0.8, ls="--", label="VREF 0.8 V")
+    top.set_ylabel("V")
+    top.legend(fontsize=7, loc="upper left")
+    top.grid(True, alpha=0.3)
+    top.set_title(f"Calibration transient at {CORNERS[corner]} (cal bench, sign-off run): five trials\n"
+                  "with SRCH high, then the verify ramp; the 1 MHz clock starts the search at RST_N",
+                  fontsize=9)
+    bottom.step(t, code, where="post", lw=0.8)
+    bottom.set_ylabel("trim code")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylim(-1, 32)
+    bottom.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT / "cal.png", dpi=80)
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     taps()
     trim()
-    print("plots: wrote docs/img/taps.png and docs/img/trim.png")
+    cal()
+    print("plots: wrote docs/img/taps.png, docs/img/trim.png and docs/img/cal.png")

@@ -8,11 +8,16 @@
 #   make cal-pd  the cal bench at tt with a PD pulse during the search's first ramp (design-review R7)
 #   make cal-mc  the cal bench at ss and ff, 10 mismatch samples each, seed 1: each sample's code and slope (R16)
 #   make cal-slow  the cal bench at ff with a 1 ms supply ramp: its code and slope (design-review R21)
-#   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim
+#   make plots   the datasheet's plots (docs/img) from the logs of make test and make trim, and the
+#                model's (model/plots.py) from make model
 #   make corners every row bench at tt, ss and ff through signoff sim (no mismatch), with the table
 #   make mc      the fixed-seed mismatch runs: 200 samples at tt of taps (err12_pct) and comp (offset_mv)
 #   make core    draws the splitter core (build/gds/splitter.gds) and signs it off alone (signoff/core.toml)
 #   make layout-png  docs/img/layout.png, a picture of the drawn core
+#   make model   fits the model (model/) at tt, ss and ff, each at 0, 35 and 70 C, from its block runs
+#                (bench model_fit, every tap's noise): parameter files build/model/CORNER_T.json
+#   make query CORNER=ss TEMP=70 TAP=12   that tap's predicted ratio error and integrated noise at the
+#                code the model's search reaches there (after make model; TEMP 0..70 C, TAP 1..12)
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -23,7 +28,7 @@ JOBS ?= $(shell nproc)
 CAL_PD_AT ?= 68.1u
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean
+.PHONY: all typ test gmid trim cosim cal-pd cal-mc cal-slow plots corners mc core layout-png clean model query
 
 all: gmid cosim build/gds/splitter.gds
 
@@ -87,6 +92,7 @@ cal-slow: cosim
 # Datasheet plots (docs/img), from the logs of make test and make trim; needs matplotlib.
 plots:
 	python3 scripts/plots.py
+	python3 model/plots.py
 
 # The drawn splitter core: its GDS (never committed) and its own sign-off.
 build/gds/splitter.gds: layout/splitter.py
@@ -108,3 +114,18 @@ test: all
 
 clean:
 	rm -rf build spec
+
+# The model's fits (model/bench_model_fit.py through signoff, two runs at a time): each corner at 0, 35
+# and 70 C, every tap's noise; the parameter sets go to build/model/CORNER_T.json.
+MODEL_JOBS ?= 2
+model: build/gds/splitter.gds
+	$(SIGNOFF) sim signoff/gwadder.toml model_fit --corner tt,ss,ff --at temp=0,35,70 -j $(MODEL_JOBS) --out build/model_fit
+	@mkdir -p build/model
+	@for corner in tt ss ff; do for temp in 0 35 70; do \
+	  cp build/model_fit/spec/model_fit/$${corner}_temp_$${temp}.0/params.json build/model/$${corner}_$${temp}.json || exit 1; \
+	done; done
+	@echo "--- make model: parameter sets in build/model (make query, make plots)"
+
+# make query CORNER=ss TEMP=70 TAP=12 (reads build/model; a bad argument gives one line and status 2)
+query:
+	@python3 model/query.py "$(CORNER)" "$(TEMP)" "$(TAP)"

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""The datasheet's plots of the Gwadder model, from the parameter sets that make model writes
+(build/model/CORNER_T.json, fits at 0, 35 and 70 C at tt, ss and ff by the bench model_fit):
+
+  docs/img/model_sweep.png  trimmed ramp slope error over 0-70 C (5 C steps), the model's own search
+                            at each temperature, at each corner
+  docs/img/model_taps.png   each tap's ratio error 2^k I_k / I_m - 1 at each corner's temperature
+  docs/img/model_trim.png   the all-code trim curve: ramp slope (SRCH low) against code at each
+                            corner's temperature, with the 0.1 V/us target
+  docs/img/model_noise.png  tap 3's current noise spectrum at tt, 27 C: each block's white plus
+                            flicker fit and their sum
+The PNGs are generated files: this script is their source; `make plots` runs it after make model.
+"""
+import json
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gwadder_model as gm  # noqa: E402
+
+MODEL = Path("build/model")
+OUT = Path("docs/img")
+CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
+LABEL = {"tt": "tt 1.8 V", "ss": "ss 1.62 V", "ff": "ff 1.98 V"}
+SOURCE = "model: make model (build/model)"
+
+
+def fits(corner):
+    out = []
+    for temp in gm.FIT_TEMPS:
+        path = MODEL / f"{corner}_{temp:g}.json"
+        if not path.exists():
+            sys.exit(f"plots: {path} is missing; run make model first")
+        out.append(json.loads(path.read_text()))
+    return out
+
+
+def figure():
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    ax.grid(True, alpha=0.3)
+    return fig, ax
+
+
+def save(fig, ax, name, title):
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+    plt.close(fig)
+    print(f"wrote {OUT / name}")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    sets = {c: fits(c) for c in CORNERS}
+
+    fig, ax = figure()
+    temps = list(range(0, 71, 5))
+    for c, f in sets.items():
+        errs = []
+        for t in temps:
+            p = gm.params_at(f, t)
+            errs.append(gm.trimmed_err_pct(p, gm.search(p)))
+        ax.plot(temps, errs, "o-", ms=3, label=LABEL[c])
+    for lim in (-3, 3):
+        ax.axhline(lim, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("trimmed slope error (%)")
+    save(fig, ax, "model_sweep.png", f"Trimmed ramp slope over temperature ({SOURCE})")
+
+    fig, ax = figure()
+    for c, f in sets.items():
+        p = gm.params_at(f, CORNERS[c])
+        ks = list(range(1, 13))
+        ax.plot(ks, [gm.tap_err_pct(p, k) for k in ks], "o-", ms=3,
+                label=f"{LABEL[c]} {CORNERS[c]:g} C")
+    for lim in (-5, 5):
+        ax.axhline(lim, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("tap k (I_m / 2^k)")
+    ax.set_ylabel("ratio error (%)")
+    save(fig, ax, "model_taps.png", f"Tap ratio errors at the model's code ({SOURCE})")
+
+    fig, ax = figure()
+    for c, f in sets.items():
+        p = gm.params_at(f, CORNERS[c])
+        codes = list(range(32))
+        ax.plot(codes, [gm.slope(p, k, 0) * 1e-6 for k in codes], "o-", ms=2.5,
+                label=f"{LABEL[c]} {CORNERS[c]:g} C, code {gm.search(p)}")
+    ax.axhline(0.1, color="k", lw=0.8, ls="--")
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("ramp slope, SRCH low (V/us)")
+    save(fig, ax, "model_trim.png", f"All-code trim curve ({SOURCE})")
+
+    fig, ax = figure()
+    p = gm.params_at(sets["tt"], 27.0)
+    freqs = [10 ** (1 + i * 0.05) for i in range(81)]
+    spec = gm.tap_noise_spectrum(p, 3, freqs)
+    for block, values in spec.items():
+        ax.loglog(freqs, [math.sqrt(v) * 1e12 for v in values], lw=2 if block == "total" else 1,
+                  label=block)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("tap 3 current noise (pA/rtHz)")
+    code = gm.search(p)
+    save(fig, ax, "model_noise.png", f"Tap 3 noise, tt 27 C, code {code}: "
+         f"{gm.tap_noise_pct(p, 3, code):.3f} % over 10 Hz-100 kHz")
+
+
+if __name__ == "__main__":
+    main()

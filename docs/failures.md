@@ -120,3 +120,20 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   them in.
 - **tap3_err_pct read the kick that EN's fall gives T3** through the ramp's own copy. Fix: tap 3 and the
   supply current are read 30 us after DONE.
+
+## Issue 7: the model
+
+- **The model's ladder run took ~8 s an operating point** (master, trim_res, splitter and the twelve
+  output cells, 64 points a temperature): with the output cells every operating point failed plain
+  Newton and dynamic gmin stepping and ended in true gmin stepping. Cause: the output cells and their
+  next stages (nA taps behind cascodes and replica stacks). Fix: the ladder run leaves them out (at DC
+  they only load T_k with gates); the taps' ratios come from the noise run's operating point of the top.
+- **With the drawn splitter a DC sweep still needed gmin stepping at every point** (~1 s a point, ~50 s a
+  temperature), and so did separate operating points. Fix: I_m and V_R at all 64 points come from
+  master and trim_res alone (I_m does not depend on MP3's load; ~3 s); the readouts are read at five
+  codes, and tap 3's readout ratio follows r_ro,3 = a + b ln(I_m / 10 uA) (MP3's copy error moves with
+  ln I_m, 0.4% over the code range at tt; residual 0.011% at tt). model_sweep went from 4.9 min to 43 s
+  at tt.
+- **A fitted ladder of one unit u and one switch resistance could not show a segment drawn a unit
+  short**: the least-squares fit spreads it over all codes. Fix: one step D_w per segment, fitted from
+  all 64 points; the planted fault fault_trim_step then reads step_min_lsb = -0.042 at tt (0.986 clean).

@@ -33,7 +33,8 @@ import gwadder_model as gm  # noqa: E402
 def model_at(fits, temp):
     """What the transistor ladder run gives at one temperature: all 64 currents, and the search."""
     p = gm.params_at(fits, temp)
-    currents = [gm.im(p, c, s) for s in (0, 1) for c in range(32)]
+    r = [gm.ladder_r(p, c, s) for s in (0, 1) for c in range(32)]
+    currents = gm.master_current(p, r, temp)
     return p, currents, gm.search(p)
 
 

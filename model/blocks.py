@@ -290,8 +290,10 @@ def noise_deck(env, temp, code, taps):
                 f"let id{k} = abs(@m.xdut.xout{k}.xmo.msky130_fd_pr__{mo}[id])",
                 f"echo \"tap {k} $&gm{k} $&id{k}\""]
     for k in taps:
+        # destroy all after each: the next .noise makes noise1 and noise2 again (otherwise noise3,
+        # noise4, ... and noise1 would still be the first tap's)
         ctl += [f"noise v(vbp{k}) vref dec 10 10 100k 1",
-                f"write noise_tap{k}.raw noise1.all"]
+                f"write noise_tap{k}.raw noise1.all", "destroy all"]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 

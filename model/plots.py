@@ -28,7 +28,7 @@ MODEL = Path("build/model")
 OUT = Path("docs/img")
 CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
 LABEL = {"tt": "tt 1.8 V", "ss": "ss 1.62 V", "ff": "ff 1.98 V"}
-SOURCE = "model: make model (build/model)"
+SOURCE = "make model"
 
 
 def fits(corner):
@@ -72,7 +72,7 @@ def main():
         ax.axhline(lim, color="k", lw=0.8, ls="--")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("trimmed slope error (%)")
-    save(fig, ax, "model_sweep.png", f"Trimmed ramp slope over temperature ({SOURCE})")
+    save(fig, ax, "model_sweep.png", f"Model: trimmed slope over temperature ({SOURCE})")
 
     fig, ax = figure()
     for c, f in sets.items():
@@ -84,7 +84,7 @@ def main():
         ax.axhline(lim, color="k", lw=0.8, ls="--")
     ax.set_xlabel("tap k (I_m / 2^k)")
     ax.set_ylabel("ratio error (%)")
-    save(fig, ax, "model_taps.png", f"Tap ratio errors at the model's code ({SOURCE})")
+    save(fig, ax, "model_taps.png", f"Model: tap ratio errors ({SOURCE})")
 
     fig, ax = figure()
     for c, f in sets.items():
@@ -95,7 +95,7 @@ def main():
     ax.axhline(0.1, color="k", lw=0.8, ls="--")
     ax.set_xlabel("trim code")
     ax.set_ylabel("ramp slope, SRCH low (V/us)")
-    save(fig, ax, "model_trim.png", f"All-code trim curve ({SOURCE})")
+    save(fig, ax, "model_trim.png", f"Model: all-code trim curve ({SOURCE})")
 
     fig, ax = figure()
     p = gm.params_at(sets["tt"], 27.0)
@@ -107,8 +107,8 @@ def main():
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("tap 3 current noise (pA/rtHz)")
     code = gm.search(p)
-    save(fig, ax, "model_noise.png", f"Tap 3 noise, tt 27 C, code {code}: "
-         f"{gm.tap_noise_pct(p, 3, code):.3f} % over 10 Hz-100 kHz")
+    save(fig, ax, "model_noise.png", f"Model: tap 3 noise, tt 27 C, code {code}, "
+         f"{gm.tap_noise_pct(p, 3, code):.3f} % ({SOURCE})")
 
 
 if __name__ == "__main__":

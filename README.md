@@ -78,7 +78,10 @@ the search), `make core` (draws the splitter core with `layout/splitter.py` and 
 `signoff/core.toml`), `make corners` (every row bench at tt, ss and ff, no mismatch, with a table),
 `make mc` (200 fixed-seed mismatch samples of taps and comp at tt, and `make cal-mc`: 10 samples of the
 calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms supply ramp), `make plots`
-and `make layout-png` (the datasheet's pictures; need matplotlib).
+and `make layout-png` (the datasheet's pictures; need matplotlib), `make model` (the Python model of
+`model/` fitted at tt, ss and ff, each at 0, 35 and 70 C, from its block runs) and `make query CORNER=ss
+TEMP=70 TAP=12` (one tap's predicted ratio error and integrated noise at the code the model's search
+reaches there).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
 Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and gdstk from PyPI (`.ci/run`

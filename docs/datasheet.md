@@ -100,11 +100,45 @@ splitter alone (`benches/split.sp`, 10 uA in) divides within 0.57-0.85% on every
 
 ![layout](img/layout.png)
 
+## Model
+
+`model/gwadder_model.py` holds the model's equations (master current from Delbrueck and van Schaik,
+"Bias Current Generators with Wide Dynamic Range", sec. 2.1, eq. 1, with the pair's effective ratio
+from the EKV interpolation; the ladder segment by segment; taps, ramp, the search of
+`rtl/trim_sar.sv`; white plus flicker noise per block); its parameters come from block runs at the
+same corner (`model/blocks.py`, `model/fit.py`). Figures of issue 7, one `signoff sim` run a corner
+(`model` and `model_sweep`, `-j 1`):
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Model's slope at the loop's code against the loop's verify slope (limit ±1%) | -0.026% | -0.037% | +0.013% | model |
+| Model's own code / the transistor loop's | 12 / 12 | 2 / 2 | 29 / 29 | model |
+| Model's trimmed slope error at its code | -1.15% | -1.33% | -0.38% | model |
+| Tap 3 noise from the model's blocks, 10 Hz-100 kHz | 0.041% | 0.040% | 0.042% | model |
+| Smallest / largest trim step (nominal LSB, rows 0.5 / 1.5) | 0.986 / 1.001 | 0.984 / 1.001 | 0.985 / 1.001 | model_sweep |
+| Worst trimmed slope error over 0-70 C in 5 C steps (row ±3%) | +1.35% | -1.61% | +1.02% | model_sweep |
+| Codes reached over 0-70 C | 9-16 | 2-7 | 20-29 | model_sweep |
+| Wall time of the bench (one core) | 194 s | 188 s | 186 s | model |
+| Wall time of the bench (one core) | 42 s | 42 s | 42 s | model_sweep |
+
+`make model` fits tt, ss and ff at 0, 35 and 70 C with every tap's noise (build/model); `make query
+CORNER=ss TEMP=70 TAP=12` prints one tap's ratio error and noise at the code the model's search
+reaches there.
+
 ## Plots
 
 ![taps](img/taps.png)
 
 ![trim](img/trim.png)
 
-`make plots` remakes both from the logs of `make test` and `make trim` (`scripts/plots.py`);
+![model: trimmed slope over temperature](img/model_sweep.png)
+
+![model: all-code trim curve](img/model_trim.png)
+
+![model: tap ratio errors](img/model_taps.png)
+
+![model: tap 3 noise](img/model_noise.png)
+
+`make plots` remakes the first two from the logs of `make test` and `make trim` (`scripts/plots.py`)
+and the model's four from make model (`model/plots.py`);
 `make layout-png` remakes the layout picture (`layout/png.py`).

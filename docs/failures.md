@@ -137,3 +137,7 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
 - **A fitted ladder of one unit u and one switch resistance could not show a segment drawn a unit
   short**: the least-squares fit spreads it over all codes. Fix: one step D_w per segment, fitted from
   all 64 points; the planted fault fault_trim_step then reads step_min_lsb = -0.042 at tt (0.986 clean).
+- **Every tap's noise fit in make model held tap 1's spectrum.** Cause: each `.noise` in one ngspice
+  run makes a new pair of plots (noise3, noise4, ...), and the deck wrote `noise1.all` after each. Fix:
+  `destroy all` after each tap's spectrum is written, so the next one is noise1 again. The model
+  bench's single tap-3 run was not affected.

@@ -18,7 +18,10 @@ i = ln^2(1 + exp(v/2))):
 
 with I_S the specific current of MN2 (W/L 200) at the corner. I_m is the root of
 I_m R = U_T ln(M_eff(I_m)); for i -> 0, ln(M_eff) -> ln(M), eq. 1. M and I_S are fitted to the
-block run's 64 points (I_m, V_R), V_R = I_m R.
+block run's 64 points (I_m, V_R), V_R = I_m R. The fit puts M near 51 at tt, ss and ff (50.7-51.9
+from 0 to 70 C) against the drawn ratio of 32, and I_S at 68-140 uA: the kit's pair does not follow
+the ideal law, and the two fitted parameters carry the difference; the benches print the fit's worst
+residual on V_R (below 0.09% in the runs of issue 7).
 
 Trim resistor (cells/trim_res.spice): a base string, then segments of 16, 8, 4, 2 and 1 units, each
 with an nfet switch across it (bit high = switch off = segment in), then a half-unit segment that
@@ -60,7 +63,9 @@ with the comparator's input and the junctions) come from the ramp-cell run. The 
 
 Trim search: as rtl/trim_sar.sv. From 10000, MSB first, SRCH high during the five trials; CMP = 1
 (V_ramp above VREF = 0.8 V at the strobe: too fast) keeps the bit; the final code is verified with
-SRCH low. The model's trimmed error is slope(code, 0) / 0.1 V/us - 1.
+SRCH low. The model's trimmed error is slope(code, 0) / 0.1 V/us - 1. The comparator is ideal here
+(no offset, no kickback): the transistor loop's decisions can differ near a step's edge, so the model
+bench compares slopes at the loop's own code (design-review R1).
 
 Temperature: every parameter p is fitted at 0, 35 and 70 C and taken between them on the law of the
 kit's resistors, p(T) = p(35) (1 + a1 (T - 35) + a2 (T - 35)^2), through the three fits (exact for

@@ -102,7 +102,10 @@ def main():
     freqs = [10 ** (1 + i * 0.05) for i in range(81)]
     spec = gm.tap_noise_spectrum(p, 3, freqs)
     for block, values in spec.items():
-        ax.loglog(freqs, [math.sqrt(v) * 1e12 for v in values], lw=2 if block == "total" else 1,
+        if max(values) <= 0:
+            continue
+        ax.loglog(freqs, [math.sqrt(max(v, 0.0)) * 1e12 for v in values],
+                  lw=2 if block == "total" else 1, ls="--" if block == "splitter" else "-",
                   label=block)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("tap 3 current noise (pA/rtHz)")

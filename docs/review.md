@@ -23,7 +23,7 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 | R7 | PD during calibration cleared every bit | trim_sar aborts on PD before DONE and restarts 50 cycles after PD falls (`rtl/trim_sar.sv`). Recorded transistor run, `make cal-pd` (tt, a 0.8 us PD pulse between two clock edges in the MSB ramp): code 12 and slope -1.895%, equal to the uninterrupted run's; the project row `pd_glitch` (cosim_check, three corners) checks the same with an ideal ramp | closed (the self-checking logic bench is still to come: signoff/pending) |
 | R8 | `when v(vdd)=1.62` may never fire at ss | startup and cal take t0 = tramp*min(1, 1.62/vdd) from their own parameters | closed (ss runs in the sign-off run) |
 | R9 | tap 12 mismatch allocated too close to 3% | sizes aim at <= 2.3%; `tap12_sigma` runs its 30 samples in CI: sigma 1.07% at tt (sign-off run); splitter_dc alone gave 1.86% (30 samples, splitter and readout pair, a block run of this issue) | closed; `make mc` runs 200 fixed-seed samples of taps and comp at tt (R14-R22 table below) |
-| R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | closed: `model_sweep` prints step_min_lsb and step_max_lsb (project rows, 0.5-1.5 LSB): 0.986-1.001 tt, 0.984-1.001 ss, 0.985-1.001 ff; the planted fault `fault_trim_step` (segment B4 one unit short) reads step_min_lsb = -0.042 at tt (the patch applied to a copy by hand, `signoff sim ... model_sweep --corner tt`), issue 7 |
+| R10 | the planted trim-step fault moved no figure | the model's all-code sweep with step_min_lsb / step_max_lsb rows | closed: `model_sweep` prints step_min_lsb and step_max_lsb (project rows, 0.5-1.5 LSB): 0.986-1.001 tt, 0.984-1.001 ss, 0.985-1.001 ff; the planted fault `fault_trim_step` (segment B4 one unit short) reads step_min_lsb = -0.042 tt, -0.042 ss, -0.048 ff (the patch applied to a copy by hand, `signoff sim ... model_sweep --corner C`), issue 7 |
 | R11 | limit-cycle window inside the start-up tail | limitcycle measures 200-300 us of a 300 us run: ripple <= 5.3e-8 % at both cvr, three corners (sign-off run) | closed |
 | R12 | two definitions of a tap | one definition: the output device's drain current (taps) and its gm times the noise of VBP3 (noise); `taps.nextstage_worst_pct` printed beside: 5.5% tt, 2.7% ss, 29.5% ff (sign-off run) | closed; the next stage is a project row since issue 6 (R14) |
 | R13 | trim switches with R_on near the step | each switch sized with its segment's weight (~8 Ohm a unit of weight, u/36). Recorded run, `make trim` (trim_sweep at tt): I_m from 14.25 uA (code 0) to 6.53 uA (code 31), code 16 8.87 uA; steps in 1/I_m (linear in R) from 0.972 to 1.009 LSB; the tt target (10.04 uA for the kit's 12.5 pF MIM) at code 11. Block runs of trim_sweep at ss and ff in issue 2: 0.985-1.051 and 0.963-1.009 LSB | closed: the DC sweep, and model_sweep's all-code steps at tt, ss, ff (R10) |

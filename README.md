@@ -95,7 +95,10 @@ calibration at ss and ff), `make cal-slow` (the calibration at ff with a 1 ms su
 self-checking bench around a behavioural master, ramp and comparator, and the reset test), `make plots`
 and `make layout-png` (the datasheet's pictures; need matplotlib), `make flow` (the trim logic through the
 stock OpenROAD flow with sky130_fd_sc_hd: violations, worst setup and hold slack at ss and ff) and
-`make flow-png` (its routed block's picture).
+`make flow-png` (its routed block's picture), `make model` (the Python model of
+`model/` fitted at tt, ss and ff, each at 0, 35 and 70 C, from its block runs) and `make query CORNER=ss
+TEMP=70 TAP=12` (one tap's predicted ratio error and integrated noise at the code the model's search
+reaches there).
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH, with ngspice 45,
 Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and gdstk from PyPI (`.ci/run`

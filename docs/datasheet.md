@@ -89,7 +89,32 @@ drain at VDD/2. Another ratio or device is the column designer's own mirror erro
 
 ## Mismatch
 
-MISMATCH
+**mc run** (`make mc` at the design of issue 6 and 7: `signoff sim signoff/gwadder.toml taps comp --corner tt
+--samples 200`, signoff's fixed seeds, the splitter from its extracted layout, every device of every cell
+with its own mismatch draw, the column copies of `benches/loads.sp` too):
+
+| Figure, 200 samples at tt | Sigma | Range |
+|---|---|---|
+| Tap 12 (2.44 nA) ratio error, own output device (row tap12_sigma: sigma at most 3%) | 1.73% | -4.99 .. +4.90% |
+| Tap 12, a column's 1:1 copy at VDD/2 | 1.87% | -4.18 .. +5.01% |
+| Tap 3 (1.25 uA) ratio error, own output device | 0.93% | -1.90 .. +2.92% |
+| Worst tap ratio error over k = 1..12, own output device | 0.87% | 1.01 .. 4.99% |
+| Worst column copy error over k = 1..12 | 0.99% | 1.40 .. 7.16% |
+| Trim code that the DC search reaches | 0.52 codes | 10 .. 13 |
+| Comparator decision point from VREF (comp bench) | 0.634 mV | -2.32 .. +1.19 mV |
+| Worst headroom, signal path | 1.6 mV | 182 .. 192 mV |
+
+The tap rows tap_ratio and tap_nextstage are judged, as the specification reads them, on nominal devices;
+under mismatch every sample's own output device stays within 5% (worst of 200: 4.99%), while a
+column's copy, whose own device is a mismatched draw too, leaves 5% in a few samples (worst 7.16%, tap 5):
+the column device's own mismatch adds to the tap's, and a column that needs better matching sizes its
+copy device larger than the output cell's. The sign-off run's 30 samples give tap 12 a sigma of 1.55%
+and the comparator 0.652 mV.
+
+**cal-mc run** (`make cal-mc`: the cal bench, 10 fixed-seed mismatch samples, seeds 10001-10010, at the
+design of issue 6): ss codes 1-2, trimmed slope errors -1.71, +0.92, -1.58, -1.71, +1.66, -1.45, +1.00,
+-1.37, -1.53, -1.47%; ff codes 28-29, -0.82, -0.06, -0.75, -0.83, +0.62, -0.54, +0.00, -0.44, -0.64,
+-0.68%. Every sample within the ±3% of slope_trimmed.
 
 ## The drawn splitter core
 

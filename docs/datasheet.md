@@ -89,7 +89,7 @@ drain at VDD/2. Another ratio or device is the column designer's own mirror erro
 
 ## Mismatch
 
-**mc run** (`make mc` at the design of issue 6 and 7: `signoff sim signoff/gwadder.toml taps comp --corner tt
+**mc run** (the taps and comp part of `make mc`, at the design of issues 6 and 7: `signoff sim signoff/gwadder.toml taps comp --corner tt
 --samples 200`, signoff's fixed seeds, the splitter from its extracted layout, the kit's mismatch on every device
 instance, the column copies of `benches/loads.sp` too):
 

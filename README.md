@@ -32,15 +32,14 @@ well divide exactly in any region (`docs/failures.md`, `cells/splitter.spice`).
 ## Results
 
 The tables below are the `spec/table.md` files that `signoff run` wrote in the **sign-off run**: `.ci/run`
-on a clean clone of the project as issue 6 left it, with the trim logic's bench, reset test and flow
-merged (17 min 44 s on 8 cores with an empty HOME; `make test` itself 1,064 s). Verdicts: `signoff/core.toml`
-SIGNOFF PASS; `signoff/gwadder.toml` SIGNOFF OPEN, the one open row being model_agree, whose model is
-not built yet (`signoff/pending`). Corners: tt (1.8 V, 27 C); ss (slow MOS, high R, high C, 1.62 V,
-0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the worst figure. In
-`signoff/gwadder.toml` the splitter core is simulated from its drawn and extracted layout
-(capacitance only) and every other cell from its schematic; signoff's status "on the schematic" says
-that some cells of the bench are schematics. The trim logic runs inside ngspice through d_cosim in the
-calibration rows. Per-corner figures are in the datasheet (`docs/datasheet.md`).
+on a clean clone of the project with the model, the logic bench and the flow merged (issue 7), 18 min 37 s
+on 8 cores with an empty HOME (`make test` itself 1,116 s). Verdicts: `signoff/core.toml` SIGNOFF PASS;
+`signoff/gwadder.toml` SIGNOFF PASS; `signoff/pending` is empty. Corners: tt (1.8 V, 27 C); ss (slow MOS,
+high R, high C, 1.62 V, 0 C); ff (fast MOS, low R, low C, 1.98 V, 70 C). "Where" names the corner of the
+worst figure. In `signoff/gwadder.toml` the splitter core is simulated from its drawn and extracted
+layout (capacitance only) and every other cell from its schematic; signoff's status "on the schematic"
+says that some cells of the bench are schematics. The trim logic runs inside ngspice through d_cosim in
+the calibration rows.
 
 `signoff/gwadder.toml`:
 
@@ -61,7 +60,7 @@ calibration rows. Per-corner figures are in the datasheet (`docs/datasheet.md`).
 | Open-loop DC sweep of the injected start-up current: operating points found | at least 1, at most 1 | 1 | crossings | tt | 1 | 1 | met on the schematic |
 | Peak-to-peak master current ripple after settling, with cvr added at V_R | at most 1 | 2.4497e-07 | % | ff cvr=2p | 5.7061e-09 | 2.4497e-07 | met on the schematic |
 | Stretch: supply current in power-down at 70 C | at most 100 | 52.102 | nA | ff temp=70 | 2.23 | 52.102 | met on the schematic (stretch) |
-| Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Model's calibrated ramp slope against the transistors', same corner | at least -1, at most 1 | -0.03721 | % | ss | -0.03721 | 0.012758 | met on the schematic |
 | Self-checking SystemVerilog bench of the trim search, around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -73,6 +72,9 @@ calibration rows. Per-corner figures are in the datasheet (`docs/datasheet.md`).
 | Slope error from tap 3 settling after a code step, worst search ramp, with a 2 pF and a 50 pF column line (second review, case 1; design-review R15; budget line 0.1%) | at most 0.1 | 0.009745 | % | ff cline=2p | 0.0058837 | 0.009745 | met on the schematic |
 | Master within 1% of final after power-down release, at both ends of the trim range (codes 0 and 31 bound every calibrated code) | at most 50 | 6.8624 | us | ss code=31 | 1.7679 | 6.8624 | met on the schematic |
 | Trim logic in ngspice: converges to the ideal ramp's code, and a 0.8 us PD pulse mid-search restarts it (second review, case 3) | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| Smallest code step of the trim resistor in the model's all-code sweep, in nominal LSB (the mean step); a repeated code reads near 0 (design-review R10) | at least 0.5 | 0.98386 | LSB | ss | 0.98386 | 0.98567 | met on the schematic |
+| Largest code step of the trim resistor in the model's all-code sweep, in nominal LSB (design-review R10) | at most 1.5 | 1.001 | LSB | ss | 1.0009 | 1.001 | met on the schematic |
+| Worst trimmed slope error of the model over 0-70 C in 5 C steps, trimmed by the model's search at each temperature | at least -3, at most 3 | -1.6094 | % | ss | -1.6094 | 1.3547 | met on the schematic |
 
 `signoff/core.toml` (the drawn splitter core alone: drc clean, lvs match, pex capacitance only; the
 fault fault_layout_tap caught by lvs):

@@ -42,6 +42,8 @@ OUTCELLS = ([("outcell", "nextstage", "pfet_01v8_lvt")] * 3
             + [("outcell_mid", "nextstage_mid", "pfet_01v8_lvt")] * 3
             + [("outcell_low", "nextstage_low", "pfet_01v8")] * 6)
 TAPS = range(1, 13)
+# The replica that reads a readout of the extracted splitter: the readout's own size (W 30 x L 6, as
+# layout/splitter.py draws it), so at the readout's V_GS and V_DS it carries the readout's current.
 READOUT = "sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58"
 
 

@@ -1,4 +1,4 @@
-* Gwadder bench fixture: the DC drives of the taps and noise benches, as sources that
+* Gwadder bench fixture: the DC drives of the taps, noise and psr benches, as sources that
 * benches/dcsearch.inc alters (code B4..B0, RST, EN, SRCH), and the nodesets that put the master's
 * operating point on its running branch (the kick-start does nothing at DC: design-review R3).
 * vn_start and vr_start are parameters, so that one run can start from VN = 0 (R3's recorded run).

@@ -1,6 +1,8 @@
 * Gwadder V_R limit cycle: cvr added from VR to VSS (row vr_limit_cycle runs 0.5 pF and 2 pF), a 10 us
 * supply ramp, 300 us; ripple_pct is the peak-to-peak of I_m over its mean in 200-300 us (design-review
 * R11: past the 50 us start-up allowance and any slow kick). Nothing printed unless I_m >= 5 uA.
+* Every line carries the product load, and the column rail and drains follow the supply
+* (benches/fixture.sp, benches/loads.sp).
 .include fixture.sp
 
 .param tramp=10u

@@ -1,32 +1,73 @@
-* loads.sp: the next-stage fixture for every VBPk of the benches.
-* It models what one tap drives in use: a column's pfet bias copy, a 1:1 copy of that tap's output
-* device XMO (the very device and size a column copies, design-review R14: nextstage on taps 1-3,
-* pfet_01v8_lvt W 100 x L 20 as outcell; nextstage_mid on taps 4-6, pfet_01v8_lvt W 20 x L 20 as
-* outcell_mid; nextstage_low on taps 7-12, pfet_01v8 W 100 x L 4 as outcell_low). Its source is on VDDL,
-* a separate bench supply (the same rail in use), so that its current stays out of the IP's supply
-* figure; its gate is on the bias line VBP; its drain is held at VDD/2 (VHALF, a bench source) through
-* the 0 V source VNS that measures the current the next stage receives (i(v.xloadK.vns)).
-* The bias line: cline is the whole line capacitance, routed shielded by VDD (the datasheet's routing
-* rule, design-review R22), so it runs from VBP to VDDL, the rail the column's pfet copies from;
-* cline_vss is the part of it that sees VSS instead (a line over substrate or beside VSS), zero unless
-* a run sets it (--at cline_vss=...). Benches and rows set cline from 2p to 50p (--at cline=50p).
+* loads.sp: the product load on every bias line VBPk of the benches (design-review R25): ncol
+* columns, each a pfet copy of the line (gate on VBPk, source and bulk on the column rail VDDL), and
+* the line's own capacitance. Used by benches/fixture.sp, which makes the rail and the column drain.
+*
+* Each line's load (subcircuits nextstage, nextstage_mid, nextstage_low; ports VDDL VSS VBP VCD):
+*   XMC  the measured column: one column reference device, its drain on VCD through the 0 V source
+*        VNS, so i(v.xloadK.vns) is the current that one column receives from tap k;
+*   XMR  the other ncol - 1 columns: the same device and size as one instance with m = ncol - 1, gate
+*        on the line, drain on VCD, so the line carries the columns' real, nonlinear gate capacitance;
+*   the line capacitance cline (the whole line, routed shielded by VDD: design-review R22) from VBP to
+*   VDDL, cline_vss of it to VSS instead (zero unless a run sets it, --at cline_vss=...).
+* The small load is ncol = 1 (one column and the 2 pF line). ngspice rejects m = 0 (the device's body
+* nodes go singular), so XMR then stays at m = 1e-6: a millionth of a column, ~2 aF of gate.
+.param ncol=1000
+.param mrest={max(ncol - 1, 1e-6)}
 .param cline=2p
 .param cline_vss=0
-.subckt nextstage VDDL VSS VBP VHALF
-XMN nd VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=100 l=20 as=29 ad=29 ps=200.58 pd=200.58
-VNS nd VHALF 0
+
+* --- Column reference devices: the unit each column copies, one table for the whole project ---
+* The output cells are drawn to this table; change a size here and there together.
+*   colref_hi   taps 1-3 (5, 2.5, 1.25 uA): pfet_01v8_lvt W 40 x L 8 (W/L 5), 1:1 with the output device.
+*               gm/ID tables at L 8: V_SG 0.55-0.68 V (tt), 0.68-0.80 V (ss), 0.40-0.54 V (ff), gm/ID
+*               8-15, gm/gds 270-505: at a drain of VDD/2 a copy errs by (VDD/2 - V_SG)(gm/ID)/(gm/gds),
+*               at most ~2% (tap 3, ff). 320 um^2 of gate, a sixth of the first cut's W 100 x L 20.
+*   colref_mid  taps 4-6 (625, 312, 156 nA): pfet_01v8_lvt W 10 x L 10 (W/L 1), 1:1 with the output
+*               device. Tables at W/L 1 (L 8 and L 16 agree within 1 mV): V_SG 0.52-0.63 V (tt),
+*               0.65-0.75 V (ss), 0.36-0.49 V (ff), gm/ID 9-16, gm/gds 305-510: at most ~2.4% at
+*               VDD/2 (tap 6, ff). 100 um^2 of gate.
+*   colref_low  taps 7-12 (78 nA down to 2.44 nA): pfet_01v8 W 12.5 x L 4 (W/L 3.1). The output device
+*               is 8 of these units (m = 8), so a column receives 1/8 of its current. Tables at L 4:
+*               V_SG 0.67-1.02 V, gm/ID 16-22, gm/gds 1,250-1,570 (the kit's best pfet_01v8 length,
+*               cells/outcell_low.spice): at most ~0.5% at VDD/2. 50 um^2 of gate.
+* Junction areas: W x 0.29 um (AS, AD) and 2 (W + 0.29) um (PS, PD), as in the cells.
+.subckt colref_hi D G S n=1
+XM D G S S sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 m={n}
+.ends colref_hi
+.subckt colref_mid D G S n=1
+XM D G S S sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 m={n}
+.ends colref_mid
+.subckt colref_low D G S n=1
+XM D G S S sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58 m={n}
+.ends colref_low
+* Copy ratios: a tap's output device is kout column reference devices, so the current a column
+* receives is the output device's current over kout. Every bench that reads an output device's
+* current (@m.xdut.xoutK.xmo.msky130_fd_pr__...[id], the whole device with its m) divides it by its
+* tap's kout; .csparam makes them vectors for the control blocks.
+.param kout_hi=1 kout_mid=1 kout_low=8
+.csparam kout_hi={kout_hi}
+.csparam kout_mid={kout_mid}
+.csparam kout_low={kout_low}
+
+* --- One line's load, by tap group ---
+.subckt nextstage VDDL VSS VBP VCD
+XMC nd VBP VDDL colref_hi
+VNS nd VCD 0
+XMR VCD VBP VDDL colref_hi n={mrest}
 CLINE VBP VDDL {cline - cline_vss}
 CLVSS VBP VSS {cline_vss}
 .ends nextstage
-.subckt nextstage_mid VDDL VSS VBP VHALF
-XMN nd VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-VNS nd VHALF 0
+.subckt nextstage_mid VDDL VSS VBP VCD
+XMC nd VBP VDDL colref_mid
+VNS nd VCD 0
+XMR VCD VBP VDDL colref_mid n={mrest}
 CLINE VBP VDDL {cline - cline_vss}
 CLVSS VBP VSS {cline_vss}
 .ends nextstage_mid
-.subckt nextstage_low VDDL VSS VBP VHALF
-XMN nd VBP VDDL VDDL sky130_fd_pr__pfet_01v8 w=100 l=4 as=29 ad=29 ps=200.58 pd=200.58
-VNS nd VHALF 0
+.subckt nextstage_low VDDL VSS VBP VCD
+XMC nd VBP VDDL colref_low
+VNS nd VCD 0
+XMR VCD VBP VDDL colref_low n={mrest}
 CLINE VBP VDDL {cline - cline_vss}
 CLVSS VBP VSS {cline_vss}
 .ends nextstage_low

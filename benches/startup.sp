@@ -2,20 +2,26 @@
 * of the supply reaching 1.62 V, and never lock at zero (rows start_settle, start_nonzero).
 * t0 = tramp*min(1, 1.62/vdd) is taken from the deck's own parameters (design-review R8): at ss the
 * supply ends at exactly 1.62 V, where a 'when v(vdd)=1.62' measure may never fire.
-* Also prints the 0.1% settling of taps 3 and 9 (design-review R6), from the same t0, and
-* taps_ready_us (design-review R18): from t0 until every column's copy (the next stage of
-* benches/loads.sp, i(v.xloadK.vns)) is within 1% of its final current. The final current is the
-* run's last value, and counts only where the run has ended flat: each copy moved by less than 0.1%
-* over the last tail of the run; otherwise taps_ready_us is not printed. The lowest taps settle on
-* their line and bypass capacitance at a few nA: the run is tramp + trun long (10 ms by default,
-* enough with the default 2 pF line; with --at cline=50p give a longer trun).
+* The column rail VDDL and the columns' drains follow the supply from 0 (benches/fixture.sp: one rail
+* on a chip, design-review R23), and every line carries the product load (benches/loads.sp: ncol
+* columns and cline; the small load is ncol = 1).
+* Also prints the 0.1% settling of taps 3 and 9 (design-review R6), from the same t0, read on the
+* output devices (each over its kout, benches/loads.sp), and taps_ready_us (rows taps_ready and
+* taps_ready_small; design-review R18, R23, R25): from t0 until every measured column (i(v.xloadK.vns))
+* is within 1% of its final current. The final current is the run's last value, and counts only where
+* the run has ended flat (each column within 0.1% of it over the whole last third of the run, ttail)
+* and the column runs (at least half of I_m / 2^k: a dead line is flat too); otherwise taps_ready_us is
+* not printed. readyK_us gives each tap's own time; tap 3's and tap 9's 0.1% settling counts only
+* before the tail. The aim is ready within 1 ms: the run is tramp + trun long, trun = 3 ms by default,
+* so the flat tail is the last 1 ms, as long as the aim itself, and a column still drifting by 0.1% in
+* a millisecond leaves the figure unprinted (give slower taps a longer trun, --at trun=...).
 .include fixture.sp
 
 .param tramp=10u
 .param t0={tramp*min(1, 1.62/vdd)}
-.param trun=10m
+.param trun=3m
 .param tstop={tramp + trun}
-.param ttail={trun / 10}
+.param ttail={trun / 3}
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vpd pd 0 0
@@ -25,9 +31,9 @@ vt0 t0n 0 {t0}
 vtt ttn 0 {tstop - ttail}
 
 * Steps of at most 1 us: the master's 1% settling (limit 50 us) is read to about a microsecond, and
-* the 10 ms that the lowest taps take stay affordable (200 ns steps took 5.7 minutes at tt). Gear
-* integration: with the trapezoidal rule the nA currents of the low taps' copies rang from step to
-* step (1.4 and 3.1 nA on alternate points on tap 12), which no settling figure survives.
+* the milliseconds that the lowest taps take stay affordable (200 ns steps took 5.7 minutes at tt for
+* 10 ms). Gear integration: with the trapezoidal rule the nA currents of the low taps' copies rang from
+* step to step (1.4 and 3.1 nA on alternate points on tap 12), which no settling figure survives.
 .option method=gear
 .tran 20n {tstop} 0 1u
 
@@ -40,8 +46,9 @@ run
 let t0 = v(t0n)[0]
 let ttail = v(ttn)[0]
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
-let i3 = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id])
-let i9 = abs(@m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8[id])
+* Taps 3 and 9 on their output devices, as the current a column receives (over kout, benches/loads.sp).
+let i3 = abs(@m.xdut.xout3.xmo.msky130_fd_pr__pfet_01v8_lvt[id]) / kout_hi
+let i9 = abs(@m.xdut.xout9.xmo.msky130_fd_pr__pfet_01v8[id]) / kout_low
 let n = length(im) - 1
 let imf = im[n]
 let i3f = i3[n]
@@ -66,34 +73,38 @@ if imf > 5e-6
     end
     echo "settle_us = $&settle_us"
   end
-  if ts3 > 0
-    let tap3_settle_us = (ts3 - t0) * 1e6
+  * A tap whose last 0.1% crossing lies in the tail is still settling: no figure.
+  if ts3 > 0 and ts3 < ttail
+    let tap3_settle_us = (max(ts3, t0) - t0) * 1e6
     echo "tap3_settle_us = $&tap3_settle_us"
   end
-  if ts9 > 0
-    let tap9_settle_us = (ts9 - t0) * 1e6
+  if ts9 > 0 and ts9 < ttail
+    let tap9_settle_us = (max(ts9, t0) - t0) * 1e6
     echo "tap9_settle_us = $&tap9_settle_us"
   end
-  * Taps ready (R18): the last time any column copy is outside 1% of its final current.
+  * Taps ready (R18, R23): the last time any measured column is outside 1% of its final current.
+  * A column counts only where it ended flat (within 0.1% of its final current over the whole tail)
+  * and running (at least half of I_m / 2^k: a line left dead at VDD is flat too, design-review R23);
+  * unread counts the others, and any of them leaves taps_ready_us unprinted. readyK_us: each tap's own.
   let tready = t0
   let unread = 0
+  set us = "_us"
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12
     let icol = abs(i(v.xload{$k}.vns))
     let icf = icol[n]
-    let ica = -1
-    meas tran ica find icol at=$&ttail
-    if ica > 0
-      if abs(ica / icf - 1) > 0.001
-        let unread = unread + 1
+    let ecol = abs(icol / icf - 1)
+    let ica = 1
+    meas tran ica max ecol from=$&ttail
+    let tk = -1
+    meas tran tk when ecol=0.01 cross=last
+    if ica < 0.001 and icf > 0.5 * imf / 2^$k and tk > 0
+      let readyk_us = (max(tk, t0) - t0) * 1e6
+      echo ready$k$us = $&readyk_us
+      if tk > tready
+        let tready = tk
       end
     else
       let unread = unread + 1
-    end
-    let ecol = abs(icol / icf - 1)
-    let tk = -1
-    meas tran tk when ecol=0.01 cross=last
-    if tk > tready
-      let tready = tk
     end
   end
   if unread = 0

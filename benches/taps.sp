@@ -1,18 +1,32 @@
-* Gwadder taps: DC operating points of the whole generator, every VBPk loaded by its next stage.
+* Gwadder taps: DC operating points of the whole generator, every VBPk carrying the product load.
 * The code is the one the trim search reaches at this corner (benches/dcsearch.inc; second review,
 * case 2), so accuracy and headroom are judged at the calibrated current. Prints, for k = 1..12,
-* errk_pct = I_k / (I_m / 2^k) - 1 with I_k the drain current of tap k's output device and I_m the trim
-* resistor's current; worst_err_pct (row tap_ratio), err12_pct (row tap12_sigma under mismatch);
-* nerrk_pct, the same for the current that tap k's next stage receives (a 1:1 copy of the tap's output
-* device, drain at VDD/2, benches/loads.sp), and nextstage_worst_pct, its worst (row tap_nextstage,
-* design-review R12, R14); headroom_mv (worst Vds - max(Vdsat, 4 U_T) of the signal path, R2, R14:
-* benches/headroom.inc), im_ua and code.
+* errk_pct = (I_k / kout) / (I_m / 2^k) - 1 with I_k the drain current of tap k's output device (kout
+* column units, benches/loads.sp) and I_m the trim resistor's current; worst_err_pct (row tap_ratio),
+* err12_pct (row tap12_sigma under mismatch); nerrk_pct, the same for the current that tap k's
+* measured column receives (a column reference device of benches/loads.sp, drain at vcol = VDD/2, one
+* of ncol on the line), and nextstage_worst_pct, its worst (row tap_nextstage, design-review R12, R14);
+* headroom_mv (worst Vds - max(Vdsat, 4 U_T) of the signal path, R2, R14: benches/headroom.inc), im_ua
+* and code. Then, at the same code (design-review R26):
+*   railk_pct_per_mv   the measured column's change per mV of column rail below the IP's VDD: an
+*                      operating point at dvcol + 1 mV against the one above (dvcol = 0 by default);
+*                      rail_worst_pct_per_mv, the largest magnitude over the taps, with its sign
+*   complok_pct,       the measured column's error against I_m / 2^k with every column's drain at
+*   comphik_pct        vcol_lo (0.4 V) and at vcol_hi (VDD - 0.5 V); compliance_worst_pct, the worst
+*                      magnitude over both ends and every tap (row tap_compliance: the drain range
+*                      over which every column holds +-5%); vcol_lo_v and vcol_hi_v, the two ends
 * Output devices by tap (top/gwadder.spice): pfet_01v8_lvt on taps 1-6, pfet_01v8 on taps 7-12.
 * The kick-start is capacitive and does nothing at DC: VN and VR get a .nodeset near the running point,
-* and nothing is printed unless I_m >= 5 uA (design-review R3).
+* and nothing is printed unless I_m >= 5 uA (design-review R3); an operating point of the rail or drain
+* figures whose master does not run leaves that figure unprinted.
 .include fixture.sp
 
 .include dcdrive.sp
+
+.param vcol_lo=0.4
+.param vcol_hi={vdd - 0.5}
+.csparam vcol_lo={vcol_lo}
+.csparam vcol_hi={vcol_hi}
 
 * U_T at the run's temperature, for the headroom's weak-inversion limit 4 U_T (benches/headroom.inc).
 but ut 0 v = (temper + 273.15) * 8.617333e-5
@@ -30,10 +44,15 @@ if im > 5e-6
   set pct = "_pct"
   foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
     set mo = pfet_01v8_lvt
+    let kout = kout_hi
+    if $tap > 3
+      let kout = kout_mid
+    end
     if $tap > 6
       set mo = pfet_01v8
+      let kout = kout_low
     end
-    let ik = abs(@m.xdut.xout{$tap}.xmo.msky130_fd_pr__{$mo}[id])
+    let ik = abs(@m.xdut.xout{$tap}.xmo.msky130_fd_pr__{$mo}[id]) / kout
     let ink = abs(i(v.xload{$tap}.vns))
     let ideal = im / 2^$tap
     let err = 100 * (ik / ideal - 1)
@@ -51,6 +70,70 @@ if im > 5e-6
   echo "nextstage_worst_pct = $&nworst"
   .include headroom.inc
   echo "headroom_mv = $&headroom_mv"
+  * This operating point's plot, for its column currents after the next ones. Each op makes a new
+  * plot: what crosses operating points is kept in variables ($dv0, $g0, $vhi, $cworst ...).
+  set opplot = $curplot
+  let vhi = v(vdd)
+  set vhi = "$&vhi"
+  let g0 = @ecold[gain]
+  set g0 = "$&g0"
+  let dv0 = @vddl[dc]
+  set dv0 = "$&dv0"
+
+  * Rail sensitivity: the column rail 1 mV further below VDD.
+  let dv1 = $dv0 + 1m
+  alter vddl dc = $&dv1
+  op
+  let im1 = abs(@r.xdut.xtrim.xr0.rbody[i])
+  if im1 > 5e-6
+    set rpct = "_pct_per_mv"
+    let rworst = 0
+    foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
+      let i0 = abs({$opplot}.v.xload{$tap}.vns#branch)
+      let rail = 100 * (abs(i(v.xload{$tap}.vns)) / i0 - 1)
+      echo rail$tap$rpct = $&rail
+      if abs(rail) > abs(rworst)
+        let rworst = rail
+      end
+    end
+    echo "rail_worst_pct_per_mv = $&rworst"
+  end
+  alter vddl dc = $dv0
+
+  * Compliance: every column's drain at vcol_lo, then at vcol_hi (ecold's gain, benches/fixture.sp).
+  echo "vcol_lo_v = $&vcol_lo"
+  echo "vcol_hi_v = $&vcol_hi"
+  set cworst = 0
+  set cunread = 0
+  foreach end 0 1
+    set ename = lo
+    let vc = vcol_lo
+    if $end > 0
+      set ename = hi
+      let vc = vcol_hi
+    end
+    let g = vc / $vhi
+    alter ecold gain = $&g
+    op
+    let imc = abs(@r.xdut.xtrim.xr0.rbody[i])
+    if imc > 5e-6
+      set cpct = "_pct"
+      foreach tap 1 2 3 4 5 6 7 8 9 10 11 12
+        let ideal = imc / 2^$tap
+        let cerr = 100 * (abs(i(v.xload{$tap}.vns)) / ideal - 1)
+        echo comp$ename$tap$cpct = $&cerr
+        let cw = max(abs(cerr), $cworst)
+        set cworst = "$&cw"
+      end
+    else
+      let cu = $cunread + 1
+      set cunread = "$&cu"
+    end
+  end
+  alter ecold gain = $g0
+  if $cunread = 0
+    echo "compliance_worst_pct = $cworst"
+  end
 end
 .endc
 .end

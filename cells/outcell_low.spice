@@ -1,49 +1,77 @@
-* outcell_low: the output cell of taps 7-12 (78 nA down to 2.44 nA). The circuit of cells/outcell.spice
-* (readout copy XMC, cascode XMK with its replica stack at I_k/8, diode XMO, bypass XCB) with a
-* pfet_01v8 output device, and a replica stack fed from T rather than from OUT (no start-up device).
-* A column copies XMO: pfet_01v8 W 100 x L 4.
-* Delbrueck & van Schaik, "Bias Current Generators with Wide Dynamic Range", section 2.2.
+* outcell_low: the output cell of taps 7-12 (78 nA down to 2.44 nA). A cascoded copy of the tap's
+* readout into a diode-connected output device XMO, whose gate OUT = VBPk is the bias a column copies.
+* Delbrueck & van Schaik, "Bias Current Generators with Wide Dynamic Range", section 2.2 and Figure 2
+* (a cascoded copy of the readout into a diode-connected transistor; each bias bypassed to the rail its
+* users copy from).
 *
-* Why pfet_01v8 W 100 x L 4 (design-review R14): with outcell's lvt device, tap 12's diode sat at
-* V_SD = 43 mV (1.5 U_T, triode) at ff, 70 C, and a column copy at VDD/2 read +27%. pfet_01v8 has the
-* higher threshold: V_SG 0.57-0.93 V over taps 7-12 and the corners, near VDD/2, every diode many U_T
-* into saturation; and at L 4 its gm/gds is 1,300-1,800 (gm/ID tables, gm/ID 18-27), against 300-500
-* for the lvt device at L 20: the column's copy errs by (VDD/2 - V_SG) * (gm/ID) / (gm/gds) <= 0.5%.
-* (At L 8 and L 20 this kit's pfet_01v8 reads 1-3%; L 3-4 is its best length, checked at 3.5, 3.9,
-* 4.1 and 4.5.) W/L 25 for headroom: VBP7 = 1.62 - 1.00 V leaves XMK 0.24 V above V(T7) = 0.47 V at
-* ss, 0 C; tap 6 would have 0.17 V, tap 5 0.11 V, so taps 4-6 take outcell_mid.
+* Ratio 8 (design-review R23, R25). A column copies one unit of XMO, pfet_01v8 W 12.5 x L 4; XMO is 8
+* of those units and carries 8 I_k from 8 readout units (XMC), so a column receives I_k. A line with a
+* thousand columns is charged by 8 I_k and loads the diode with a thousand gates of 50 um^2 (0.09 pF
+* each): its time constant C n U_T / (8 I_k) is 1/64 of what a 1:1 cell with the earlier W 100 x L 4
+* copy had (tap 12: 10.9 ms -> 0.17 ms). The ratio costs 7 sum(I_7..I_12) = 1.1 uA of supply.
+* Units, not a wider device: this kit's pfet_01v8 bins by W, and W 100 x L 4 carries 9% less than
+* 8 x W 12.5 x L 4 at the same V_SG (bench run, tt). m with mult gives each unit's mismatch
+* (mult scales the kit's sigma; m alone shares one draw).
+* Why pfet_01v8 at L 4 (design-review R14): its higher threshold puts every diode many U_T into
+* saturation (V_SG 0.6-1.0 V), and at L 4 its gm/gds is 1,400-1,700 (gm/ID tables, gm/ID 20-25), the
+* kit's best length; a column at VDD/2 errs by (VDD/2 - V_SG) (gm/ID) / (gm/gds) <= 0.5%.
+*
+* Replica stack (fed from T, so no state in which the cell rests off: design-review R23): XMC2 (the
+* readout at 1/4) sinks I_k/4 from the diode XMP1; XMB, XMP1's twin, sources it into XMD (XMK at about the
+* same current density) on XR2 (the readout at 1/4): G = V(T) + V_GS(XMK), so XMC's drain sits at V(T),
+* the readout's V_DS.
+*
+* Slew aid (design-review R23): at power-up and after power-down a line sits at VDD (V_SG = 0) and
+* XMC alone would pull a thousand gates down at 8 I_k (tap 12: 4 ms). XS (2 units of XMO, gate on
+* OUT) against XN (one readout unit, I_k) compares the line with its final V_SG: while V_SG(OUT) is more
+* than n U_T ln 2 (~25 mV) short of it, XS sources less than XN sinks, Y falls and XPD pulls OUT down.
+* Inside the dead band Y sits at VDD (XS in triode) and XPD is off with V_SG = -(V_SG of the line):
+* in operation the aid carries no current and adds no offset; the last settling is the diode's own.
+*
+* Power-down (design-review R24): PD high pulls OUT to VDD through XPU (every column firmly off) and
+* Y to VDD through XPY (the aid off); T is at VSS with the master off, so XMC and the replicas carry
+* nothing.
 * Bulks: nfets on VSS, pfets on VDD.
-.subckt outcell_low VDD VSS T OUT
-* XMC, readout copy: W 30 x L 6, exactly the splitter's readout XROk.
-XMC nc T VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* XMK, cascode: nfet_01v8 W 40 x L 1 (weak inversion, V_dsat < 0.1 V). Not lvt as in outcell: at
-* 2.44 nA and ff, 70 C the lvt replica diode XMD sat at V_GS = 0.13 V ~ 4.3 U_T, at the edge of
-* saturation; nfet_01v8's higher threshold puts it ~0.2 V higher. G = V(T) + V_GS(XMK) stays far below
-* VDD here (XMB, a pfet_01v8 at V_SG ~ 1 V, keeps > 0.5 V of V_SD).
-XMK OUT G nc VSS sky130_fd_pr__nfet_01v8 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* XMO, output device: pfet_01v8 W 100 x L 4 = 400 um^2 (sigma_VT 5.86/20 = 0.29 mV).
-XMO OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=4 as=29 ad=29 ps=200.58 pd=200.58
-* Replica stack at I_k/8, fed from T: XMC2 (the readout at 1/8 of its width, gate on T) sinks I_k/8
-* from the pfet diode XMP1, and XMB (XMP1's twin) sources it into XMD (1/8 of XMK) on XR2 (1/8 of the
-* readout), so G = V(T) + V_GS(XMK) as in outcell. Why not XMB on OUT as in outcell: with its gate on
-* OUT the replica is off while XMO is, G rests at VSS, and a start-up device gated by T (XCL, nfet_01v8
-* or nfet_01v8_lvt, up to W 10 x L 1) lifted G only to T - V_th: XMK then passed 1-3% of I_k into the
-* 12 pF on OUT, and taps 7-12 took milliseconds to leave VDD (taps 9 and 12 not started 4 ms after the
-* supply ramp). Fed from T, G is right as soon as T is, and OUT slews at the full I_k (XMC's).
-* XMC2's V_DS (~1 V against the readout's V(T)) moves its current by ~12%: G moves n U_T ln 1.12 = 4 mV,
-* which shifts XMC's V_DS, not its current, by that much (0.05% by its output conductance).
-* XMC2 nfet_01v8 W 3.75 x L 6; XMP1, XMB pfet_01v8 W 12.5 x L 4 (V_SG 0.5-0.8 V at 0.3-10 nA: XMC2
-* and XMB keep > 0.7 V of V_DS); XMD nfet_01v8 W 5 x L 1; XR2 nfet_01v8 W 3.75 x L 6.
-XMC2 P T VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=6 as=1.09 ad=1.09 ps=8.08 pd=8.08
-XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58
-XMB G P VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58
-XMD G G S VSS sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=6 as=1.09 ad=1.09 ps=8.08 pd=8.08
-* XCB, bypass of OUT to VDD (design-review R22): MIM, top plate on OUT, bottom plate on VDD. Sizing rule:
-* above the diode's pole (gm/C, ~1 Hz here) V_SG follows VDD by C_vss / (C_vss + C_vdd), and a column's
-* copy moves by gm/ID times that. The cell's own capacitance from OUT to VSS (XMK's drain junction and
-* overlap) is some tens of fF; 10 pF (4,980 um^2, 2 fF/um^2) keeps the ratio near 0.3%, ~8%/V at gm/ID
-* 25 (psr bench: tap 12 at most 7.4%/V over 10 Hz-100 kHz, three corners, line to VDD). A line to VSS
-* adds its own C_vss: hence the datasheet's rule that the line is shielded by VDD.
+.subckt outcell_low VDD VSS PD T OUT
+* XMC, readout copy: 8 units of W 30 x L 6, exactly the splitter's readout XROk.
+XMC nc T VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 m=8 mult=8 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* XMK, cascode: nfet_01v8 W 10 x L 1, weak inversion at 8 I_k (20-625 nA), V_dsat < 0.1 V; small, so
+* that the replica charges its gate G in tens of us at tap 12; not lvt: at 2.44 nA and ff, 70 C an lvt
+* replica diode sat at the edge of saturation.
+XMK OUT G nc VSS sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* XMO, output device: 8 units of pfet_01v8 W 12.5 x L 4, the column's copy device.
+XMO OUT OUT VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 m=8 mult=8 as=3.63 ad=3.63 ps=25.58 pd=25.58
+* Replica stack at I_k/4: XMC2 nfet_01v8 W 7.5 x L 6 (readout/4); XMP1, XMB pfet_01v8 W 2 x L 1 (small
+* gates: P settles in microseconds at 0.6 nA; V_SG 0.7-0.9 V leaves XMC2 and XMB > 0.5 V of V_DS);
+* XMD nfet_01v8 W 0.5 x L 1 (0.62 times XMK's current density at 8 I_k: V_GS ~10 mV below XMK's, which
+* moves XMC's V_DS, not its current, by that much); XR2 nfet_01v8 W 7.5 x L 6 (readout/4).
+* Every replica node is charged at I_k/4 or more: fed from T, G is right as soon as T is.
+XMC2 P T VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=6 as=2.18 ad=2.18 ps=15.58 pd=15.58
+XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMB G P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMD G G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=6 as=2.18 ad=2.18 ps=15.58 pd=15.58
+* Slew aid: XS one unit of XMO (I_k at the final V_SG) against XN, a readout unit at W 20 (2/3 I_k):
+* the dead band is n U_T ln 1.5 ~ 15 mV, far outside the pair's mismatch (sigma ~2% of current), so
+* the aid can never hold a line away from its final value. XYI/XYN invert Y into YB, which drives the
+* nfet pull-down XPD: an nfet from VSS keeps its drive however far the line has come (a pfet from OUT
+* lost its drive as OUT fell: docs/failures.md). XPD nfet_01v8 W 0.5 x
+* L 20, ~0.4 uA: slews the line by 0.8 V in ~0.3 ms, and weak enough that Y, charged by I_k (2.4-78
+* nA), turns it off a few mV past the dead band (with L 8 and a 20 fF gate on Y, which started the aid
+* during the supply ramp, it overshot by tens of mV and fired again as T rose).
+XS Y OUT VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58
+XN Y T VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XYI YB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XYN YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XPD OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
+* Power-down: inverter XIP/XIN makes PDB; XPU (pfet_01v8 W 1 x L 1: OUT to VDD in microseconds, and
+* at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD).
+XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XPU OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPY Y PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
+* XCB, bypass of OUT to VDD (design-review R22): MIM, top plate (c0) on OUT, bottom plate (met3, c1)
+* on VDD. Above the diode's pole V_SG follows VDD by C_vss / (C_vss + C_vdd); 10 pF keeps the cell's
+* own tens of fF to VSS near 0.3% of it (psr bench), whatever line the cell drives.
 XCB OUT VDD sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 .ends outcell_low

@@ -168,3 +168,50 @@ Each failure met while building Gwadder: what failed, its cause, its fix. Newest
   run makes a new pair of plots (noise3, noise4, ...), and the deck wrote `noise1.all` after each. Fix:
   `destroy all` after each tap's spectrum is written, so the next one is noise1 again. The model
   bench's single tap-3 run was not affected.
+
+## Issue 10: taps that start, stop and hold in a sensor
+
+Runs named here are single-bench runs at the corner given, on the cells of this issue, with a
+development fixture of the product load (a thousand columns of the reference copy on every line, rail and
+drain following the supply) before the benches' own fixture (`benches/loads.sp`) took it over.
+
+- **Taps 1-6 rested in a dead state** (design-review R23): their cascode's replica was fed from OUT, so
+  with a line at VDD it carried nothing and G rested low; the start-up device lifted G only to
+  T - V_th. Fix: every output cell feeds its replica from T, as outcell_low did (XMC2 into the diode
+  XMP1, mirrored by XMB); the start-up devices XCL are gone.
+- **A wide device is not eight units.** pfet_01v8 W 100 x L 4 carried 9% less than 8 x W 12.5 x L 4 at
+  the same V_SG (tt, one operating point): the kit's threshold depends on W within one bin. Fix: the
+  output device of taps 7-12 is 8 units of the column's own copy device (`m=8 mult=8`: m multiplies the
+  device, mult gives each unit's own mismatch draw).
+- **A thousand columns on a diode-connected output device**: a line at VDD after power-up is pulled
+  down only by the tap current (tap 12 on the earlier W 100 x L 4 copies: 0.74 nF at 2.44 nA, ~0.3 s of
+  slewing, then a 10 ms time constant). Fix: smaller column copies (320, 100 and 50 um^2 of gate),
+  taps 7-12 at a ratio of 8 (8 I_k in the output cell, 1/8 in each column), and a slew aid in every
+  output cell that pulls the line down while its V_SG is more than ~15 mV short of the final one.
+- **The first slew aid lost its drive where it was needed** (attempt 1): a pfet pull-down from OUT to
+  VSS with its gate on the comparator node Y weakened as OUT fell towards its final level, and Y rode up
+  with VDD through the pfet drains, so the aid started only once T was up (block run, tap 12 alone on
+  an ideal readout feed: ready 1.88 ms at tt). Fix: Y is inverted and drives an nfet pull-down from VSS.
+- **The aid overshot and fired again as T rose** (attempt 2): with a 20 fF gate on Y (to start the aid
+  during the supply ramp) and a strong pull-down (nfet W 0.42 x L 8, ~1 uA), Y's turn-off at a few nA took
+  microseconds and the line went tens of mV past its final value, then the aid fired again while T was
+  still rising (tap 12 ready 2.2 ms at tt, whole top, schematic splitter). Fix on taps 7-12: no gate
+  on Y, the pull-down at W 0.5 x L 20 (~0.4 uA).
+- **The cascode's replica was too slow at tap 12** (attempt 3): at I_k/8 (0.3 nA) it charged XMK's
+  W 40 x L 1 gate and the W 12.5 x L 4 replica diodes over hundreds of microseconds, so the line drifted
+  back up while T rose. Fix: the replica of taps 7-12 at I_k/4 with small gates (XMP1, XMB W 2 x L 1;
+  XMK W 10 x L 1): tap 12 ready 1.63 ms at tt (schematic splitter), 1.92 / 1.18 / 1.45 ms at tt / ss / ff
+  with the splitter extracted.
+- **Tap 12 is limited by its readout node** (recorded, not cured): T12 carries the readout, the 8 units
+  of XMC, the aid's sense device and the replica's feed, ~5.4 pF that 2.44 nA charges in ~0.9 ms
+  (whole top, tt); a copy ratio of 16 would double that load, and 1:8 columns of half the gate (W 6.25 x
+  L 4) gave 1.41 / 1.33 / 1.10 ms at tt / ss / ff for a worse column match (3.3% sigma against 2.3%), so
+  they were not kept. The readout units (W 30 x L 6, sized for tap 12's mismatch) set this floor.
+- **A narrower dead band moved the misses between corners** (attempt 4): the aid's sense device XN at
+  W 24 (dead band ~5 mV, so the diode's own tail would start nearer its final value) gave tap 12 ready
+  0.94 / 2.10 / 1.35 ms at tt / ss / ff against 1.92 / 1.18 / 1.45 ms at W 20: at ss the aid fired late
+  (as T12 finished rising), overshot by 28% and left the tail to the line's time constant (~0.35 ms).
+  Kept at W 20 (the smaller worst case); the slew aid cannot shorten the tail below a few time
+  constants, since it must let go outside the pair's mismatch.
+- **The kit's W 0.42 bin again**: the aid's first inverters and pull-down at W 0.42 made the start-up
+  run's operating point fail at ss (NaN at t = 0). Fix: W 0.5.

@@ -7,8 +7,9 @@
 * extracted cell's devices are renamed (design-review R17), so the splitter's own headroom (its units and
 * readouts) is printed by the splitter-only benches instead.
 * Output devices and their replica pfets: pfet_01v8_lvt on taps 1-6, pfet_01v8 on taps 7-12; cascodes
-* and their replicas: nfet_01v8_lvt on taps 1-6, nfet_01v8 on taps 7-12; on taps 7-12 also the
-* replica's feed XMC2 (cells/outcell_low.spice).
+* and their replicas: nfet_01v8_lvt on taps 1-6, nfet_01v8 on taps 7-12; in every cell also the
+* replica's feed XMC2 (nfet_01v8, fed from T). The replica's diode XMP1 and the slew aid (off in
+* operation) are not in the signal path.
 * Leaves headroom_mv.
 let sat = 4 * v(ut)
 let hr = abs(@m.xdut.xmaster.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - max(abs(@m.xdut.xmaster.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]), sat)
@@ -31,9 +32,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let hr = min(hr, h)
   let h = abs(@m.xdut.xout{$k}.xmo.msky130_fd_pr__{$mo}[vds]) - max(abs(@m.xdut.xout{$k}.xmo.msky130_fd_pr__{$mo}[vdsat]), sat)
   let hr = min(hr, h)
-  if $k > 6
-    let h = abs(@m.xdut.xout{$k}.xmc2.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xout{$k}.xmc2.msky130_fd_pr__nfet_01v8[vdsat]), sat)
-    let hr = min(hr, h)
-  end
+  let h = abs(@m.xdut.xout{$k}.xmc2.msky130_fd_pr__nfet_01v8[vds]) - max(abs(@m.xdut.xout{$k}.xmc2.msky130_fd_pr__nfet_01v8[vdsat]), sat)
+  let hr = min(hr, h)
 end
 let headroom_mv = 1000 * hr

@@ -30,15 +30,16 @@
 *               is 8 of these units (m = 8), so a column receives 1/8 of its current. Tables at L 4:
 *               V_SG 0.67-1.02 V, gm/ID 16-22, gm/gds 1,250-1,570 (the kit's best pfet_01v8 length,
 *               cells/outcell_low.spice): at most ~0.5% at VDD/2. 50 um^2 of gate.
-* Junction areas: W x 0.29 um (AS, AD) and 2 (W + 0.29) um (PS, PD), as in the cells.
+* Junction areas: W x 0.29 um (AS, AD) and 2 (W + 0.29) um (PS, PD), as in the cells. m = n copies the
+* device n times; mult = n scales the kit's mismatch to n averaged units (m alone shares one draw).
 .subckt colref_hi D G S n=1
-XM D G S S sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 m={n}
+XM D G S S sky130_fd_pr__pfet_01v8_lvt w=40 l=8 as=11.6 ad=11.6 ps=80.58 pd=80.58 m={n} mult={max(n, 1)}
 .ends colref_hi
 .subckt colref_mid D G S n=1
-XM D G S S sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 m={n}
+XM D G S S sky130_fd_pr__pfet_01v8_lvt w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 m={n} mult={max(n, 1)}
 .ends colref_mid
 .subckt colref_low D G S n=1
-XM D G S S sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58 m={n}
+XM D G S S sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.63 ad=3.63 ps=25.58 pd=25.58 m={n} mult={max(n, 1)}
 .ends colref_low
 * Copy ratios: a tap's output device is kout column reference devices, so the current a column
 * receives is the output device's current over kout. Every bench that reads an output device's

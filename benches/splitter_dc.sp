@@ -6,7 +6,8 @@
 * The splitter's units are xsplit.xp1_NN and xsplit.xp2_NN (schematic names; an extracted splitter
 * renumbers them, so run this bench with --schematic).
 * Prints, at iin (default 10 uA):
-*   err1_pct .. err12_pct  I_k / (I_IN / 2^k) - 1, in %, I_k = drain current of tap k's XMO
+*   err1_pct .. err12_pct  I_k / (I_IN / 2^k) - 1, in %, I_k = drain current of tap k's XMO over its
+*                          copy ratio kout (benches/loads.sp)
 *                          (pfet_01v8_lvt on taps 1-6, pfet_01v8 on taps 7-12)
 *   worst_err_pct          the largest |errk_pct|
 *   nextstage_worst_pct    the same with the next stage's current (drain at VDD/2), for the datasheet
@@ -29,19 +30,20 @@ iin vdd inm {iin}
 vmin inm in 0
 
 xsplit vdd 0 in 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 splitter
-* Output cells as in top/gwadder.spice: outcell on taps 1-3, outcell_mid on 4-6, outcell_low on 7-12.
-xout1 vdd 0 t1 vbp1 outcell
-xout2 vdd 0 t2 vbp2 outcell
-xout3 vdd 0 t3 vbp3 outcell
-xout4 vdd 0 t4 vbp4 outcell_mid
-xout5 vdd 0 t5 vbp5 outcell_mid
-xout6 vdd 0 t6 vbp6 outcell_mid
-xout7 vdd 0 t7 vbp7 outcell_low
-xout8 vdd 0 t8 vbp8 outcell_low
-xout9 vdd 0 t9 vbp9 outcell_low
-xout10 vdd 0 t10 vbp10 outcell_low
-xout11 vdd 0 t11 vbp11 outcell_low
-xout12 vdd 0 t12 vbp12 outcell_low
+* Output cells as in top/gwadder.spice: outcell on taps 1-3, outcell_mid on 4-6, outcell_low on 7-12;
+* PD (the third port) at VSS: running.
+xout1 vdd 0 0 t1 vbp1 outcell
+xout2 vdd 0 0 t2 vbp2 outcell
+xout3 vdd 0 0 t3 vbp3 outcell
+xout4 vdd 0 0 t4 vbp4 outcell_mid
+xout5 vdd 0 0 t5 vbp5 outcell_mid
+xout6 vdd 0 0 t6 vbp6 outcell_mid
+xout7 vdd 0 0 t7 vbp7 outcell_low
+xout8 vdd 0 0 t8 vbp8 outcell_low
+xout9 vdd 0 0 t9 vbp9 outcell_low
+xout10 vdd 0 0 t10 vbp10 outcell_low
+xout11 vdd 0 0 t11 vbp11 outcell_low
+xout12 vdd 0 0 t12 vbp12 outcell_low
 
 * Next stages on a separate supply, drains at VDD/2.
 vddl vddl 0 {vdd}
@@ -81,11 +83,16 @@ foreach run 0 7 12
   let err12 = 0
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12
     set mo = pfet_01v8_lvt
+    let kout = kout_hi
+    if $k > 3
+      let kout = kout_mid
+    end
     if $k > 6
       set mo = pfet_01v8
+      let kout = kout_low
     end
     let ideal = iinv / 2^$k
-    let ik = abs(@m.xout{$k}.xmo.msky130_fd_pr__{$mo}[id])
+    let ik = abs(@m.xout{$k}.xmo.msky130_fd_pr__{$mo}[id]) / kout
     let ink = abs(i(v.xload{$k}.vns))
     let errk = 100 * (ik / ideal - 1)
     let nsk = 100 * (ink / ideal - 1)

@@ -8,8 +8,10 @@ Gwadder comparator: decision offset against VREF with the ramp node as its input
 * over the corners (make corners) with more than 8 of its 0.65 mV sigma (30 samples at tt) to spare on
 * either side. offset_mv is V(INP) - V(INN) just before the strobe, interpolated between the last
 * period that decided low and the first that decided high. Nothing is printed unless every strobe
-* was read, the first decision is low and a later one is high. Time step at most 1 ns: coarser
-* steps let the latch resolve wrongly in ngspice.
+* was read, the first decision is low and a later one is high. Time step at most tmax = 2 ns: the
+* latch's regeneration needs short steps. At tt, 30 mismatch samples (issue 10) against 1 ns steps: with
+* 10 ns, 3 samples decided one period differently (0.5 mV); with 5 ns, 2; with 2 ns every offset agrees
+* within 0.001 mV (sigma 0.6522 against 0.6521 mV) at half the CPU time (20 s a sample against 42 s).
 .include ../cells/comparator.spice
 
 .param cramp=12.5p
@@ -30,9 +32,12 @@ cout out 0 20f
 
 xdut vdd 0 inp inn clk out comparator
 
+.param tmax=2n
+.tran 1n 330u 0 {tmax}
+
 .control
 save v(out) v(inp) v(clk)
-tran 1n 330u 0 1n
+run
 let first = -1
 let hi = -1
 let unread = 0

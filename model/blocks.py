@@ -356,13 +356,24 @@ def run_noise(env, temp, code, taps, name=None):
 
 
 def cal_deck(env):
-    """benches/cal.sp with its includes resolved against this run's netlist."""
+    """benches/cal.sp with its includes resolved against this run's netlist, ending soon after DONE.
+
+    The model bench reads only the verify slope and the code, both settled at DONE, so the run stops
+    10 us after the 101st clock edge from RST_N's release (tready = 0) instead of waiting until the taps
+    are up, 1 ms after the supply reached 1.62 V, for the supply current (CPU only; no figure moves).
+    """
     lines = [env.prologue("Gwadder model bench: the cal deck (benches/cal.sp), trim_sar in d_cosim")]
     lines += _top_lines()
+    tready = 0
     for line in (ROOT / "benches" / "cal.sp").read_text().splitlines()[1:]:
         if line.lower().startswith(".include"):
             continue
+        if re.match(r"\.param\s+tready\s*=", line):
+            line = ".param tready=0"
+            tready += 1
         lines.append(line.replace("$ROOT", str(ROOT)))
+    if tready != 1:
+        raise BlockError("benches/cal.sp has no single '.param tready=...' line to shorten its run")
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
 # Gwadder: bias generator IP for CMOS image sensor column readout, SKY130.
-#   make typ     the whole circuit at typical: start-up, the trim search (SystemVerilog in ngspice
-#                through d_cosim and Verilator), every tap loaded; prints slope error, code, cycles, supply current
+#   make typ     the whole circuit at typical, one run: start-up, the trim search (SystemVerilog in ngspice
+#                through d_cosim and Verilator), every tap loaded; prints slope error, code, cycles, taps 1-6
+#                and the supply current once the taps are up
 #   make test    builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending
 #   make gmid    gm/ID tables of the kit devices (build/gmid)
 #   make trim    all-code DC sweep of master and trim resistor, SRCH low and high, at tt, ss, ff: the 32
@@ -46,10 +47,18 @@ cosim: build/cosim/trim_cosim.so
 build/cosim/trim_cosim.so: rtl/trim_sar.sv rtl/trim_cosim.v scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
-typ: cosim
-	$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/typ
-	@echo "--- make typ: the cal bench at tt (build/typ/spec/cal/tt/run.log):"
-	@grep -E '^(slope_err_pct|untrimmed_err_pct|code|cycles|idd_ua|tap3_err_pct|tap3_settle_pct) = ' build/typ/spec/cal/tt/run.log
+# One cal run at tt: scripts/one_run.py pins every variant that rows on cal ask for (an `at` value, a
+# samples set) to the deck's own default, and the recipe checks that exactly one run was made.
+typ: cosim build/gds/splitter.gds
+	@opts=$$(python3 scripts/one_run.py signoff/gwadder.toml cal) || exit 1; \
+	echo "$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/typ $$opts"; \
+	$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/typ $$opts; rc=$$?; \
+	runs=$$(ls -d build/typ/spec/cal/*/ 2>/dev/null | wc -l); \
+	if [ "$$runs" -ne 1 ]; then echo "make typ: $$runs runs of cal, not one" >&2; exit 1; fi; \
+	log=$$(ls build/typ/spec/cal/*/run.log); \
+	echo "--- make typ: the cal bench at tt ($$log):"; \
+	grep -E '^(slope_err_pct|untrimmed_err_pct|code|cycles|idd_ua|tap[0-9]+_ua|tap3_err_pct|tap3_settle_pct) = ' $$log; \
+	exit $$rc
 
 trim:
 	$(SIGNOFF) sim signoff/gwadder.toml trim_sweep --corner tt,ss,ff -j 3 --out build/trim

@@ -63,6 +63,59 @@ drain at VDD/2. Another ratio or device is the column designer's own mirror erro
 - **Line capacitance**: the figures hold with 2 pF and with 50 pF of line on each VBPk
   (`tap3_settle` and `taps_ready_us` at both).
 
+## VREF: accuracy and noise
+
+VREF (0.8 V, from the system) sets the trimmed slope. The search ends where the ramp reaches VREF in
+eight clock periods, so after trim slope = VREF / 8 us: an error of VREF at the time of calibration is
+an error of the slope one for one (+1% of VREF, +8 mV, is +1% of slope). After DONE the code is held
+and VREF no longer acts until the next calibration. Every slope figure of this datasheet is for an
+ideal 0.8 V (the benches' own source).
+
+- **Accuracy**: 0.8 V within ±0.3% (±2.4 mV) at calibration, over supply and temperature. The slope
+  budget (architecture.md, "Trim quantization") stacks its own lines to ±2.66% worst case against the
+  ±3% of slope_trimmed, which leaves VREF ±0.34%.
+- **Noise**: at most 0.2 mV rms, integrated up to 200 kHz. Each bit is one comparison of the ramp with
+  VREF at the strobe, on the 8th clock edge of its ramp. VREF reaches the comparator's input device
+  through XRM into XCM (about 109 kOhm and 12.5 pF, `cells/comparator.spice`), a low-pass whose noise
+  bandwidth 1/(4RC) is about 200 kHz. VREF's noise in that band moves a decision as the comparator's
+  offset does. The budget's comparator line (3 sigma = 0.26% of slope, sigma <= 0.7 mV) has room for
+  sigma_n <= sqrt(0.7^2 - 0.652^2) = 0.25 mV beside the comparator's own 0.652 mV (comp_offset, 30
+  samples, sign-off run), so 0.2 mV keeps the line. For white noise this is about 0.45 uV/sqrt(Hz).
+  Noise slower than the search (below about 10 kHz; the search takes 91 us) shifts every decision
+  alike and counts against the accuracy above.
+
+## Resistor noise in the model
+
+The kit's res_high_po carries no flicker noise in the model: its body and heads are ngspice `r` models
+with a sheet resistance and temperature coefficients only, no `kf` or `af`. Checked once (issue 10):
+a `.noise` run of one res_high_po alone at tt (w 0.35 x l 109 um, as the comparator's XRM: 109.4 kOhm,
+3.8 uA through it from 0.8 V into a noiseless 100 kOhm load; a scratch deck through `signoff sim`)
+reads 20.34 nV/sqrt(Hz) at the output at 1 Hz and at 100 kHz alike, its thermal noise 4kTR through the
+divider (20.34 nV/sqrt(Hz)): no 1/f. The thermal noise is there (also checked in issue 2, "Checks done
+once" of `docs/review.md`). The noise figures of this datasheet (tap 3 noise, noise bench and model)
+therefore hold no 1/f noise of the trim resistor, which carries I_m; poly resistors in silicon have
+some, rising with current density, and a measurement of tap 3's noise on silicon must look for it.
+
+## In a sensor
+
+A placeholder for what issue 10 builds (architecture.md, "In a sensor"; design-review R23-R27); the
+figures come from its sign-off run.
+
+- **Product load**: every line carries the columns' copies of its reference device (Pins: pfet_01v8_lvt
+  W 100 x L 20 on taps 1-3, W 20 x L 20 on taps 4-6, pfet_01v8 W 100 x L 4 on taps 7-12; a copy's gate
+  is 6.4, 1.2 and 0.74 pF, design-review R25) and the line's own capacitance: a thousand columns on
+  every line, 6.4 nF, 1.2 nF and 0.74 nF of gates. Line capacitance allowed beside them: figures:
+  pending the sign-off run of issue 10.
+- **Rail difference**: a column's rail against the IP's VDD, over which every column copy stays within
+  ±5%: figures: pending the sign-off run of issue 10.
+- **Drain range**: a column copy's drain voltage range over which every copy stays within ±5%:
+  figures: pending the sign-off run of issue 10.
+- **Taps ready** (every column copy within 1% of its final current), at the product load and at 2 pF,
+  with the column rail following the supply, tt, ss, ff: from VDD reaching 1.62 V with 10 us and 1 ms
+  ramps, and from PD's release: figures: pending the sign-off run of issue 10 (aim 1 ms). The taps-ready
+  table under "Integration rules" was made with the column rail at full VDD from t = 0 (design-review
+  R23) and is to be replaced by these.
+
 ## Figures
 
 | Figure | tt | ss | ff | Run, bench |

@@ -81,6 +81,11 @@ def cal(corner="tt"):
     if not path.exists():
         sys.exit(f"plots: {path} is missing; run make test first")
     rows = [line.split() for line in path.read_text().split("\n")[1:] if line.strip()]
+    # The run goes on past DONE until the taps are up (1 ms); the plot shows the search and 10 us after.
+    half = max(float(r[9]) for r in rows) / 2
+    done = [float(r[0]) for r in rows if float(r[3]) > half]
+    if done:
+        rows = [r for r in rows if float(r[0]) <= done[0] + 10e-6]
     t = [float(r[0]) * 1e6 for r in rows]
     vdd = [float(r[9]) for r in rows]
     half = max(vdd) / 2

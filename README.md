@@ -85,8 +85,15 @@ fault fault_layout_tap caught by lvs):
 
 ## Use
 
-    make typ     # the whole circuit at typical: start-up, the trim search in ngspice (d_cosim, Verilator), every tap loaded
-    make test    # builds everything, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending
+    make typ     # the whole circuit at typical, one run: start-up, the trim search in ngspice (d_cosim, Verilator),
+                 # every tap loaded; builds what it needs (the d_cosim library, the splitter's GDS) and prints
+                 # the slope error, code, cycles, taps 1-6 and the supply current once the taps are up
+    make test    # builds everything, runs `signoff run` whole on each configuration in signoff/ on the machine's
+                 # cores (nproc), prints signoff/pending
+
+`make typ` on a fresh clone takes about a minute and a half on one core. `make test` is CI's command
+(`.ci/run`, which prints its wall and CPU time); its CPU time, user plus system, is held under 2.5 hours
+so that a 2-core CI machine finishes within its 120 minutes (`docs/review.md`, R32, has the budget bench by bench).
 
 Also: `make gmid` (gm/ID tables of the kit devices, under build/gmid), `make trim` (the all-code DC sweep of
 master and trim resistor at tt, ss and ff), `make cal-pd` (the cal bench with a PD pulse in the middle of

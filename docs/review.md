@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review (`design-review.md` of the project's shared documents, R1-R22) and
+Each finding of the design review (`design-review.md` of the project's shared documents, R1-R27 and R32; R28-R31, the drawn core's, to come) and
 each case of the second review of the plan (issue 4, cases 1-3), with the test or run that shows it
 closed, and its state. "Sign-off run" is `.ci/run` (`make test`: `signoff run` of both configurations)
 on a clean clone at the end of issue 6, whose tables are the README's; "first-cut run" is `signoff run
@@ -43,6 +43,58 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 | R22 | supply ripple reached every column through the lines | a MIM bypass from each VBPk to VDD in every output cell (outcell 2.0 pF, outcell_mid 5.0 pF, outcell_low 10.0 pF); the bench's line to VDD (`cline`) and the datasheet's routing rule; `benches/psr.sp` (AC, 10 Hz-100 kHz, the column's drain following VDD): worst tap 7.2 %/V tt, 7.4 %/V ss, 6.8 %/V ff (tap 12; tap 3 3.4 / 6.0 / 2.3 %/V) (corners run). Recorded run with 5 pF of a 50 pF line to VSS (`signoff sim signoff/gwadder.toml psr --corner tt,ss,ff --at cline=50p --at cline_vss=5p`): tap 12 270 / 258 / 278 %/V, tap 3 97 / 100 / 91 %/V | closed; the routing rule is binding (datasheet) |
 | Lesser | stale comments, R2's state, pdrelease only at code 10000, spare range | VCP comments (ramp, ramp_tr) say ~0.9 V; R2's row above; project row `pd_settle_codes` (codes 0 and 31, three corners): at most 6.9 us (corners run); trim_res leaves 2.2 codes below the ss target and 2.7 above the ff one (`make trim`); "lead", "helper" and "session" gone from project files | closed |
 
+## Review of the built IP, R23-R32 (issue 10)
+
+| ID | Finding | Shown by | State |
+|---|---|---|---|
+| R23 | the start-up benches hid the real start: the column rail and drains were DC sources at full VDD from t = 0; on a rail that follows the supply the taps were ready only after 5.9 ms (tt), and VBP1-VBP6 sat at VDD for 0.2-4 ms (a dead state of outcell and outcell_mid) | project rows on taps ready at power-up (10 us and 1 ms ramps) and after PD's release, at the product load, tt, ss, ff | open: in issue 10 the output cells feed every replica stack from T (no dead state) and gain a slew aid that lets go inside a dead band (main); the benches' column rail and drains follow the supply (`benches/fixture.sp`) and rows taps_ready, taps_ready_small and taps_ready_pd are being added (benches branch, pending) |
+| R24 | power-down left the lines floating: columns decayed only as C n U_T / t, back within 1% 0.85-1.8 ms after a release | PD current with the product load's columns counted; taps ready after PD's release | open: in PD every VBPk is pulled to VDD by its output cell (main); row taps_ready_pd (benches branch, pending) |
+| R25 | the benches' load was not a sensor's: a thousand columns put 0.7-6.4 nF on a line, where tap 12 alone slewed for about 0.2 s | the taps-ready rows at the product load and at a small load | open: product load of 1,000 columns of the column reference device on every line (`benches/loads.sp`, benches branch); column copy devices resized so that the line settles in a millisecond or two (main); the datasheet's "In a sensor" names the load, its figures pending the sign-off run of issue 10 |
+| R26 | a column sees the bias through its own rail and drain: 1 mV of rail difference moved tap 12 by -2.6%; at 0.3 V of drain at ff tap 6 read +5.6% | a row on the compliance range at three corners; the rail figure printed | open: row tap_compliance (every column's drain at 0.4 V and at VDD - 0.5 V) and the column rail offset dvcol (`benches/fixture.sp`) on the benches branch; the datasheet's rail difference and drain range pending the sign-off run of issue 10 |
+| R27 | the trimmed slope drifts after the power-up trim: +0.25%/K at a fixed code, so 11 K of warming leaves ±3% | drift figures printed; the slope held over 0-70 C after one trim, by tracking | open: the tracking mode (architecture.md, Operation 6) and a bench that trims at one temperature and holds or tracks at another are not built yet |
+| R32 | `make typ` failed on a fresh clone (no splitter GDS) and ran cal three times; CI needed about 3 CPU-hours, past a 2-core machine's 120 minutes; the plain cal run and its cline = 2p run were the same run | `make typ` on a fresh clone; make test's CPU time | closed: `make typ` builds the d_cosim library and `build/gds/splitter.gds` and runs cal once: `scripts/one_run.py` pins every variant that rows on cal ask for to the deck's defaults and the recipe fails unless exactly one run was made. On a fresh clone of this branch (`git clone -b ci`, `make typ`): one run (`build/typ/spec/cal/tt_cline_2p`), slope -1.127%, code 12, 91 cycles, idd 42.86 uA, 84 s of wall and CPU time. `make test` runs `signoff run -j $(nproc)`; `.ci/run` prints its CPU time. CPU cut without weakening a check (table below): cal's clock stops after the search and its steps follow the clock's edges (200 s a run to 94 s, including a run 1 ms long for the supply current), comp's steps 2 ns (43 s a sample to 21 s), the model bench's cal run ends after DONE (181 s to 134 s), and tap3_settle's `at` is dropped on the benches branch (cal 9 runs to 3). Projection from single tt runs: 2.47 h before, 1.52 h after |
+| Lesser (R23-R32), in part | VREF had no accuracy or noise requirement though the slope is ratiometric to it; res_high_po has no flicker noise in the model; cal took the supply current 30 us after DONE, before taps 1-6 are up on a real rail | the datasheet; the cal bench | closed for these three: the datasheet gives VREF ±0.3% at calibration and at most 0.2 mV rms to 200 kHz ("VREF: accuracy and noise") and says the model's res_high_po makes no 1/f ("Resistor noise in the model"; the run under "Checks done once"); `benches/cal.sp` reads idd_ua over the last 10 us of a run that ends 1 ms after VDD reaches 1.62 V, printed only with taps 1-6 within 5% of I_m/2^k (with main's output cells and the product load, merged in a scratch clone: 44.56 uA at tt). Open, for their owners: the datasheet's start-up figures from the R23 fixture, the layout script's literal unit, the splitter's AS/AD comment, the core's fill-block layer and ports under the cover, the size of a column copy of taps 1-3 |
+
+**CPU budget of `make test`** (R32). Each bench that `signoff run` runs, with its variants (a row's `at`
+values, samples; a [[fault]] reruns its row at every corner), the CPU time (user + sys, `/usr/bin/time -f
+'%U %S'`) of one run at tt through `signoff sim signoff/gwadder.toml BENCH --corner tt -j 1` (signoff's
+own extraction of the splitter, about 5 s, counted in each), and the projection: runs times CPU a run,
+every corner taken as tt. Before: this project at the end of issue 7. After: this branch merged in a
+scratch clone with main (the output cells of issue 10) and the benches branch (product load, rows of
+R23-R26, tap3_settle at the product load alone, pd_settle_codes on short runs). The runs were made two
+at a time on a shared 8-core machine (issue 10). Core and build: `signoff run signoff/core.toml --only
+drc,lvs,pex`, `signoff sim signoff/core.toml split`, `make gmid` on two cores, `scripts/build_cosim.sh`,
+`layout/splitter.py`.
+
+| Bench | Runs before | CPU s a run | Total before | Runs after | CPU s a run | Total after |
+|---|---|---|---|---|---|---|
+| cal | 9: plain, cline=2p, cline=50p; x3 corners | 200 | 1799 | 3: one run a corner (tap3_settle's at dropped); x3 | 94 | 282 |
+| comp | 30: 30 samples at tt | 43 | 1284 | 30: 30 samples at tt, 2 ns steps | 21 | 620 |
+| taps | 33: plain x3 corners + 30 samples at tt | 46 | 1525 | 33: plain x3 + 30 samples at tt | 33 | 1086 |
+| noise | 3: x3 | 46 | 136 | 3: x3 | 36 | 107 |
+| startup | 3: tramp=10u, 1m; x3 | 215 | 646 | 3: tramp=10u, 1m, ncol=1; x3 | 230 | 690 |
+| pdrelease | 9: code 16, 0, 31; x3 | 132 | 1192 | 3: code 16; code 0, 31 short (80 us); x3 | 148 | 444 |
+| openloop | 3: x3 | 17 | 50 | 3: x3 | 17 | 50 |
+| limitcycle | 6: cvr=0.5p, 2p; x3 | 139 | 834 | 6: cvr=0.5p, 2p; x3 | 156 | 938 |
+| pdown | 3: temp=70; x3 | 29 | 86 | 3: temp=70; x3 | 37 | 110 |
+| cosim_check | 3: x3 | 26 | 78 | 3: x3 | 25 | 74 |
+| model | 3: x3 | 181 | 543 | 3: x3 (its cal run ends after DONE) | 134 | 403 |
+| model_sweep | 3: x3 | 42 | 125 | 3: x3 | 42 | 127 |
+| logic, logic_reset | 1: 1 each | 4 | 4 | 1: 1 each | 4 | 4 |
+| flow | 1: 1 (2 cores) | 160 | 160 | 1: 1 (2 cores) | 160 | 160 |
+| fault_outcell_copy | 3: taps (tap_ratio) x3 | 46 | 139 | 3: taps (tap_ratio) x3 | 34 | 101 |
+| fault_trim_step | 3: model_sweep x3 | 42 | 125 | 3: model_sweep x3 | 42 | 127 |
+| fault_logic_bit | 1: logic x1 | 2 | 2 | 1: logic x1 | 2 | 2 |
+| core.toml | 1: drc+lvs+pex, split x3, fault_layout_tap (lvs) | 77 | 77 | 1: drc+lvs+pex, split x3, fault_layout_tap (lvs) | 77 | 77 |
+| build | 1: gmid, cosim, gds | 78 | 78 | 1: gmid, cosim, gds | 78 | 78 |
+| **total** | | | **8882 s = 2.47 h** | | | **5479 s = 1.52 h** |
+
+A 2-core machine then needs about 46 minutes of wall time (5,479 s on two cores, the flow's own two
+cores included), within its 120 minutes; if the ss and ff runs cost more than tt's, as the 3 CPU-hours
+of issue 7's sign-off run against this table's 2.47 h suggest (a factor of about 1.2), about 1.8 h of
+CPU and 55 minutes. What remains largest: the 30 mismatch samples of taps (locked, 984 s), limitcycle
+(6 runs of 300 us at 20 ns steps, 938 s), startup (690 s), comp (620 s).
+
 ## Second review of the plan (issue 4)
 
 | Case | What was found | Shown by | State |
@@ -77,3 +129,7 @@ they are cited; they were run once and are not rerun by CI unless the row says s
 
 - Poly resistors make thermal noise in `.noise`: a res_high_po of ~2.35 kOhm gave 6.10 nV/sqrt(Hz)
   against 6.24 for 4kTR from its nominal sheet resistance (a scratch deck at tt, issue 2).
+- The kit's res_high_po makes no flicker noise in `.noise`: one res_high_po alone (w 0.35 x l 109 um,
+  109.4 kOhm at tt) with 3.8 uA through it from 0.8 V into a noiseless 100 kOhm load reads
+  20.34 nV/sqrt(Hz) at the output at 1 Hz and at 100 kHz alike, equal to its 4kTR through the divider
+  (a scratch deck through `signoff sim` at tt, issue 10). Its model is ngspice `r` with no `kf`.

@@ -215,3 +215,17 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   constants, since it must let go outside the pair's mismatch.
 - **The kit's W 0.42 bin again**: the aid's first inverters and pull-down at W 0.42 made the start-up
   run's operating point fail at ss (NaN at t = 0). Fix: W 0.5.
+- **A ramp start 33 ns late flipped a decision** (cal with the clock stopped after the search; code 11,
+  +1.72%, at tt). Cause: ngspice asks for a pulse source's next breakpoint at the previous one, and
+  rounding sometimes took the rise's start for the end of a period, so the 1 ns rise's end was never a
+  time point and the adc_bridge saw the edge only at the next step (the old deck, at 20 ns steps, also
+  missed 15 of its 104 rise ends, each late by at most ~2 ns). Fix: a 0 V pulse `vedge` puts a time
+  point at the end of every rising clock edge (`benches/cal.sp`).
+- **A digital clock (`d_osc`) with 1 us steps lost edges** (cycles 90, code 16). Cause: XSPICE handles
+  digital events ahead of the analog time, and d_cosim cannot step back when the analog step is then
+  cut. Fix: the analog clock through the adc_bridge is kept.
+- **comp at coarser steps moved some offsets by one 0.5 mV period** (3 of 30 samples at 10 ns steps, 2 at
+  5 ns). Cause: the latch's regeneration needs short steps. Fix: 2 ns steps (no sample moved against 1 ns).
+- **signoff refused `--at tready=...`** ("never uses {tready}"): the parameter was used only inside
+  another `.param`, and signoff looks for it in circuit lines. Fix: the expressions are written out in
+  the lines that use them.

@@ -12,14 +12,15 @@
 * the run has ended flat (each column within 0.1% of it over the whole last third of the run, ttail)
 * and the column runs (at least half of I_m / 2^k: a dead line is flat too); otherwise taps_ready_us is
 * not printed. readyK_us gives each tap's own time; tap 3's and tap 9's 0.1% settling counts only
-* before the tail. The aim is ready within 1 ms: the run is tramp + trun long, trun = 3 ms by default,
-* so the flat tail is the last 1 ms, as long as the aim itself, and a column still drifting by 0.1% in
-* a millisecond leaves the figure unprinted (give slower taps a longer trun, --at trun=...).
+* before the tail. The aim is ready within 1 ms; tap 12 takes ~1.4-2 ms at the product load (its
+* readout node, docs/failures.md), so the run is tramp + trun long with trun = 5 ms by default and the
+* flat tail is its last 1.7 ms: with 3 ms tap 12 still moved 0.94% (tt) in the last ms and nothing was
+* printed. A column still drifting by 0.1% over the tail leaves the figure unprinted.
 .include fixture.sp
 
 .param tramp=10u
 .param t0={tramp*min(1, 1.62/vdd)}
-.param trun=3m
+.param trun=5m
 .param tstop={tramp + trun}
 .param ttail={trun / 3}
 

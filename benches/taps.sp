@@ -7,7 +7,8 @@
 * measured column receives (a column reference device of benches/loads.sp, drain at vcol = VDD/2, one
 * of ncol on the line), and nextstage_worst_pct, its worst (row tap_nextstage, design-review R12, R14);
 * headroom_mv (worst Vds - max(Vdsat, 4 U_T) of the signal path, R2, R14: benches/headroom.inc), im_ua
-* and code. Then, at the same code (design-review R26):
+* and code; colcggK, the measured column's gate capacitance (fF, BSIM cgg at its operating point).
+* Then, at the same code (design-review R26):
 *   railk_pct_per_mv   the measured column's change per mV of column rail below the IP's VDD: an
 *                      operating point at dvcol + 1 mV against the one above (dvcol = 0 by default);
 *                      rail_worst_pct_per_mv, the largest magnitude over the taps, with its sign
@@ -60,6 +61,10 @@ if im > 5e-6
     let nerr = 100 * (ink / ideal - 1)
     echo err$tap$pct = $&err
     echo nerr$tap$pct = $&nerr
+    * The measured column's gate capacitance at its operating point (BSIM cgg, for the datasheet's
+    * product load: a line carries ncol of these, its own cline and the cell's bypass).
+    let cgg = abs(@m.xload{$tap}.xmc.xm.msky130_fd_pr__{$mo}[cgg]) * 1e15
+    echo colcgg$tap = $&cgg
     if abs(err) > worst
       let worst = abs(err)
     end

@@ -24,9 +24,9 @@ The decks (their parameters feed model/gwadder_model.py, fitted by model/fit.py)
            deck. EN high, RST released at 1 us, one ramp: the slope over 0.1-0.7 V, the copy's
            current XMR there, and the pedestal (the ramp's line extrapolated to the release).
   noise    the top (benches/fixture.sp and benches/dcdrive.sp: every tap loaded) at one code: its
-           operating point gives every tap's output-device current I_k (the tap ratios), then .noise
-           of v(VBPk) from 10 Hz to 100 kHz with the default solver (no KLU); every device's
-           contribution is kept and grouped by block in model/fit.py.
+           operating point gives every tap's output-device current over its copy ratio kout, I_k (the
+           tap ratios), then .noise of v(VBPk) from 10 Hz to 100 kHz with the default solver (no
+           KLU); every device's contribution is kept and grouped by block in model/fit.py.
   cal      benches/cal.sp as it is (the transistor loop with trim_sar in d_cosim), its includes
            resolved against this run's netlist.
 """
@@ -288,8 +288,10 @@ def noise_deck(env, temp, code, taps):
            "let im = abs(@r.xdut.xtrim.xr0.rbody[i])", "echo \"im $&im\"", "set filetype=ascii"]
     for k in TAPS:
         mo = OUTCELLS[k - 1][2]
-        ctl += [f"let gm{k} = abs(@m.xdut.xout{k}.xmo.msky130_fd_pr__{mo}[gm])",
-                f"let id{k} = abs(@m.xdut.xout{k}.xmo.msky130_fd_pr__{mo}[id])",
+        # the output device is kout column units (benches/loads.sp): per unit, what a column copies
+        kout = "kout_hi" if k <= 3 else "kout_mid" if k <= 6 else "kout_low"
+        ctl += [f"let gm{k} = abs(@m.xdut.xout{k}.xmo.msky130_fd_pr__{mo}[gm]) / {kout}",
+                f"let id{k} = abs(@m.xdut.xout{k}.xmo.msky130_fd_pr__{mo}[id]) / {kout}",
                 f"echo \"tap {k} $&gm{k} $&id{k}\""]
     for k in taps:
         # destroy all after each: the next .noise makes noise1 and noise2 again (otherwise noise3,

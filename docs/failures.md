@@ -229,3 +229,18 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
 - **signoff refused `--at tready=...`** ("never uses {tready}"): the parameter was used only inside
   another `.param`, and signoff looks for it in circuit lines. Fix: the expressions are written out in
   the lines that use them.
+- **The small load (ncol = 1) through `.if` or `m = 0`**: an `.if` around the columns' second instance
+  made ngspice evaluate every `.param` of the kit's model files and stop on undefined capacitor
+  parameters; `m = 0` left the device's internal body nodes singular. Fix: that instance stays at
+  m = 1e-6, a millionth of a column (`benches/loads.sp`).
+- **A taps-ready check that a dead line passed**: the old measure compared one point of the tail with
+  the run's end, so a line stuck at VDD, or ringing, counted as ready. Fix: every column must stay within
+  0.1% of its final current over the whole last third of the run and carry at least half of I_m/2^k.
+- **PD pulse on taps not yet in use**: the 20 us pulse at 200 us hit lines still settling under a
+  thousand columns, so "ready after release" read a mixed history. Fix: the pulse at 3 ms and a
+  precondition that every column was within 1% of its final current when PD rose.
+- **psr with drains at a fixed fraction of VDD**: the drains took half the AC stimulus, and the column's
+  own drain conductance would have read as supply rejection. Fix: the drains follow the whole supply
+  (gain 1 and a DC offset source) in `benches/psr.sp`.
+- **ngspice control traps in taps.sp**: vectors vanish with each new `op`, and `$ic{$tap}`-style
+  names are not supported. Fix: `set` variables and the base plot's name.

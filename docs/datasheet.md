@@ -2,12 +2,15 @@
 
 Bias generator IP for CMOS image sensor column readout, SKY130 (`$PDK_ROOT/sky130A`), 1.62-1.98 V,
 0-70 C. Corners: tt 1.8 V 27 C; ss slow MOS, high R, high C, 1.62 V, 0 C; ff fast MOS, low R, low C,
-1.98 V, 70 C. Every figure names the run that made it, all at the design of issue 6's last commit:
+1.98 V, 70 C. Every figure names the run that made it:
 
-- **corners run**: `make corners` (every row bench at tt, ss, ff through `signoff sim`, no mismatch);
+- **corners run**: `make corners` (every row bench at tt, ss, ff through `signoff sim`, no mismatch) at
+  the design of issue 10 (the output cells for a sensor, the product load of `benches/loads.sp` on every
+  line, the column rail and drains following the supply);
 - **sign-off run**: `make test` (`signoff run` of `signoff/gwadder.toml` and `signoff/core.toml`; its
   table is the README's);
-- **mc run**: `make mc` (200 fixed-seed mismatch samples at tt of taps and comp; 10 of cal at ss and ff);
+- **mc run**: `make mc` (200 fixed-seed mismatch samples at tt of taps and comp; 10 of cal at ss and ff),
+  at the design of issues 6 and 7 unless said otherwise;
 - recorded single runs, named where they are cited.
 
 In every run the splitter core is simulated from its drawn and extracted layout (`layout/splitter.py`,
@@ -22,14 +25,16 @@ capacitance only); the other cells from their schematics.
 | VREF | in | 0.8 V comparator reference (the system supplies it) |
 | CLKC, RST, EN, SRCH, B4..B0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code) |
 | CMP | out | comparator decision, to the trim logic |
-| VBP1..VBP3 | out | bias gates of taps 1-3 (5, 2.5, 1.25 uA): a column copies with a pfet_01v8_lvt W 100 x L 20, source on VDD |
-| VBP4..VBP6 | out | bias gates of taps 4-6 (625, 312, 156 nA): a column copies with a pfet_01v8_lvt W 20 x L 20, source on VDD |
-| VBP7..VBP12 | out | bias gates of taps 7-12 (78 nA to 2.44 nA): a column copies with a pfet_01v8 W 100 x L 4, source on VDD |
+| VBP1..VBP3 | out | bias gates of taps 1-3 (5, 2.5, 1.25 uA): a column copies with a pfet_01v8_lvt W 40 x L 8, source on VDD (1:1 with the output device) |
+| VBP4..VBP6 | out | bias gates of taps 4-6 (625, 312, 156 nA): a column copies with a pfet_01v8_lvt W 10 x L 10, source on VDD (1:1) |
+| VBP7..VBP12 | out | bias gates of taps 7-12 (78 nA to 2.44 nA): a column copies with a pfet_01v8 W 12.5 x L 4, source on VDD (the output device is 8 of these units at 8 I_k) |
 | VCP | out | cascode bias of the calibration ramp (~0.9 V below VDD) |
 | VN, VR | test | compensation and test pins, open in use |
 
-A column's copy is 1:1 with the tap's own output device; the figures below are for that copy with its
-drain at VDD/2. Another ratio or device is the column designer's own mirror error.
+A column's copy is one unit of the tap's own output device (1:1 on taps 1-6, 1:8 on taps 7-12, the
+column reference devices of `benches/loads.sp`); the figures below are for that copy with its drain at
+VDD/2 unless a drain range is named. Another device is the column designer's own mirror error. In
+power-down every VBPk is pulled to VDD, so every column is off.
 
 ## Integration rules
 
@@ -40,28 +45,21 @@ drain at VDD/2. Another ratio or device is the column designer's own mirror erro
   `make cal-slow`) the search reaches code 29, as with a 10 us ramp (corners run), slope error -0.60%
   against -0.40%: releasing RST_N 50 us after 1.62 V is enough; the rule need not wait for VDD's
   final value.
-- **Taps ready**: the taps are usable once every column copy is within 1% of its final current
-  (`startup.taps_ready_us`, from VDD reaching 1.62 V). The low taps slew their bypass and line at
-  their own few nA, so this takes milliseconds, well after DONE:
-
-  | Line, supply ramp | tt | ss | ff | Run |
-  |---|---|---|---|---|
-  | 2 pF, 10 us | 3.1 ms | 5.7 ms | 1.2 ms | corners run |
-  | 2 pF, 1 ms | 2.8 ms | 5.3 ms | 0.55 ms | corners run |
-  | 50 pF, 10 us | 4.8 ms | 5.4 ms | 4.0 ms | `signoff sim signoff/gwadder.toml startup --corner tt,ss,ff --at cline=50p --at trun=40m` |
-  | 50 pF, 1 ms | 5.1 ms | 5.8 ms | 4.2 ms | the same run |
-
-  Tap 3, which the calibration uses, is within 0.1% 15-22 us after 1.62 V (10 us ramp, corners run).
+- **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
+  "In a sensor" for the figures at the product load (about 2 ms after 1.62 V, set by tap 12). Tap 3,
+  which the calibration uses, reaches the ramp through its own copy of readout T3 and never through
+  its line.
 - **Bias lines shielded by VDD**: each VBPk is bypassed to VDD inside its output cell (2, 5 and 10 pF
   MIM for taps 1-3, 4-6 and 7-12), so that V_SG, and with it every column's current, follows the
   supply. Route each line with its capacitance to VDD (a VDD shield or a VDD-referenced neighbour),
-  not over substrate or beside VSS. With the line to VDD, a column copy's current moves at most
-  7.4 %/V of supply over 10 Hz-100 kHz (tap 12; tap 3 at most 6.0 %/V; `benches/psr.sp`, corners
-  run). With 5 pF of a 50 pF line to VSS instead (recorded run, `signoff sim signoff/gwadder.toml psr
+  not over substrate or beside VSS. With the line to VDD and the product load, a column copy's current
+  moves at most 3.6 / 6.2 / 2.5 %/V of supply at tt / ss / ff over 10 Hz-100 kHz, worst at 10 Hz
+  (`benches/psr.sp`, corners run; the thousand columns' gates to their rail shield the line above
+  that). With 2 pF lines and 5 pF of a 50 pF line to VSS instead (design of issue 6, recorded run `signoff sim signoff/gwadder.toml psr
   --corner tt,ss,ff --at cline=50p --at cline_vss=5p`) tap 12 moves up to 278 %/V and tap 3 up to
   100 %/V at high frequency.
-- **Line capacitance**: the figures hold with 2 pF and with 50 pF of line on each VBPk
-  (`tap3_settle` and `taps_ready_us` at both).
+- **Line capacitance**: the figures hold with the product load (a thousand columns and 2 pF of line) and
+  with one column and 2 pF (`taps_ready_small`); `tap3_settle` does not depend on the line.
 
 ## VREF: accuracy and noise
 
@@ -98,45 +96,74 @@ some, rising with current density, and a measurement of tap 3's noise on silicon
 
 ## In a sensor
 
-A placeholder for what issue 10 builds (architecture.md, "In a sensor"; design-review R23-R27); the
-figures come from its sign-off run.
+The benches describe a sensor (design-review R23-R26): the columns' rail and drains follow the IP's
+supply from 0 V (one rail on a chip), and every line carries the **product load**.
 
-- **Product load**: every line carries the columns' copies of its reference device (Pins: pfet_01v8_lvt
-  W 100 x L 20 on taps 1-3, W 20 x L 20 on taps 4-6, pfet_01v8 W 100 x L 4 on taps 7-12; a copy's gate
-  is 6.4, 1.2 and 0.74 pF, design-review R25) and the line's own capacitance: a thousand columns on
-  every line, 6.4 nF, 1.2 nF and 0.74 nF of gates. Line capacitance allowed beside them: figures:
-  pending the sign-off run of issue 10.
-- **Rail difference**: a column's rail against the IP's VDD, over which every column copy stays within
-  ±5%: figures: pending the sign-off run of issue 10.
-- **Drain range**: a column copy's drain voltage range over which every copy stays within ±5%:
-  figures: pending the sign-off run of issue 10.
-- **Taps ready** (every column copy within 1% of its final current), at the product load and at 2 pF,
-  with the column rail following the supply, tt, ss, ff: from VDD reaching 1.62 V with 10 us and 1 ms
-  ramps, and from PD's release: figures: pending the sign-off run of issue 10 (aim 1 ms). The taps-ready
-  table under "Integration rules" was made with the column rail at full VDD from t = 0 (design-review
-  R23) and is to be replaced by these.
+- **Product load**: a thousand columns of the line's reference copy device plus 2 pF of line, to the
+  column rail. A column's gate (BSIM cgg at its operating point, `taps.colcggK`, corners run) is
+  1.02-1.47 pF on taps 1-3, 0.28-0.41 pF on taps 4-6 and 0.10-0.17 pF on taps 7-12, so a thousand
+  columns are 1.0-1.5 nF, 0.3-0.4 nF and 0.1-0.17 nF of line. The earlier copies (W 100 x L 20,
+  W 20 x L 20, W 100 x L 4) put 6.4, 1.2 and 0.74 nF there. Fewer columns or a smaller line only
+  shorten the settling.
+- **Column match**: the smaller copies cost column-to-column matching. Kit Pelgrom figures: sigma_VT
+  of a column device 0.61 mV (taps 1-3), 1.1 mV (taps 4-6), 0.83 mV (taps 7-12), about 0.7%, 2% and 2.3%
+  of current; recorded run `signoff sim signoff/gwadder.toml taps --corner tt --samples 200 -j 2`:
+  tap 12's column copy sigma 2.66% (range -8.1 .. +7.2%), tap 12's own ratio (row tap12_sigma)
+  sigma 1.67%.
+- **Rail difference**: a column copies from its own rail; 1 mV of rail below the IP's VDD moves a
+  column by -0.8 to -1.5%/mV on taps 1-6 and -1.6 to -2.15%/mV on taps 7-12 (`taps.railK_pct_per_mv`,
+  corners run; worst -2.15%/mV, tap 12). With the worst nominal column error of 3.7% (tap 6, ff) every
+  column holds ±5% for a rail difference of at most **0.9 mV** (DC, rail against the IP's VDD, at the
+  drain range below); column groups that cannot hold it need the IP's current outputs (a later mode).
+- **Drain range**: every column copy holds ±5% of I_m/2^k with its drain anywhere from **0.6 V to
+  VDD - 0.5 V** (row tap_compliance, corners run): worst 2.86% tt, 1.88% ss, 4.71% ff (tap 6 at 0.6 V);
+  at 0.4 V tap 6 reads 5.22% at ff. Under mismatch the column's own device adds to this (200-sample
+  run above: 109 of 200 samples exceed 5% at the range's ends).
+- **Taps ready** (every column copy within 1% of its final current, product load, corners run, rows
+  taps_ready, taps_ready_small, taps_ready_pd; aim 1 ms, not met: signoff/pending):
+
+  | Case | tt | ss | ff |
+  |---|---|---|---|
+  | from VDD = 1.62 V, 10 us ramp | 1996 us | 1596 us | 1441 us |
+  | from VDD = 1.62 V, 1 ms ramp | 481 us | 1482 us | 1003 us |
+  | from 1.62 V, 10 us ramp, one column and 2 pF | 968 us | 1248 us | 683 us |
+  | from the release of a 20 us PD pulse | 1512 us | 1834 us | 1207 us |
+
+  Tap 12 is the last in every case; every other tap is ready within about 1.1 ms. Its readout node
+  (the readout, the 8 units of its copy and the aid's sense devices, ~5.4 pF) rises at 2.44 nA in
+  ~0.9 ms, then the line settles with its own time constant (`docs/failures.md`, issue 10). Until
+  then a column's current is not its bias: during the slew aid's action a low tap's column briefly
+  carries several times its final current (tap 12 up to 4-7.5 times after a PD release).
+- **Power-down**: the IP draws 8.5 / 2.1 / 53 nA at 70 C (tt / ss / ff, row pd_current, corners run);
+  the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
+  (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
+- **Supply current** after calibration, read 1 ms after 1.62 V once every tap is up: 44.6 / 49.7 /
+  39.9 uA (tt / ss / ff, corners run; taps 7-12 run at 8 I_k in their output cells).
 
 ## Figures
 
 | Figure | tt | ss | ff | Run, bench |
 |---|---|---|---|---|
-| Trimmed ramp slope error (limit ±3%) | -1.12% | -1.29% | -0.40% | corners run, cal |
+| Trimmed ramp slope error (limit ±3%) | -1.13% | -1.29% | -0.40% | corners run, cal |
 | Untrimmed slope error (B4's trial at code 10000) | -9.9% | -35.4% | +33.5% | corners run, cal |
 | Final trim code | 12 | 2 | 29 | corners run, cal |
 | Cycles to DONE (limit 100) | 91 | 91 | 91 | corners run, cal |
-| Slope error from tap 3's settling, 2 pF / 50 pF line (limit 0.1%) | 0.006 / 0.006% | 0.007 / 0.008% | 0.010 / 0.010% | corners run, cal |
-| Tap 3 after DONE against C x 0.1 V/us | +0.59% | +0.88% | +0.79% | corners run, cal |
-| Supply current after calibration (limit 100 uA) | 42.8 uA | 47.9 uA | 38.2 uA | corners run, cal |
-| Worst tap ratio error, own output device, k = 1..12 (limit 5%) | 1.09% | 1.14% | 2.05% | corners run, taps |
-| Worst column copy error, drain at VDD/2, k = 1..12 (limit 5%) | 2.22% | 1.27% | 3.88% | corners run, taps |
-| Worst headroom, V_DS - max(V_dsat, 4 U_T), signal path | 186 mV | 76 mV | 89 mV | corners run, taps |
-| Tap 3 current noise, 10 Hz-100 kHz (limit 0.25%, stretch 0.1%) | 0.040% | 0.039% | 0.041% | corners run, noise |
-| Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 7.2 %/V | 7.4 %/V | 6.8 %/V | corners run, psr |
+| Slope error from tap 3's settling, product load (limit 0.1%) | 0.010% | 0.012% | 0.011% | corners run, cal |
+| Tap 3, 1 ms after 1.62 V, against C x 0.1 V/us | +0.57% | +0.81% | +0.80% | corners run, cal |
+| Supply current after calibration, every tap up (limit 100 uA) | 44.6 uA | 49.7 uA | 39.9 uA | corners run, cal |
+| Worst tap ratio error, own output device over its copy ratio, k = 1..12 (limit 5%) | 0.88% | 1.25% | 1.87% | corners run, taps |
+| Worst column copy error, drain at VDD/2, k = 1..12 (limit 5%) | 2.01% | 1.48% | 3.72% | corners run, taps |
+| Worst column copy error, drain at 0.6 V and at VDD - 0.5 V (limit 5%) | 2.86% | 1.88% | 4.71% | corners run, taps |
+| Worst rail sensitivity of a column copy | -2.15 %/mV | -2.10 %/mV | -2.15 %/mV | corners run, taps |
+| Worst headroom, V_DS - max(V_dsat, 4 U_T), signal path | 171 mV | 45 mV | 69 mV | corners run, taps |
+| Tap 3 current noise, 10 Hz-100 kHz, product load (limit 0.25%, stretch 0.1%) | 0.017% | 0.017% | 0.015% | corners run, noise |
+| Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 3.6 %/V | 6.2 %/V | 2.5 %/V | corners run, psr |
 | Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.48 / 0 us | 0 / 0 us | corners run, startup |
-| Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.6 / 3.8 us | 6.3 / 5.7 / 6.9 us | 2.4 / 1.8 / 3.0 us | corners run, pdrelease |
-| Power-down current at 70 C (stretch 100 nA) | 8.4 nA | 2.2 nA | 52 nA | corners run, pdown |
+| Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.3 / 2.6 / 3.8 us | 6.6 / 5.7 / 7.0 us | 2.4 / 1.8 / 3.0 us | corners run, pdrelease |
+| Taps ready at the product load, 10 us / 1 ms ramp; after PD (aim 1 ms) | 2.00 / 0.48; 1.51 ms | 1.60 / 1.48; 1.83 ms | 1.44 / 1.00; 1.21 ms | corners run, startup, pdrelease |
+| Power-down current at 70 C (stretch 100 nA) | 8.5 nA | 2.1 nA | 53 nA | corners run, pdown |
 | Master current I_m at code 10000 | 8.86 uA | 7.20 uA | 11.53 uA | corners run, startup |
-| Comparator decision point from VREF, nominal devices | -0.77 mV | +0.58 mV | -2.08 mV | corners run, comp |
+| Comparator decision point from VREF, nominal devices | -0.32 mV | +0.53 mV | -2.13 mV | corners run, comp |
 
 "0 us" settling: the master was within 1% before the supply reached 1.62 V.
 

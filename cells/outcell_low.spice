@@ -53,7 +53,7 @@ XMD G G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=6 as=2.18 ad=2.18 ps=15.58 pd=15.58
 * Slew aid: XS one unit of XMO (I_k at the final V_SG) against XN, a readout unit at W 20 (2/3 I_k):
 * the dead band is n U_T ln 1.5 ~ 15 mV, far outside the pair's mismatch (sigma ~2% of current), so
-* the aid can never hold a line away from its final value. XYI/XYN invert Y into YB, which drives the
+* the aid can never hold a line away from its final value. XYI/XYN (W 0.5 x L 1, a logic level only) invert Y into YB, which drives the
 * nfet pull-down XPD: an nfet from VSS keeps its drive however far the line has come (a pfet from OUT
 * lost its drive as OUT fell: docs/failures.md). XPD nfet_01v8 W 0.5 x
 * L 20, ~0.4 uA: slews the line by 0.8 V in ~0.3 ms, and weak enough that Y, charged by I_k (2.4-78
@@ -64,7 +64,8 @@ XN Y T VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=6 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XYI YB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XYN YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XPD OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
-* Power-down: inverter XIP/XIN makes PDB; XPU (pfet_01v8 W 1 x L 1: OUT to VDD in microseconds, and
+* Power-down: inverter XIP/XIN makes PDB (pfet_01v8 W 1 x L 0.5, nfet W 0.5 x L 0.5: a logic level
+* only; not lvt, so it leaks little); XPU (pfet_01v8 W 1 x L 1: OUT to VDD in microseconds, and
 * at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD).
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58

@@ -137,7 +137,8 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
 - **Power-down**: the IP draws 8.5 / 2.1 / 53 nA at 70 C (tt / ss / ff, row pd_current, corners run);
   the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
   (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
-- **Supply current** after calibration, read 1 ms after 1.62 V once every tap is up: 44.6 / 49.7 /
+- **Supply current** after calibration, read 1 ms after 1.62 V with taps 1-6 within 5% (taps 7-12, under 1 uA
+  together at 8 I_k, still settle): 44.6 / 49.7 /
   39.9 uA (tt / ss / ff, corners run; taps 7-12 run at 8 I_k in their output cells).
 
 ## Figures
@@ -150,7 +151,7 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
 | Cycles to DONE (limit 100) | 91 | 91 | 91 | corners run, cal |
 | Slope error from tap 3's settling, product load (limit 0.1%) | 0.010% | 0.012% | 0.011% | corners run, cal |
 | Tap 3, 1 ms after 1.62 V, against C x 0.1 V/us | +0.57% | +0.81% | +0.80% | corners run, cal |
-| Supply current after calibration, every tap up (limit 100 uA) | 44.6 uA | 49.7 uA | 39.9 uA | corners run, cal |
+| Supply current after calibration, 1 ms after 1.62 V, taps 1-6 up (limit 100 uA) | 44.6 uA | 49.7 uA | 39.9 uA | corners run, cal |
 | Worst tap ratio error, own output device over its copy ratio, k = 1..12 (limit 5%) | 0.88% | 1.25% | 1.87% | corners run, taps |
 | Worst column copy error, drain at VDD/2, k = 1..12 (limit 5%) | 2.01% | 1.48% | 3.72% | corners run, taps |
 | Worst column copy error, drain at 0.6 V and at VDD - 0.5 V (limit 5%) | 2.86% | 1.88% | 4.71% | corners run, taps |

@@ -66,7 +66,7 @@ XYN YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.
 XPD OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=1.58
 * Power-down: inverter XIP/XIN makes PDB (pfet_01v8 W 1 x L 0.5, nfet W 0.5 x L 0.5: a logic level
 * only; not lvt, so it leaks little); XPU (pfet_01v8 W 1 x L 1: OUT to VDD in microseconds, and
-* at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD).
+* at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD; W 0.5 x L 1, a switch on a node of a few tens of fF).
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XPU OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -36,7 +36,7 @@ XYI YB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.
 XYN YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XPD OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XCY VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Power-down, as outcell: PDB inverter (XIP/XIN, as outcell); XPU pfet_01v8 W 1 x L 1 pulls OUT to VDD; XPY pulls Y to VDD.
+* Power-down, as outcell: PDB inverter (XIP/XIN, as outcell); XPU pfet_01v8 W 1 x L 1 pulls OUT to VDD; XPY (W 0.5 x L 1) pulls Y to VDD.
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
 XPU OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -57,8 +57,11 @@ build/cosim/trim_cosim.so: rtl/trim_sar.sv rtl/trim_cosim.v scripts/build_cosim.
 	bash scripts/build_cosim.sh
 
 # One cal run at tt: scripts/one_run.py pins every variant that rows on cal ask for (an `at` value, a
-# samples set) to the deck's own default, and the recipe checks that exactly one run was made.
-typ: cosim build/gds/splitter.gds
+# samples set) to the deck's own default, and the recipe checks that exactly one run was made. It
+# builds every GDS that a layout key of signoff/gwadder.toml names (LAYOUT_GDS, read from the file,
+# design-review R37) and the d_cosim library.
+LAYOUT_GDS := $(shell grep -oE 'build/gds/[A-Za-z0-9_]+\.gds' signoff/gwadder.toml | sort -u)
+typ: cosim $(LAYOUT_GDS)
 	@opts=$$(python3 scripts/one_run.py signoff/gwadder.toml cal) || exit 1; \
 	echo "$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/typ $$opts"; \
 	$(SIGNOFF) sim signoff/gwadder.toml cal --corner tt --out build/typ $$opts; rc=$$?; \

@@ -5,8 +5,11 @@ loop (benches/cal.sp's circuit: every cell through $SIGNOFF_HEADER and $SIGNOFF_
 d_cosim). ngspice cannot change the temperature inside one transient and trim_sar has no code-load input, so
 one ngspice session (the netlist expanded once) runs one transient per temperature:
 
-  trim   at the corner's own temperature, ending 10 us after DONE: the search's code C1 and the
-         verify slope there (trim_pct).
+  trim   at the corner's own temperature, the code C1 that the search reaches there, from the search in
+         DC operating points (benches/dcsearch.inc, as the taps, noise and remote benches find it; a
+         deck of its own before the session). The transistor loop's own trim at that temperature is
+         the cal bench's very simulation (rows slope_trimmed, cal_cycles): run here too, to DONE, it
+         cost a third of this bench's CPU (issue 12's CI run), so it runs only there.
   held   at each held temperature, the comparator input of the logic forced by a bench mux (vfen,
          vfb4..vfb0, windows vw0..vw4) until half a period after DONE's edge, bit by bit, so that
          the product logic's own search lands on C1 (checked); its verify ramp at C1 (SRCH low) gives
@@ -16,11 +19,11 @@ one ngspice session (the netlist expanded once) runs one transient per temperatu
          settled when event n - 1 left it unchanged. Event n + 1 measures: the bench holds SRCH low
          (a second mux on the IP's SRCH input) from just before its strobe, so slot A at c + 1 is not
          fast and slot B runs at c with SRCH low: that ramp's slope is tracked_pct_T (measured as
-         drift_pct_T and trim_pct are; the code during it is checked to be the settled code).
+         drift_pct_T is; the code during it is checked to be the settled code).
 
 Slopes from 0.1 V to 0.7 V against 0.1 V/us, as cal.sp. Cases (the corner's temperature is the trim
 temperature): tt trimmed at 27 C, held at 0 and 70 C; ss trimmed at 0 C, held at 70 C; ff trimmed
-at 70 C, held at 0 C. Prints trim_pct, code_trim, and per held temperature T: drift_pct_T,
+at 70 C, held at 0 C. Prints code_trim, and per held temperature T: drift_pct_T,
 code_tracked_T, tracked_pct_T, then tracked_worst_pct (the largest |tracked_pct_T|, signed), and
 drift_worst_pct. A figure that a run did not measure is not printed; any failed run exits non-zero.
 If rtl/trim_cosim.v has no TRK input, runs 2 stop at the drift and no tracked figure is printed.
@@ -59,6 +62,26 @@ def timing(vdd):
 def strobe(e0, k):
     """Time of TRK's k-th rising edge (k = 0, 1, ...), between two clock edges."""
     return e0 + (STROBE_US + SPACING_US * k) * 1e-6
+
+
+def dc_trim_code(env):
+    """C1: the search in DC operating points at the corner's own temperature (benches/dcsearch.inc)."""
+    lines = [env.prologue("Gwadder track bench: the trim code at the trim temperature (DC search)")]
+    lines += blocks._top_lines()
+    lines += (ROOT / "benches" / "dcdrive.sp").read_text().splitlines()
+    lines += [".control", f"option temp={env.temp:g}"]
+    lines += (ROOT / "benches" / "dcsearch.inc").read_text().splitlines()
+    lines += ["let im = abs(@r.xdut.xtrim.xr0.rbody[i]) * 1e6", "echo \"trk_dc $code $&im\"",
+              ".endc", ".end"]
+    log, _ = blocks.run_deck(env, "trim_dc", "\n".join(lines) + "\n")
+    for line in log.splitlines():
+        parts = line.strip().strip('"').split()
+        if parts[:1] == ["trk_dc"] and len(parts) == 3:
+            code, im = int(float(parts[1])), float(parts[2])
+            if im < 5 or not 0 <= code <= 31:
+                raise blocks.BlockError(f"trim_dc: the master is off or the code unread ({code}, {im} uA)")
+            return code
+    raise blocks.BlockError(f"trim_dc: no code printed (see {env.dir / 'trim_dc.log'})")
 
 
 def circuit(env, trk, nmax):
@@ -144,8 +167,8 @@ def ramp_lines(name, vh, after):
             f"echo \"trk_{name} $&trl $&tv1 $&tv2\""]
 
 
-def control(env, e0, cases, trk):
-    """One ngspice session: the trim run, then one run per held temperature. Each transient starts
+def control(env, e0, cases, trk, c1):
+    """One ngspice session: one run per held temperature, the search forced to C1. Each transient starts
     with uic: every source is 0 V at t = 0 but VREF, so the operating point (~25 s of gmin stepping
     with the output cells) is skipped; the figures agree with an operating-point start."""
     vh = env.vdd / 2
@@ -162,13 +185,9 @@ def control(env, e0, cases, trk):
                 "let tc = tdone + 1u"] + code_lines(f"{run}_code", "tc", vh) + \
             ramp_lines(f"{run}_verify", vh, f"tdone - {SLOT_US}u")
 
-    tstop = e0 + 100e-6
-    out += [f"option temp={env.temp:g}", f"tran 20n {tstop:.9g} 0 1u uic"] + common("trim")
-    # The forced bits: the trim run's code.
-    out += ["let c1 = code"]
+    # The forced bits: the trim code C1.
     for bit in range(4, -1, -1):
-        out += [f"let fb = {env.vdd:.6g} * (floor(c1 / {2 ** bit}) - 2 * floor(c1 / {2 ** (bit + 1)}))",
-                f"alter vfb{bit} dc = $&fb"]
+        out.append(f"alter vfb{bit} dc = {env.vdd * ((c1 >> bit) & 1):.6g}")
     out.append("alter vfen dc = 1")
     for held, n in cases:
         tag = f"{held:g}"
@@ -214,7 +233,8 @@ def main():
     trk = has_trk()
     cases = HELD[env.corner]
     lines, e0 = circuit(env, trk, max(n for _, n in cases))
-    lines += control(env, e0, cases, trk)
+    c1 = dc_trim_code(env)
+    lines += control(env, e0, cases, trk, c1)
     log, seconds = blocks.run_deck(env, "track", "\n".join(lines) + "\n", timeout=3600)
     vals = {}
     for line in log.splitlines():
@@ -240,9 +260,7 @@ def main():
         slope = slope_pct(run, get(f"{run}_verify"), e0 + 75e-6, tdone)
         return im, code, slope
 
-    im1, c1, s1 = check_run("trim", env.temp)
-    print(f"# trimmed at {env.temp:g} C: code {c1}, I_m {im1:.4g} uA, verify slope {s1:+.4f} %")
-    print(f"trim_pct = {s1:.5g}")
+    print(f"# trimmed at {env.temp:g} C: code {c1} (the search in DC operating points)")
     print(f"code_trim = {c1}")
     drifts, tracked = [], []
     for held, n in cases:

@@ -28,8 +28,9 @@ The decks (their parameters feed model/gwadder_model.py, fitted by model/fit.py)
            operating point gives every tap's output-device current over its copy ratio kout, I_k (the
            tap ratios), then .noise of v(VBPk) from 10 Hz to 100 kHz with the default solver (no
            KLU); every device's contribution is kept and grouped by block in model/fit.py.
-  cal      benches/cal.sp as it is (the transistor loop with trim_sar in d_cosim), its includes
-           resolved against this run's netlist.
+  ramp_top the whole top (as the noise deck) at one code, SRCH low, from its DC operating point:
+           one ramp of the calibration cell, its slope over 0.1-0.7 V (the model bench's transistor
+           figure; the loop with the logic is the cal bench's, and runs there only).
 """
 import os
 import re
@@ -368,44 +369,53 @@ def run_noise(env, temp, code, taps, name=None):
     return out
 
 
-def cal_deck(env):
-    """benches/cal.sp with its includes resolved against this run's netlist, ending soon after DONE.
+def ramp_top_deck(env, code):
+    """The whole top at one code, SRCH low (the verify ramp's conditions), from its DC operating point.
 
-    The model bench reads only the verify slope and the code, both settled at DONE, so the run stops
-    10 us after the 101st clock edge from RST_N's release (tready = 0) instead of waiting until the taps
-    are up, 1 ms after the supply reached 1.62 V, for the supply current (CPU only; no figure moves).
+    benches/fixture.sp and benches/dcdrive.sp as the noise deck (every tap and current output loaded,
+    the nodesets on the master's running branch), with the code's bits, EN high and RST high at DC;
+    RST falls at 2 us (the ramp's release) and the run ends 10 us later. The slope over 0.1-0.7 V is
+    read as cal.sp reads its verify ramp. No search and no logic: the model bench compares the model's
+    slope with the transistors' at one code, and the logic's loop is the cal bench's (its rows
+    slope_trimmed and cal_cycles); a second run of that loop here ran cal's simulation twice.
     """
-    lines = [env.prologue("Gwadder model bench: the cal deck (benches/cal.sp), trim_sar in d_cosim")]
+    lines = [env.prologue("Gwadder model bench: the top's ramp at one code, SRCH low")]
     lines += _top_lines()
-    tready = 0
-    for line in (ROOT / "benches" / "cal.sp").read_text().splitlines()[1:]:
-        if line.lower().startswith(".include"):
-            continue
-        if re.match(r"\.param\s+tready\s*=", line):
-            line = ".param tready=0"
-            tready += 1
-        lines.append(line.replace("$ROOT", str(ROOT)))
-    if tready != 1:
-        raise BlockError("benches/cal.sp has no single '.param tready=...' line to shorten its run")
-    return "\n".join(lines) + "\n"
+    found = {"vrst": 0, "ven": 0}
+    for line in (ROOT / "benches" / "dcdrive.sp").read_text().splitlines():
+        if line.startswith("vrst "):
+            line = f"vrst rst 0 pwl(0 {env.vdd} 2u {env.vdd} 2.001u 0)"
+            found["vrst"] += 1
+        elif line.startswith("ven "):
+            line = f"ven en 0 {env.vdd}"
+            found["ven"] += 1
+        lines.append(line)
+    if set(found.values()) != {1}:
+        raise BlockError(f"benches/dcdrive.sp: not found once: {found}")
+    ctl = [".control", f"option temp={env.temp}", f"let vhi = {env.vdd}", f"let code = {code}",
+           _code_lines("code"), "save vramp xdut.vramp @r.xdut.xtrim.xr0.rbody[i]",
+           "tran 10n 12u 0 50n",
+           "let im = abs(@r.xdut.xtrim.xr0.rbody[i])",
+           "let im_ua = im[length(im) - 1] * 1e6", "echo \"ramp_im_ua $&im_ua\"",
+           "let tv1 = -1", "let tv2 = -1",
+           "meas tran tv1 when v(xdut.vramp)=0.1 rise=1 from=2u",
+           "meas tran tv2 when v(xdut.vramp)=0.7 rise=1 from=2u",
+           "echo \"ramp_times $&tv1 $&tv2\"", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
 
 
-def run_cal(env):
-    """Returns the cal deck's printed figures {name: value} (slope_err_pct, code, ...)."""
-    lib = ROOT / "build" / "cosim" / "trim_cosim.so"
-    if not lib.exists():
-        raise BlockError(f"{lib.relative_to(ROOT)} is missing: make cosim")
-    log, seconds = run_deck(env, "cal", cal_deck(env))
-    figs = {}
+def run_ramp_top(env, code):
+    """The transistors' slope error (%) at CODE, SRCH low, from ramp_top_deck; (error, seconds)."""
+    log, seconds = run_deck(env, "ramp_top", ramp_top_deck(env, code))
+    im = times = None
     for line in log.splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if m:
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    for need in ("slope_err_pct", "code"):
-        if need not in figs:
-            raise BlockError(f"cal: {need} was not measured (see {env.dir / 'cal.log'})")
-    figs["seconds"] = seconds
-    return figs
+        parts = line.strip().strip('"').split()
+        if parts[:1] == ["ramp_im_ua"]:
+            im = float(parts[1])
+        elif parts[:1] == ["ramp_times"]:
+            times = [float(v) for v in parts[1:3]]
+    if im is None or im < 5:
+        raise BlockError(f"ramp_top: the master is not running (I_m {im} uA)")
+    if times is None or not 2e-6 < times[0] < times[1] < 11e-6:
+        raise BlockError(f"ramp_top: the ramp was not measured ({times}; see {env.dir / 'ramp_top.log'})")
+    return 100.0 * (0.6 / (times[1] - times[0]) / 1e5 - 1.0), seconds

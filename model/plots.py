@@ -109,18 +109,17 @@ def main():
             tracked.append(gm.trimmed_err_pct(p, gm.track(p, code)[0]))
         line, = ax.plot(temps, held, "--", lw=1, label=f"{LABEL[c]}, held (trim {CORNERS[c]:g} C)")
         ax.plot(temps, tracked, "o-", ms=3, color=line.get_color(), label=f"{LABEL[c]}, tracked")
-        # the track bench's transistor runs on the same axes: trim (square), held (x), tracked (star)
+        # the track bench's transistor runs on the same axes: held (x), tracked (star); the trimmed
+        # slope at the trim temperature is the cal bench's (the track bench finds the code by DC search)
         log = TRACK / c / "command.log"
         if log.exists():
             got = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M))
-            ax.plot([CORNERS[c]], [float(got["trim_pct"])], "s", ms=5, mfc="none", color=line.get_color())
             for key, value in got.items():
                 m = re.match(r"(drift|tracked)_pct_(\d+)$", key)
                 if m:
                     ax.plot([float(m[2])], [float(value)], "x" if m[1] == "drift" else "*", ms=7,
                             color=line.get_color())
     if TRACK.exists():
-        ax.plot([], [], "s", mfc="none", color="k", label="track bench: trim")
         ax.plot([], [], "x", color="k", label="track bench: held")
         ax.plot([], [], "*", color="k", label="track bench: tracked")
     for lim in (-3, 3):

@@ -232,9 +232,11 @@ move the code by at most one step each, until it holds. Slope error of the verif
 | ff, 70 -> 0 C | 29 -> 20 (9 events) | -18.08% | -0.66% | -17.68% / -0.63% |
 
 Transistor figures: bench `track` (`benches/track.py`; `signoff sim signoff/gwadder.toml track
---corner tt,ss,ff -j 3`, issue 12; row slope_tracked, limit ±3%, worst -0.66% at ff, met at tt, ss and ff; CPU 941 s tt, 591 s ss, 686 s ff, one core each). The bench trims
-with the whole circuit and trim_sar in d_cosim at the corner's temperature, then, in the same ngspice
-session at the held temperature, forces the logic's comparator input until DONE so that the product
+--corner tt,ss,ff -j 3`, issue 12; row slope_tracked, limit ±3%, worst -0.66% at ff, met at tt, ss and ff). The bench takes
+the trimmed code at the corner's temperature from the search in DC operating points
+(`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the cal bench's run,
+rows slope_trimmed and cal_cycles), then, in one ngspice session at the held temperature with the
+whole circuit and trim_sar in d_cosim, forces the logic's comparator input until DONE so that the product
 logic's own search lands on the trimmed code (drift: its verify ramp), hands CMP back to the
 comparator and strobes TRK every 34 cycles; the tracked slope is read on slot B of one more event,
 at the settled code, with the bench holding SRCH low. Model figures: `model_sweep` at the same corners

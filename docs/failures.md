@@ -418,3 +418,18 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   each held temperature costs a forced search (91 cycles) and up to 30 cycles per event. Fix (not
   made): fewer events per case (the counts in `HELD` keep one spare at tt, two at ss and none at ff, where event 10 only confirms code 20), or a shorter slot in a
   bench-only build; the cases and the circuit stay as the brief sets them.
+
+## Issue 12: CI over its CPU budget
+
+- **`make test` took 9,557 CPU-s on a clean clone, over its 9,000 s** (issue 12's clean-clone run).
+  Cause: two benches ran a simulation that another bench already runs. The model bench ran the cal
+  deck to DONE (the transistor loop with the logic, cal's own simulation) to compare the model with
+  the loop's slope: 75-80% of its ~440 CPU-s a corner. The track bench ran the power-up search at the
+  trim temperature (the cal bench's simulation at the same corner and temperature) before its held
+  runs. Fix: the model bench compares the model's slope at the model's own search code with one ramp
+  of the whole top in transistors at that code (`model/blocks.py` ramp_top_deck: from the DC
+  operating point, SRCH low, 10 us): 53 CPU-s at tt, slope_diff_pct -0.037% (`signoff sim
+  signoff/gwadder.toml model --corner tt`); the track bench takes its trim code from the DC search
+  (`benches/dcsearch.inc`), code 12 at tt as cal's, figures unchanged (drift -8.56 / +10.29%, tracked
+  -0.13 / -0.65%), 808 CPU-s at tt against 941 s (`signoff sim signoff/gwadder.toml track --corner tt`).
+

@@ -21,10 +21,13 @@
 * collapse (C falls to VSS, no current); T, the readout and every other tap are untouched (a gate only).
 * Power-down: PD high pulls G to VSS through XPG (the output off); T is at VSS with the master off.
 * Bulks: nfets on VSS, pfets on VDD.
-.subckt curout VDD VSS PD T C OUT
+.subckt curout VDD VSS PD T C OUT k=1
 * XMK, cascode: nfet_01v8_lvt W 40 x L 1 (W/L 40; outcell's XMK): weak to moderate inversion at every
 * tap, V_GS ~0.45 V at 5 uA (gm/ID tables), V_dsat < 0.1 V, so tap 1 sinks from 0.75 V at ss.
-XMK OUT G C VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 as=6.96 ad=6.96 ps=49.74 pd=49.74
+* k units (issue 16): taps 7-12 deliver k I_k = 8 I_k from k copy units in the core (cells/splitter.spice
+* XCSk_1..8) into a receiver of k column units (cells/rx_sink.spice); XMK is k units, so each carries
+* I_k at the replica's current density and V(C) = V(T) still holds.
+XMK OUT G C VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 m={k} as=6.96 ad=6.96 ps=49.74 pd=49.74
 * Replica stack at I_k/16 (outcell's): XMC2 nfet_01v8 W 1.875 x L 6 (readout/16); XMP1, XMB
 * pfet_01v8_lvt W 2.5 x L 8 (V_SG <= 0.7 V at 0.31 uA, ss: XMC2 and XMB keep > 0.3 V); XMD
 * nfet_01v8_lvt W 2.5 x L 1 (XMK/16, the same current density, so V_GS(XMD) = V_GS(XMK)); XR2 nfet_01v8

@@ -275,7 +275,9 @@ XC12_8 C12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 p
 XCR CR T3 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
 * Current outputs (issue 12; architecture.md, In a sensor): one more unit of the readout beside each
 * readout, in its common-centroid group (layout/splitter.py), so that each output copies its readout
-* as the output cells' copies do. XCSk: the sink output ISk's copy (one unit: I_k, cells/curout.spice);
+* as the output cells' copies do. XCSk: the sink output ISk's copy (one unit: I_k, cells/curout.spice;
+* on taps 7-12 eight units XCSk_1..8: 8 I_k into a receiver of eight column units, cells/rx_sink.spice,
+* issue 16);
 * XCPk: the source output IPk's copy on taps 1-6 (one unit, into cells/cursrc.spice's local diode).
 * Junctions as the neighbouring units' (taps 1-6: four fingers of W 7.5; taps 7-12: two of W 15).
 XCS1 CS1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
@@ -284,12 +286,54 @@ XCS3 CS3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=3
 XCS4 CS4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
 XCS5 CS5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
 XCS6 CS6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
-XCS7 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
-XCS8 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
-XCS9 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
-XCS10 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
-XCS11 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
-XCS12 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_1 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_2 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_3 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_4 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_5 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_6 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_7 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS7_8 CS7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_1 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_2 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_3 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_4 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_5 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_6 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_7 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS8_8 CS8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_1 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_2 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_3 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_4 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_5 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_6 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_7 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS9_8 CS9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_1 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_2 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_3 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_4 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_5 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_6 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_7 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS10_8 CS10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_1 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_2 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_3 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_4 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_5 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_6 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_7 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS11_8 CS11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_1 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_2 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_3 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_4 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_5 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_6 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_7 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
+XCS12_8 CS12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=30.56 pd=30.56
 XCP1 CP1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
 XCP2 CP2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12
 XCP3 CP3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=6 as=4.2 ad=4.2 ps=31.12 pd=31.12

@@ -19,7 +19,8 @@ Anything else, a finger of another L, a side on no net, a tap with the wrong num
 missing readout or copy, stops the bench (non-zero exit, no figure). Expected: level 1 T1..T6 with
 32, 16, 8, 4, 2, 1 units and J with 1; level 2 T7..T12 with the same and TT with 1 (units pfet
 W 40 x L 4); 13 readouts (T1..T12, TT), copies of 1 unit on C1..C6, 8 units on C7..C12 and 1 on CR,
-and the current outputs' copies (issue 12) of 1 unit on CS1..CS12 and CP1..CP6 (nfet W 30 x L 6); the
+and the current outputs' copies (issue 12) of 1 unit on CS1..CS6 and CP1..CP6 and of 8 units on
+CS7..CS12 (issue 16) (nfet W 30 x L 6); the
 pair term stays the output cells' and the ramp's (the current outputs' copies are counted, not rated). Units are counted by width (fingers of one net summed over the unit's W), and
 a position is the centre of each finger's gate, so a group's place is its width-weighted centroid.
 --no-copies reads a drawing made before design-review R29 (no copies in the core): the pair term is
@@ -69,7 +70,7 @@ UNIT = {"PMOS": (40.0, 4.0), "NMOS": (30.0, 6.0)}  # (W, L) um of one unit
 GROUPS1 = {f"T{k}": 2 ** (6 - k) for k in range(1, 7)}  # level 1: units of each tap
 GROUPS2 = {f"T{k}": 2 ** (12 - k) for k in range(7, 13)}
 COPIES = {**{f"C{k}": (f"T{k}", 1 if k <= 6 else 8) for k in range(1, 13)}, "CR": ("T3", 1),
-          **{f"CS{k}": (f"T{k}", 1) for k in range(1, 13)}, **{f"CP{k}": (f"T{k}", 1) for k in range(1, 7)}}
+          **{f"CS{k}": (f"T{k}", 1 if k <= 6 else 8) for k in range(1, 13)}, **{f"CP{k}": (f"T{k}", 1) for k in range(1, 7)}}
 TAPS = [f"T{k}" for k in range(1, 13)]
 G_LIN = 1e-3  # mV per um (1 mV/mm)
 B_BOWL = 1.0  # mV

@@ -422,10 +422,11 @@ def array():
 RO_GROUPS = {f"T{k}": ("PSABBASP", RO_NF_SMALL) for k in (1, 2, 4, 5, 6)}
 RO_GROUPS["T3"] = ("PSCABBACSP", RO_NF_SMALL)
 RO_GROUPS["TT"] = ("AA", RO_NF_SMALL)
-# Taps 7-12: the readout A and the sink output's copy S are one piece each, so the row cannot read the
-# same both ways; they sit side by side at the centre, each the mirror of the other (their pair's
-# centroid is the group's centre, each half a piece from it), the eight B units around them.
-RO_GROUPS.update({f"T{k}": ("BBBBASBBBB", RO_NF_LARGE) for k in range(7, 13)})
+# Taps 7-12: the readout A (one piece) in the centre, the output cell's eight B units next to it (the
+# rated pair: their bowl term is the smallest a row of 17 pieces gives them), and the sink output's
+# eight S units (issue 16: 8 I_k into a receiver of eight column units, cells/rx_sink.spice) outside
+# them; the row reads the same both ways, so every device's centroid is the group's centre.
+RO_GROUPS.update({f"T{k}": ("SSSSBBBBABBBBSSSS", RO_NF_LARGE) for k in range(7, 13)})
 # One row a group of taps 7-12, that group on the array's vertical centre line (the A-S pair half a
 # piece either side of it, so a bowl's pair term stays near zero), the groups of taps 1-6 and TT beside
 # it (exact common centroid wherever they lie).
@@ -443,12 +444,13 @@ def ro_drain_net(tap, unit):
 
 def ro_units(tap):
     """Units of each device of a group (cells/splitter.spice): the readout A, the output cell's copy
-    B (eight units on taps 7-12), the ramp's copy C on tap 3, the sink output's copy S on every tap,
+    B (eight units on taps 7-12), the ramp's copy C on tap 3, the sink output's copy S on every tap
+    (eight units on taps 7-12, issue 16),
     the source output's copy P on taps 1-6; TT has its readout only."""
     if tap == "TT":
         return {"A": 1}
     k = int(tap[1:])
-    return {"A": 1, "B": 8 if k >= 7 else 1, "C": 1 if k == 3 else 0, "S": 1, "P": 1 if k <= 6 else 0}
+    return {"A": 1, "B": 8 if k >= 7 else 1, "C": 1 if k == 3 else 0, "S": 8 if k >= 7 else 1, "P": 1 if k <= 6 else 0}
 
 
 def ro_pieces(tap):

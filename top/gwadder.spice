@@ -44,20 +44,22 @@ xout11 VDD VSS PD t11 c11 VBP11 outcell_low
 xout12 VDD VSS PD t12 c12 VBP12 outcell_low
 * Current outputs (issue 12; design-review R26): ISk sinks I_m/2^k from a remote group's own pfet diode
 * (curout, every tap), IPk sources it into a remote group's own nfet diode (cursrc, taps 1-6). Each
-* copies its readout through its own unit in the core. An unused output may be left open. PD turns
-* them off.
+* copies its readout through its own unit in the core (IS7..IS12: eight units, 8 I_k, into a receiver
+* of eight column units, cells/rx_sink.spice; issue 16). An unused output may be left open. PD turns
+* them off. The receivers (cells/rx_sink.spice, rx_sink_lvt.spice, rx_src.spice) are placed at the remote
+* groups, not in this top.
 xis1 VDD VSS PD t1 cs1 IS1 curout
 xis2 VDD VSS PD t2 cs2 IS2 curout
 xis3 VDD VSS PD t3 cs3 IS3 curout
 xis4 VDD VSS PD t4 cs4 IS4 curout
 xis5 VDD VSS PD t5 cs5 IS5 curout
 xis6 VDD VSS PD t6 cs6 IS6 curout
-xis7 VDD VSS PD t7 cs7 IS7 curout
-xis8 VDD VSS PD t8 cs8 IS8 curout
-xis9 VDD VSS PD t9 cs9 IS9 curout
-xis10 VDD VSS PD t10 cs10 IS10 curout
-xis11 VDD VSS PD t11 cs11 IS11 curout
-xis12 VDD VSS PD t12 cs12 IS12 curout
+xis7 VDD VSS PD t7 cs7 IS7 curout k=8
+xis8 VDD VSS PD t8 cs8 IS8 curout k=8
+xis9 VDD VSS PD t9 cs9 IS9 curout k=8
+xis10 VDD VSS PD t10 cs10 IS10 curout k=8
+xis11 VDD VSS PD t11 cs11 IS11 curout k=8
+xis12 VDD VSS PD t12 cs12 IS12 curout k=8
 xip1 VDD VSS PD t1 cp1 IP1 cursrc
 xip2 VDD VSS PD t2 cp2 IP2 cursrc
 xip3 VDD VSS PD t3 cp3 IP3 cursrc

@@ -39,29 +39,31 @@ xload10 vddl 0 vbp10 vcd nextstage_low
 xload11 vddl 0 vbp11 vcd nextstage_low
 xload12 vddl 0 vbp12 vcd nextstage_low
 
-* Every current output in use (issue 12): each into a remote group's own diode (benches/loads.sp), the
-* sinks' groups on their own rail VDDR (dvr above the IP's VDD, following it), the sources' on their own
-* VSSR (dvs above the IP's VSS); dvr and dvs are 0 unless a run sets them (benches/remote.sp alters
-* vddr and vssr to +-50 mV). The remote columns' drains share vcd with the lines' columns.
+* Every current output in use (issue 12): each into a remote group of a thousand columns through the
+* IP's receiver (issue 16; benches/loads.sp), the sinks' groups on their own rail VDDR (dvr above the
+* IP's VDD, following it), the sources' on their own VSSR (dvs above the IP's VSS; their receivers' upper
+* rail is VDDR); dvr and dvs are 0 unless a run sets them (benches/remote.sp alters vddr and vssr to
+* +-50 mV). Each group's PD input is the bench's PD. The remote columns' drains share vcd with the lines'
+* columns.
 .param dvr=0 dvs=0
 erem remr 0 vdd 0 1
 vddr vddr remr {dvr}
 vssr vssr 0 {dvs}
-xrs1 vddr is1 vcd remote_sink_hi
-xrs2 vddr is2 vcd remote_sink_hi
-xrs3 vddr is3 vcd remote_sink_hi
-xrs4 vddr is4 vcd remote_sink_mid
-xrs5 vddr is5 vcd remote_sink_mid
-xrs6 vddr is6 vcd remote_sink_mid
-xrs7 vddr is7 vcd remote_sink_low
-xrs8 vddr is8 vcd remote_sink_low
-xrs9 vddr is9 vcd remote_sink_low
-xrs10 vddr is10 vcd remote_sink_low
-xrs11 vddr is11 vcd remote_sink_low
-xrs12 vddr is12 vcd remote_sink_low
-xrp1 vssr ip1 vcd remote_src w=30 l=6
-xrp2 vssr ip2 vcd remote_src w=10 l=10
-xrp3 vssr ip3 vcd remote_src w=4 l=8
-xrp4 vssr ip4 vcd remote_src w=4 l=8
-xrp5 vssr ip5 vcd remote_src w=2 l=16
-xrp6 vssr ip6 vcd remote_src w=2 l=16
+xrs1 vddr 0 pd is1 vcd remote_sink_hi
+xrs2 vddr 0 pd is2 vcd remote_sink_hi
+xrs3 vddr 0 pd is3 vcd remote_sink_hi
+xrs4 vddr 0 pd is4 vcd remote_sink_mid
+xrs5 vddr 0 pd is5 vcd remote_sink_mid
+xrs6 vddr 0 pd is6 vcd remote_sink_mid
+xrs7 vddr 0 pd is7 vcd remote_sink_low
+xrs8 vddr 0 pd is8 vcd remote_sink_low
+xrs9 vddr 0 pd is9 vcd remote_sink_low
+xrs10 vddr 0 pd is10 vcd remote_sink_low
+xrs11 vddr 0 pd is11 vcd remote_sink_low
+xrs12 vddr 0 pd is12 vcd remote_sink_low
+xrp1 vddr vssr pd ip1 vcd remote_src w=30 l=6
+xrp2 vddr vssr pd ip2 vcd remote_src w=10 l=10
+xrp3 vddr vssr pd ip3 vcd remote_src w=4 l=8
+xrp4 vddr vssr pd ip4 vcd remote_src w=4 l=8
+xrp5 vddr vssr pd ip5 vcd remote_src w=2 l=16
+xrp6 vddr vssr pd ip6 vcd remote_src w=2 l=16

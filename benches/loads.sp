@@ -102,45 +102,59 @@ VM d dm 0
 XR dm VBP s colref_low q=1e8
 .ends tapread_low
 
-* --- Remote groups of the current outputs (issue 12; benches/fixture.sp, benches/remote.sp) ---
-* A remote column group turns a current output into its own bias with its own diode on its own rail.
-*   remote_sink_hi/_mid/_low   for ISk (taps 1-3, 4-6, 7-12): the group's pfet diode XD, one column
-*        reference device of the tap's group above (gate and drain on OUT, source on the group's rail
-*        VDDR), and one measured column XMC (the same device, its drain on VCD through the 0 V source
-*        VNS): i(v.xrsK.vns) is what a remote column receives from ISk.
-*   remote_src                 for IPk (taps 1-6): the group's nfet diode XD, colref_n (nfet_01v8 W w x L l),
-*        source on the group's own VSSR, and one measured column XMC (the same device, drain on VCD
-*        through VNS). The group picks its device for its current (scratch runs, drain 0.9 V against
-*        the diode's V_GS): W 30 x L 6 (the readout's unit) on tap 1 (V_GS 0.57-0.64 V at 5 uA,
-*        copy +1.5%), W 10 x L 10 on tap 2 (+0.45% at 5 uA, V_GS 0.70-0.73 V), W 4 x L 8 on taps 3-4 (+0.15% at 5 uA, +2.3% at 156 nA), W 2 x L 16 on taps 5-6
-*        (+1.0% at 156 nA, V_GS 0.63 V): in weak inversion the nfet's copy loses output resistance, a
-*        narrower, longer device runs nearer moderate inversion.
+* --- Remote groups of the current outputs (issue 12; issue 16: receivers; benches/fixture.sp,
+* benches/remote.sp) ---
+* A remote column group turns a current output into its own bias with the IP's receiver cell, placed
+* beside its columns on its own rail (cells/rx_sink.spice, rx_sink_lvt.spice, rx_src.spice; design-review
+* R35), and loads the receiver's line with ncolr columns of its column device (a thousand, the lines'
+* product load): one measured column XMC (drain on VCD through the 0 V source VNS: i(v.xrsK.vns) is what
+* a remote column receives from ISk, i(v.xrpK.vns) from IPk) and the other ncolr - 1 as one instance
+* XMR with m (the columns' real, nonlinear gate capacitance on the line). PD is the group's power-down
+* input (the bench's PD, routed to the group).
+*   remote_sink_hi/_mid   ISk of taps 1-3 / 4-6: rx_sink_lvt (K = 1) of colref_hi / colref_mid columns
+*   remote_sink_low       ISk of taps 7-12: rx_sink (K = 8 units of colref_low); the IP delivers 8 I_k
+*   remote_src            IPk (taps 1-6): rx_src of the group's nfet column device colref_n (nfet_01v8 W w
+*        x L l), on the group's own VSSR; the group picks its device for its current (scratch runs, drain
+*        0.9 V against the diode's V_GS): W 30 x L 6 (the readout's unit) on tap 1 (V_GS 0.57-0.64 V at
+*        5 uA, copy +1.5%), W 10 x L 10 on tap 2 (+0.45% at 5 uA, V_GS 0.70-0.73 V), W 4 x L 8 on taps
+*        3-4 (+0.15% at 5 uA, +2.3% at 156 nA), W 2 x L 16 on taps 5-6 (+1.0% at 156 nA, V_GS 0.63 V): in
+*        weak inversion the nfet's copy loses output resistance, a narrower, longer device runs nearer
+*        moderate inversion.
 *   A group is connected through RC (1 mOhm), which benches/remote.sp alters to 1 TOhm for an unused,
-*   open output.
-.subckt colref_n D G S w=30 l=6
-XM D G S S sky130_fd_pr__nfet_01v8 w={w} l={l} as={w * 0.29} ad={w * 0.29} ps={2 * (w + 0.29)} pd={2 * (w + 0.29)}
+*   open output. ncolr = 1 leaves one column on the line (XMR at a millionth of a column, as mrest).
+.include ../cells/rx_sink.spice
+.include ../cells/rx_sink_lvt.spice
+.include ../cells/rx_src.spice
+.param ncolr=1000
+.param mrestr={max(ncolr - 1, 1e-6)}
+.subckt colref_n D G S w=30 l=6 n=1
+XM D G S S sky130_fd_pr__nfet_01v8 w={w} l={l} m={n} mult={max(n, 1)} as={w * 0.29} ad={w * 0.29} ps={2 * (w + 0.29)} pd={2 * (w + 0.29)}
 .ends colref_n
-.subckt remote_sink_hi VDDR OUT VCD
+.subckt remote_sink_hi VDDR VSS PD OUT VCD
 RC OUT o 1m
-XD o o VDDR colref_hi
-XMC nd o VDDR colref_hi
+XRX VDDR VSS PD o line rx_sink_lvt w=40 l=8 k=1
+XMC nd line VDDR colref_hi
 VNS nd VCD 0
+XMR VCD line VDDR colref_hi n={mrestr}
 .ends remote_sink_hi
-.subckt remote_sink_mid VDDR OUT VCD
+.subckt remote_sink_mid VDDR VSS PD OUT VCD
 RC OUT o 1m
-XD o o VDDR colref_mid
-XMC nd o VDDR colref_mid
+XRX VDDR VSS PD o line rx_sink_lvt w=10 l=10 k=1
+XMC nd line VDDR colref_mid
 VNS nd VCD 0
+XMR VCD line VDDR colref_mid n={mrestr}
 .ends remote_sink_mid
-.subckt remote_sink_low VDDR OUT VCD
+.subckt remote_sink_low VDDR VSS PD OUT VCD
 RC OUT o 1m
-XD o o VDDR colref_low
-XMC nd o VDDR colref_low
+XRX VDDR VSS PD o line rx_sink k=8
+XMC nd line VDDR colref_low
 VNS nd VCD 0
+XMR VCD line VDDR colref_low n={mrestr}
 .ends remote_sink_low
-.subckt remote_src VSSR OUT VCD w=30 l=6
+.subckt remote_src VDDR VSSR PD OUT VCD w=30 l=6
 RC OUT o 1m
-XD o o VSSR colref_n w={w} l={l}
-XMC nd o VSSR colref_n w={w} l={l}
+XRX VDDR VSSR PD o line rx_src w={w} l={l} k=1
+XMC nd line VSSR colref_n w={w} l={l}
 VNS VCD nd 0
+XMR VCD line VSSR colref_n w={w} l={l} n={mrestr}
 .ends remote_src

@@ -43,27 +43,37 @@ xload12 vddl 0 vbp12 vcd nextstage_low
 * IP's receiver (issue 16; benches/loads.sp), the sinks' groups on their own rail VDDR (dvr above the
 * IP's VDD, following it), the sources' on their own VSSR (dvs above the IP's VSS; their receivers' upper
 * rail is VDDR); dvr and dvs are 0 unless a run sets them (benches/remote.sp alters vddr and vssr to
-* +-50 mV). Each group's PD input is the bench's PD. The remote columns' drains share vcd with the lines'
-* columns.
+* +-50 mV). Each group's PD input is the bench's PD. The remote columns' drains follow their own group's
+* rails: the sinks' pfet columns' drains vcds at vcol/vdd of VDDR (V(vcds) = vcol at dvr = 0, and in
+* proportion while the supply ramps), the sources' nfet columns' drains vcdp the same share of VDDR - VSSR
+* above VSSR; benches/psr.sp sets gds = 1, ods = vcol - vdd, gdp = 0, odp = vcol (the drains at vcol
+* from their group's rail, so a ripple of that rail leaves each column's V_DS fixed: i(v.xrsK.vns) is
+* the current that the receiver's line sets).
 .param dvr=0 dvs=0
 erem remr 0 vdd 0 1
 vddr vddr remr {dvr}
 vssr vssr 0 {dvs}
-xrs1 vddr 0 pd is1 vcd remote_sink_hi
-xrs2 vddr 0 pd is2 vcd remote_sink_hi
-xrs3 vddr 0 pd is3 vcd remote_sink_hi
-xrs4 vddr 0 pd is4 vcd remote_sink_mid
-xrs5 vddr 0 pd is5 vcd remote_sink_mid
-xrs6 vddr 0 pd is6 vcd remote_sink_mid
-xrs7 vddr 0 pd is7 vcd remote_sink_low
-xrs8 vddr 0 pd is8 vcd remote_sink_low
-xrs9 vddr 0 pd is9 vcd remote_sink_low
-xrs10 vddr 0 pd is10 vcd remote_sink_low
-xrs11 vddr 0 pd is11 vcd remote_sink_low
-xrs12 vddr 0 pd is12 vcd remote_sink_low
-xrp1 vddr vssr pd ip1 vcd remote_src w=30 l=6
-xrp2 vddr vssr pd ip2 vcd remote_src w=10 l=10
-xrp3 vddr vssr pd ip3 vcd remote_src w=4 l=8
-xrp4 vddr vssr pd ip4 vcd remote_src w=4 l=8
-xrp5 vddr vssr pd ip5 vcd remote_src w=2 l=16
-xrp6 vddr vssr pd ip6 vcd remote_src w=2 l=16
+vgds gdsn 0 {vcol/vdd}
+vods odsn 0 0
+vgdp gdpn 0 {vcol/vdd}
+vodp odpn 0 0
+bcds vcds 0 v = v(gdsn) * v(vddr) + v(odsn)
+bcdp vcdp 0 v = v(vssr) + v(gdpn) * (v(vddr) - v(vssr)) + v(odpn)
+xrs1 vddr 0 pd is1 vcds remote_sink_hi
+xrs2 vddr 0 pd is2 vcds remote_sink_hi
+xrs3 vddr 0 pd is3 vcds remote_sink_hi
+xrs4 vddr 0 pd is4 vcds remote_sink_mid
+xrs5 vddr 0 pd is5 vcds remote_sink_mid w=4 l=10
+xrs6 vddr 0 pd is6 vcds remote_sink_mid w=2 l=10
+xrs7 vddr 0 pd is7 vcds remote_sink_low
+xrs8 vddr 0 pd is8 vcds remote_sink_low
+xrs9 vddr 0 pd is9 vcds remote_sink_low
+xrs10 vddr 0 pd is10 vcds remote_sink_low
+xrs11 vddr 0 pd is11 vcds remote_sink_low
+xrs12 vddr 0 pd is12 vcds remote_sink_low
+xrp1 vddr vssr pd ip1 vcdp remote_src w=30 l=6
+xrp2 vddr vssr pd ip2 vcdp remote_src w=10 l=10
+xrp3 vddr vssr pd ip3 vcdp remote_src w=4 l=8
+xrp4 vddr vssr pd ip4 vcdp remote_src w=4 l=8
+xrp5 vddr vssr pd ip5 vcdp remote_src w=2 l=16
+xrp6 vddr vssr pd ip6 vcdp remote_src w=2 l=16

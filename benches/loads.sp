@@ -111,7 +111,12 @@ XR dm VBP s colref_low q=1e8
 * a remote column receives from ISk, i(v.xrpK.vns) from IPk) and the other ncolr - 1 as one instance
 * XMR with m (the columns' real, nonlinear gate capacitance on the line). PD is the group's power-down
 * input (the bench's PD, routed to the group).
-*   remote_sink_hi/_mid   ISk of taps 1-3 / 4-6: rx_sink_lvt (K = 1) of colref_hi / colref_mid columns
+*   remote_sink_hi/_mid   ISk of taps 1-3 / 4-6: rx_sink_lvt (K = 1) of colref_hi columns / of the
+*        group's pfet_01v8_lvt column device colref_p (W w x L l): colref_mid's W 10 x L 10 on tap 4, W 4 x
+*        L 10 on tap 5, W 2 x L 10 on tap 6. In power-down a column at V_SG = 0 still carries the lvt
+*        device's leakage: at ff, 70 C colref_mid's is 0.11% of tap 6's current (benches/rxpd.sp, over the
+*        0.1% row); a narrower device runs its current at a higher V_SG, so its leakage is a smaller
+*        share (I_off / I_on ~ exp(-V_SG / n U_T); docs/failures.md, issue 16).
 *   remote_sink_low       ISk of taps 7-12: rx_sink (K = 8 units of colref_low); the IP delivers 8 I_k
 *   remote_src            IPk (taps 1-6): rx_src of the group's nfet column device colref_n (nfet_01v8 W w
 *        x L l), on the group's own VSSR; the group picks its device for its current (scratch runs, drain
@@ -137,12 +142,15 @@ XMC nd line VDDR colref_hi
 VNS nd VCD 0
 XMR VCD line VDDR colref_hi n={mrestr}
 .ends remote_sink_hi
-.subckt remote_sink_mid VDDR VSS PD OUT VCD
+.subckt colref_p D G S w=10 l=10 n=1
+XM D G S S sky130_fd_pr__pfet_01v8_lvt w={w} l={l} m={n} mult={max(n, 1)} as={w * 0.29} ad={w * 0.29} ps={2 * (w + 0.29)} pd={2 * (w + 0.29)}
+.ends colref_p
+.subckt remote_sink_mid VDDR VSS PD OUT VCD w=10 l=10
 RC OUT o 1m
-XRX VDDR VSS PD o line rx_sink_lvt w=10 l=10 k=1
-XMC nd line VDDR colref_mid
+XRX VDDR VSS PD o line rx_sink_lvt w={w} l={l} k=1
+XMC nd line VDDR colref_p w={w} l={l}
 VNS nd VCD 0
-XMR VCD line VDDR colref_mid n={mrestr}
+XMR VCD line VDDR colref_p w={w} l={l} n={mrestr}
 .ends remote_sink_mid
 .subckt remote_sink_low VDDR VSS PD OUT VCD
 RC OUT o 1m

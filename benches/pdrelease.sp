@@ -49,6 +49,11 @@ save vdd pd tr1n tp2n tr2n ttn @r.xdut.xtrim.xr0.rbody[i]
 + v.xload1.vns#branch v.xload2.vns#branch v.xload3.vns#branch v.xload4.vns#branch v.xload5.vns#branch
 + v.xload6.vns#branch v.xload7.vns#branch v.xload8.vns#branch v.xload9.vns#branch v.xload10.vns#branch
 + v.xload11.vns#branch v.xload12.vns#branch
+* Remote groups (issue 16): every remote column, the sinks' and the sources'.
++ v.xrs1.vns#branch v.xrs2.vns#branch v.xrs3.vns#branch v.xrs4.vns#branch v.xrs5.vns#branch
++ v.xrs6.vns#branch v.xrs7.vns#branch v.xrs8.vns#branch v.xrs9.vns#branch v.xrs10.vns#branch
++ v.xrs11.vns#branch v.xrs12.vns#branch v.xrp1.vns#branch v.xrp2.vns#branch v.xrp3.vns#branch
++ v.xrp4.vns#branch v.xrp5.vns#branch v.xrp6.vns#branch
 run
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
 let n = length(im) - 1
@@ -121,6 +126,70 @@ if imend > 5e-6
   if unread = 0
     let taps_ready_pd_us = (tready - tr2) * 1e6
     echo "taps_ready_pd_us = $&taps_ready_pd_us"
+  end
+  * --- Remote groups ready after the 20 us pulse (issue 16; design-review R35): the measure above on
+  * every remote column, i(v.xrsK.vns) (ISk) and i(v.xrpK.vns) (IPk), each group a receiver and a
+  * thousand columns (benches/fixture.sp, loads.sp), its PD input the bench's PD: remote_ready_pd_us,
+  * and each group's own rreadypdsK_us, rreadypdpK_us. A printed figure (no row).
+  let rready = tr2
+  let runread = 0
+  set g = s
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+    let icol = abs(v.xr{$g}{$k}.vns#branch)
+    let icf = icol[n]
+    let ecol = abs(icol / icf - 1)
+    let ica = 1
+    let ebef = 1
+    let eaft = 1
+    let tk = -1
+    meas tran ica max ecol from=$&ttail
+    meas tran ebef find ecol at=$&tp2
+    meas tran eaft max ecol from=$&tr2
+    if eaft < 0.01
+      let tk = tr2
+    else
+      meas tran tk when ecol=0.01 cross=last from=$&tr2
+    end
+    if ica < 0.001 and ebef < 0.01 and icf > 0.5 * imend / 2^$k and tk >= tr2
+      let readyk_us = (tk - tr2) * 1e6
+      echo rreadypd$g$k$us = $&readyk_us
+      if tk > rready
+        let rready = tk
+      end
+    else
+      let runread = runread + 1
+    end
+  end
+  set g = p
+  foreach k 1 2 3 4 5 6
+    let icol = abs(v.xr{$g}{$k}.vns#branch)
+    let icf = icol[n]
+    let ecol = abs(icol / icf - 1)
+    let ica = 1
+    let ebef = 1
+    let eaft = 1
+    let tk = -1
+    meas tran ica max ecol from=$&ttail
+    meas tran ebef find ecol at=$&tp2
+    meas tran eaft max ecol from=$&tr2
+    if eaft < 0.01
+      let tk = tr2
+    else
+      meas tran tk when ecol=0.01 cross=last from=$&tr2
+    end
+    if ica < 0.001 and ebef < 0.01 and icf > 0.5 * imend / 2^$k and tk >= tr2
+      let readyk_us = (tk - tr2) * 1e6
+      echo rreadypd$g$k$us = $&readyk_us
+      if tk > rready
+        let rready = tk
+      end
+    else
+      let runread = runread + 1
+    end
+  end
+  if runread = 0
+    let remote_ready_pd_us = (rready - tr2) * 1e6
+    echo "remote_ready_pd_us = $&remote_ready_pd_us"
   end
 end
 .endc

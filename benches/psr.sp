@@ -14,6 +14,15 @@
 * I_col,k the measured column's DC current (i(v.xloadK.vns)); psrk_10hz_pct_per_v at 10 Hz; the worst
 * over all taps, psr_worst_pct_per_v; im_ua and code. Printed figures, no row. Nothing is printed
 * unless I_m >= 5 uA (design-review R3).
+* Remote groups (issue 16; row remote_psrr; design-review R35): every current output into its receiver
+* and a thousand columns (benches/fixture.sp), each remote column's drain at vcol from its own group's
+* rail (fixture's gds, ods, gdp, odp), three more AC runs from the same operating point, each with one
+* stimulus alone: the IP's VDD (and its logic inputs) with the groups' rails quiet (vddr carries -1 V
+* against erem's copy of VDD); the groups' own rail VDDR (the sinks' columns' rail, the source
+* receivers' supply); the sources' groups' own ground VSSR. For each run, the largest |d I_col / d V| /
+* I_col over 10 Hz-100 kHz of every remote column (i(v.xrsK.vns), k = 1..12; i(v.xrpK.vns), k = 1..6):
+* rpsr_vdd_pct_per_v, rpsr_vddr_pct_per_v, rpsr_vssr_pct_per_v, with the output that sets it
+* (rpsr_vdd_out: k for ISk, 100 + k for IPk), and remote_psrr_pct_per_v, the largest of the three.
 .include fixture.sp
 
 .include dcdrive.sp
@@ -26,6 +35,13 @@
 alter ecold gain = 1
 let vdrop = psr_vdd - psr_vcol
 alter vcold dc = $&vdrop
+* The remote columns' drains at vcol from their own group's rail (benches/fixture.sp).
+alter vgds dc = 1
+let vodr = psr_vcol - psr_vdd
+alter vods dc = $&vodr
+alter vgdp dc = 0
+let vodp = psr_vcol
+alter vodp dc = $&vodp
 .include dcsearch.inc
 let im = abs(@r.xdut.xtrim.xr0.rbody[i])
 let im_ua = im * 1e6
@@ -60,6 +76,66 @@ if im > 5e-6
     end
   end
   echo "psr_worst_pct_per_v = $&worst"
+  * --- Remote groups (issue 16): one stimulus at a time ---
+  set rall = 0
+  set sfxo = "_out"
+  foreach r 1 2 3
+    set run = vdd
+    if $r = 2
+      set run = vddr
+    end
+    if $r = 3
+      set run = vssr
+    end
+    alter @vvdd[acmag] = 0
+    alter @vddr[acmag] = 0
+    alter @vddr[acphase] = 0
+    alter @vssr[acmag] = 0
+    foreach src vrst vb4 vb3 vb2 vb1 vb0
+      alter @{$src}[acmag] = 0
+    end
+    if $r = 1
+      alter @vvdd[acmag] = 1
+      foreach src vrst vb4 vb3 vb2 vb1 vb0
+        let vdc = @{$src}[dc]
+        if vdc > 0.5
+          alter @{$src}[acmag] = 1
+        end
+      end
+      alter @vddr[acmag] = 1
+      alter @vddr[acphase] = 180
+    end
+    if $r = 2
+      alter @vddr[acmag] = 1
+    end
+    if $r = 3
+      alter @vssr[acmag] = 1
+    end
+    ac dec 20 10 100k
+    let rworst = 0
+    let rout = 0
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+      let icol = abs({$opplot}.v.xrs{$k}.vns#branch)
+      let rmax = vecmax(100 * mag(i(v.xrs{$k}.vns)) / icol)
+      if rmax > rworst
+        let rworst = rmax
+        let rout = $k
+      end
+    end
+    foreach k 1 2 3 4 5 6
+      let icol = abs({$opplot}.v.xrp{$k}.vns#branch)
+      let rmax = vecmax(100 * mag(i(v.xrp{$k}.vns)) / icol)
+      if rmax > rworst
+        let rworst = rmax
+        let rout = 100 + $k
+      end
+    end
+    echo rpsr_$run$pct = $&rworst
+    echo rpsr_$run$sfxo = $&rout
+    let w = max(rworst, $rall)
+    set rall = "$&w"
+  end
+  echo "remote_psrr_pct_per_v = $rall"
 end
 .endc
 .end

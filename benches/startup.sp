@@ -43,6 +43,11 @@ save vdd t0n ttn @r.xdut.xtrim.xr0.rbody[i]
 + v.xload1.vns#branch v.xload2.vns#branch v.xload3.vns#branch v.xload4.vns#branch v.xload5.vns#branch
 + v.xload6.vns#branch v.xload7.vns#branch v.xload8.vns#branch v.xload9.vns#branch v.xload10.vns#branch
 + v.xload11.vns#branch v.xload12.vns#branch
+* Remote groups (issue 16, row remote_ready): every remote column, the sinks' and the sources'.
++ v.xrs1.vns#branch v.xrs2.vns#branch v.xrs3.vns#branch v.xrs4.vns#branch v.xrs5.vns#branch
++ v.xrs6.vns#branch v.xrs7.vns#branch v.xrs8.vns#branch v.xrs9.vns#branch v.xrs10.vns#branch
++ v.xrs11.vns#branch v.xrs12.vns#branch v.xrp1.vns#branch v.xrp2.vns#branch v.xrp3.vns#branch
++ v.xrp4.vns#branch v.xrp5.vns#branch v.xrp6.vns#branch
 run
 let t0 = v(t0n)[0]
 let ttail = v(ttn)[0]
@@ -111,6 +116,52 @@ if imf > 5e-6
   if unread = 0
     let taps_ready_us = (tready - t0) * 1e6
     echo "taps_ready_us = $&taps_ready_us"
+  end
+  * --- Remote groups ready (issue 16; row remote_ready; design-review R35): the measure of
+  * taps_ready_us on every remote column, i(v.xrsK.vns) (ISk, k = 1..12) and i(v.xrpK.vns) (IPk,
+  * k = 1..6), each group a receiver and a thousand columns (benches/fixture.sp, loads.sp), from t0;
+  * a column counts only where it ended flat and running; rreadysK_us, rreadypK_us: each group's own.
+  let rready = t0
+  let runread = 0
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+    let icol = abs(v.xrs{$k}.vns#branch)
+    let icf = icol[n]
+    let ecol = abs(icol / icf - 1)
+    let ica = 1
+    meas tran ica max ecol from=$&ttail
+    let tk = -1
+    meas tran tk when ecol=0.01 cross=last
+    if ica < 0.001 and icf > 0.5 * imf / 2^$k and tk > 0
+      let readyk_us = (max(tk, t0) - t0) * 1e6
+      echo rreadys$k$us = $&readyk_us
+      if tk > rready
+        let rready = tk
+      end
+    else
+      let runread = runread + 1
+    end
+  end
+  foreach k 1 2 3 4 5 6
+    let icol = abs(v.xrp{$k}.vns#branch)
+    let icf = icol[n]
+    let ecol = abs(icol / icf - 1)
+    let ica = 1
+    meas tran ica max ecol from=$&ttail
+    let tk = -1
+    meas tran tk when ecol=0.01 cross=last
+    if ica < 0.001 and icf > 0.5 * imf / 2^$k and tk > 0
+      let readyk_us = (max(tk, t0) - t0) * 1e6
+      echo rreadyp$k$us = $&readyk_us
+      if tk > rready
+        let rready = tk
+      end
+    else
+      let runread = runread + 1
+    end
+  end
+  if runread = 0
+    let remote_ready_us = (rready - t0) * 1e6
+    echo "remote_ready_us = $&remote_ready_us"
   end
 end
 .endc

@@ -418,3 +418,43 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   each held temperature costs a forced search (91 cycles) and up to 30 cycles per event. Fix (not
   made): fewer events per case (the counts in `HELD` keep one spare at tt, two at ss and none at ff, where event 10 only confirms code 20), or a shorter slot in a
   bench-only build; the cases and the circuit stay as the brief sets them.
+
+## Issue 16: receivers for the current outputs
+
+Runs: `signoff sim signoff/gwadder.toml BENCH --corner C --out build/rcv/...` on this branch (drawn
+core, schematic receivers, curout and cursrc); the run folder named with each note.
+
+- **The first receivers' diode was no diode** (remote_worst 3.80% at tt, from 2.22% with the bare
+  diodes of issue 12, run remote_tt; at ff, 70 C the IS6 group's column carried 12.6% more than its
+  receiver, an operating point of the rxpd deck). Cause: the opposed diodes that join the sink's node
+  IN to the line OUT were nfet_01v8_lvt with their bulk on VSS while their sources sat 1.3-1.6 V up
+  (|V_T| 0.66 V): at DC they carried 2-13 pA at 0.27 V, less than the leakages on OUT, so IN floated
+  0.25-0.27 V above OUT and XD (drain on IN) ran at V_SD 0.11 V, out of saturation, while its columns
+  sat at VDD/2. Fix: pfet diodes, each in a well on its own source (the nfet receiver: nfet diodes on
+  VSSR, the rail its line sits 0.4-0.7 V above).
+- **Wells on VDDR instead** (remote_worst 5.33% at ss, IS7 -5.3%, V(IS) down to 0.19 V; run
+  remote_ss). Cause: at ss the sink receivers' lines sit ~1.1 V under VDDR, so diodes in wells on VDDR
+  had the same body effect; IN fell 0.3 V under OUT and the IP's sink left its compliance. Fix: wells
+  on the sources (XRF and the aid XA in one well on OUT, XRR in one on IN): 1.34% at ss (remote_ss2).
+- **An lvt aid leaked at ff** (remote_worst 13.1% at ff, IS12 +13.0%, IS11 +7.2%; run remote_ff).
+  Cause: XA (pfet_01v8_lvt W 4 x L 1, no body effect once in its own well) leaked ~3 nA off the line
+  at V_SG = 0, 70 C, which the receiver's diode XD then carried on top of IS12's 22.5 nA. Fix: XA and
+  its mirror's input XRF pfet_01v8 (nfet_01v8 in the source receiver); the overshoot pull-up XB, whose
+  leakage ran into the line against the equalising pair, left out: 3.11% at ff (remote_ff2).
+- **The voltage-mode aid fought the power-down pull-up** (remote_pd 0.169% at ff, IS6; run rxpd_ff).
+  Cause: in PD the IP's sink leaks and pulls IN down; the first aid turned on with V(OUT) - V(IN) and
+  held tap 6's line 23.5 mV under VDDR after 100 us (deck build/rcv/dbg). Fix: the aid as a current
+  mirror of XRF (gain 38), so it carries 38 times the sink's leak and the pull-up wins (the line 78 uV
+  from VDDR): 0.112% (rxpd_ff2).
+- **An lvt column is not off at V_SG = 0 at ff, 70 C** (remote_pd 0.112% at ff, IS6; run rxpd_ff2).
+  Cause: the group's column device of taps 4-6 (pfet_01v8_lvt W 10 x L 10) leaks 207 pA with its gate
+  at its source, 0.11% of tap 6's 180 nA; no pull-up to the group's own rail can do better. Fix: the
+  groups of taps 5 and 6 use W 4 x L 10 and W 2 x L 10 (their current at a higher V_SG, so the leak is
+  a smaller share; `benches/loads.sp`): IS6 0.039%, worst 0.071% (IS3) at ff (rxpd_ff3).
+- **Taps ready and remote ready missed** (not fixed here): the sink outputs of taps 7-12 deliver 8 I_k
+  from eight readout units in the core, seven more gates (~11 pF) on each readout node T7..T12, which
+  the splitter charges at I_k: taps_ready_small 2521 us at tt (1027 us before), tap 12 at the product
+  load not flat within 5 ms, IS12's remote group ready after 2822 us (run startup_tt; the receivers
+  themselves follow their tap within 10-60 us). With the boost of branch i16-boost merged in a scratch
+  copy (sized for T12's 5.4 pF): taps_ready 2187 us and remote_ready 1643 us at tt (run
+  startup_merge_tt). The boost must charge the larger nodes, or K be smaller.

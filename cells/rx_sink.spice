@@ -14,25 +14,28 @@
 * unit), so K = 16 would double both.
 *
 * How it works. The K units XD have their gates on the line OUT and their drains on IN, where the sink
-* pulls I_s; two opposed pfet diodes join IN to OUT: XRF (source on OUT, gate and drain on IN) and XRR
-* (source on IN, gate and drain on OUT), each in a well on its own source. At DC only the columns'
-* gates and pA of leakage hang on OUT, so V(IN) = V(OUT) to within a few U_T: XD is a diode of K
-* units, the columns copy it, and nothing else sets the line. While the line is far off (V_SG short of
-* its final value) XD carries less than I_s and the rest, the line's charging current
-* I_R = I_s - I_XD, flows from OUT through XRF. The slew aid XA (source on OUT, gate on IN, drain on
-* VSS, in XRF's well on OUT) sees XRF's own V_SG: XA and XRF are a current mirror of gain A = 38 (W/L 4
-* against 0.105, both pfet_01v8), so the line is pulled down by (1 + A) I_R: hard while it is far,
-* nothing once XD carries I_s; no comparator, no threshold, no offset. In the line's last settling
-* I_R = I_s - I_XD, and as I_R falls the mirror's input node IN slows (its conductance is
-* I_R / n U_T), so the aid hands over to the diode's own rate (C dV/dt = I_s - I_XD). After an
-* overshoot (XD carrying more than I_s) IN rises above OUT and XRR carries the excess into the line.
-* In operation the net leakage of OUT is outward (XA's, at V_SG = 0, and its well's; XPU's into OUT is
-* smaller): it leaves through XRR (pfet_01v8_lvt, XA's W/L, no body effect) at a few U_T of
-* V(IN) - V(OUT), so XD stays saturated and carries I_s plus that leakage (pA against I_s = 8 I_k).
-* XA and XRF are pfet_01v8, not lvt: an lvt XA leaked nA at ff, 70 C (IS12's remote column +13%).
-* Earlier cuts failed on body effect (docs/failures.md, issue 16): with nfet diodes (bulk on VSS,
-* sources 1.3-1.6 V up) IN sat 0.25-0.27 V above OUT and XD left saturation; with the pfets' wells on
-* VDDR (sources ~1.1 V under their well at ss) IN fell 0.3 V under OUT, out of the sink's compliance.
+* pulls I_s; two opposed pfet_01v8_lvt diodes join IN to OUT: XRF (source on OUT, gate and drain on
+* IN) and XRR (source on IN, gate and drain on OUT). At DC only the columns' gates and pA of leakage
+* hang on OUT, so V(IN) = V(OUT) to within a few U_T: XD is a diode of K units, the columns copy it,
+* and nothing else sets the line. While the line is far off (V_SG short of its final value) XD carries
+* less than I_s and the rest, the line's charging current I_R = I_s - I_XD, flows from OUT through
+* XRF. The slew aid XA (source on OUT, gate on IN, drain on VSS) sees XRF's own V_SG: XA and XRF are a
+* current mirror of gain A = 38 (W/L 2 against 0.0525; both in wells on VDDR, so they share their body
+* effect), so the line is pulled down by (1 + A) I_R: hard while it is far, nothing once XD carries
+* I_s; no comparator, no threshold, no offset. In the line's last settling I_R = I_s - I_XD, and as I_R
+* falls the mirror's input node IN slows (its conductance is I_R / n U_T), so the aid hands over to the
+* diode's own rate (C dV/dt = I_s - I_XD). After an overshoot (XD carrying more than I_s) IN rises
+* above OUT and XRR carries the excess into the line.
+* In operation the net leakage of OUT is outward (XA's, at V_SG = 0; XPU's into OUT is smaller): it
+* leaves through XRR, in a well of its own on IN (no body effect, W/L 4), at a few U_T of
+* V(IN) - V(OUT), so XD stays saturated and carries I_s plus that leakage. XA's leakage is the one
+* error the aid leaves: its well on VDDR (V_SB = the line's V_SG) and L 2 keep it to ~0.1% of IS12's
+* 22.5 nA at ff, 70 C (remote_worst's IS12 +2.58% at ff against +2.50% with a standard-V_T aid).
+* Failed cuts (docs/failures.md, issue 16): nfet diodes on VSS (sources 1.3-1.6 V up) let IN float
+* 0.27 V above OUT and XD left saturation; the equalising pair in wells on VDDR with an nfet overshoot
+* pull-up leaking into OUT let IN fall 0.3 V under OUT at ss, out of the sink's compliance; an lvt aid
+* in a well on OUT leaked ~3 nA at ff (IS12 +13%); a standard-V_T aid and diode slewed the lines of
+* taps 1-3 in 380-500 us (IN cannot fall the ~1 V the diode needed within the sink's compliance).
 *
 * Power-down (PD, a logic input at the group's rail, high = down): XPU pulls OUT to VDDR, every column
 * off; the IP's sink is off in PD too (cells/curout.spice XPG); its leakage pulls IN down through XRF,
@@ -40,23 +43,23 @@
 * sink pulls IN down and XA slews the line.
 * Compliance: the sink's OUT sits at V(OUT) in operation (the group's V_SG below VDDR); while the line
 * slews, IN falls by V_SG(XRF) below it and the sink may leave its compliance for a while (it carries
-* less, the aid carries the line). Bulks: XD, XPU, XIP on VDDR; XRF and XA in one well on OUT, XRR in
-* a well on IN (no body effect); nfets on VSS. No overshoot pull-up: an nfet XB (drain VDDR, gate IN,
-* source OUT) of the first cut leaked into OUT against the equalising pair.
+* less, the aid carries the line). Bulks: XD, XPU, XIP, XRF, XA on VDDR; XRR in a well on IN; nfets
+* on VSS. No overshoot pull-up: the first cut's nfet XB (drain VDDR, gate IN, source OUT) leaked into
+* OUT against the equalising pair.
 * Ports: VDDR (the group's rail), VSS (the group's ground), PD, IN (from the IP's ISk), OUT (the
 * group's bias line, every column's gate). Parameter k: the number of units (8 for taps 7-12).
 .subckt rx_sink VDDR VSS PD IN OUT k=8
 * XD: K units of the column device, pfet_01v8 W 12.5 x L 4 (colref_low): gm/ID 16-22, gm/gds
 * 1,250-1,570 at taps 7-12 (gm/ID tables, L 4): V_SG 0.67-1.02 V. Units with mult: each its own draw.
 XD IN OUT VDDR VDDR sky130_fd_pr__pfet_01v8 w=12.5 l=4 m={k} mult={k} as=3.63 ad=3.63 ps=25.58 pd=25.58
-* XRF: pfet_01v8 W 0.42 x L 4, the mirror's input: V_SG up to ~0.9 V (ss) at I_R of tap 12 while the
-* line slews (IN leaves the sink's compliance for that while; the aid carries the line). XRR:
-* pfet_01v8_lvt W 4 x L 1, XA's W/L and lvt, so that XA's leakage leaves OUT at a few U_T.
-XRF IN IN OUT OUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* XRF: pfet_01v8_lvt W 0.42 x L 8, the mirror's input: V_SG 0.3-0.7 V at I_R of tap 12 while the line
+* slews (IN stays near the sink's compliance). XRR: pfet_01v8_lvt W 4 x L 1 in a well on IN, strong at a
+* few U_T, so that XA's leakage leaves OUT there.
+XRF IN IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* XA: pfet_01v8 W 4 x L 1, the aid, XRF's mirror (A = 38): (1 + A) I_R, up to 0.76 uA on tap 12 at tt,
-* slews a thousand columns' line (~0.45 nF) by its ~0.8 V in ~0.5 ms from the sink's first current.
-XA VSS IN OUT OUT sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* XA: pfet_01v8_lvt W 4 x L 2, the aid, XRF's mirror (A = 38): (1 + A) I_R, up to 0.76 uA on tap 12 at
+* tt, slews a thousand columns' line (~0.45 nF) by its ~0.8 V in ~0.5 ms from the sink's first current.
+XA VSS IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Power-down: XIP/XIN make PDB (a logic level only); XPU pfet_01v8 W 1 x L 1 pulls OUT to VDDR in
 * microseconds and leaks < 1 pA at V_SG = 0 in operation (outcell_low's XPU).
 XIP PDB PD VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -30,8 +30,8 @@ capacitance only); the other cells from their schematics.
 | VBP7..VBP12 | out | bias gates of taps 7-12 (78 nA to 2.44 nA): a column copies with a pfet_01v8 W 12.5 x L 4, source on VDD (the output device is 8 of these units at 8 I_k) |
 | VCP | out | cascode bias of the calibration ramp (~0.9 V below VDD) |
 | VN, VR | test | compensation and test pins, open in use |
-| IS1..IS12 | out (sink) | current outputs, sinking I_m/2^k (5 uA to 2.44 nA) from a remote group's own pfet diode on its own rail; open if unused (see "Current outputs") |
-| IP1..IP6 | out (source) | current outputs of taps 1-6, sourcing I_m/2^k (5 uA to 156 nA) from VDD into a remote group's own nfet diode on its own VSS; open if unused |
+| IS1..IS12 | out (sink) | current outputs: IS1..IS6 sink I_m/2^k (5 uA to 156 nA), IS7..IS12 sink 8 I_m/2^k (625 nA to 19.5 nA), each from the IP's receiver at a remote group, on the group's own rail (cells/rx_sink_lvt.spice, rx_sink.spice); open if unused (see "Current outputs", "Receivers") |
+| IP1..IP6 | out (source) | current outputs of taps 1-6, sourcing I_m/2^k (5 uA to 156 nA) from VDD into the IP's receiver at a remote group, on the group's own VSS (cells/rx_src.spice); open if unused |
 
 A column's copy is one unit of the tap's own output device (1:1 on taps 1-6, 1:8 on taps 7-12, the
 column reference devices of `benches/loads.sp`); the figures below are for that copy with its drain at
@@ -205,16 +205,101 @@ weak inversion 1 mV of rail difference moves a copy by about 1/(n U_T) (about 2.
 tt, design-review R26; -2.15%/mV measured, "In a sensor"). Take the **VBPk line** for columns near the IP
 whose pfet copies sit on the IP's own rail, within the 0.9 mV of rail difference above. Take a **current
 output** for a column group far away or on its own rail: route ISk (or IPk for nfet column loads) to
-the group, and draw there the group's own diode (the column reference device diode-connected, on the
-group's rail or VSS), so the group's columns copy from the same rail as their diode and no rail
-difference enters; the current line itself tolerates any IR drop within its compliance. The group's
-diode and its columns' matching are then the group designer's (a column's copy error at its drain as
-on the lines: "Drain range").
+the group, and place there the IP's receiver (next section: a diode of the group's column device on
+the group's rail or VSS, with its bypass, slew aid and power-down pull-up), so the group's columns
+copy from the same rail as their diode and no rail difference enters; the current line itself
+tolerates any IR drop within its compliance. The group's column device and its columns' matching are
+then the group designer's (a column's copy error at its drain as on the lines: "Drain range").
 
-Each output's remote column over its remote rail's offset, at tt, ss and ff (the remote bench of the
-clean-clone sign-off run of issue 12; `make plots`):
+The figures of this section (accuracy, compliance, unused outputs) are issue 12's, with a bare diode
+of one column device as each remote group; with the receivers and a thousand columns a group, see the
+next section. Each output's remote column over its remote rail's offset, at tt, ss and ff (the remote
+bench of the clean-clone sign-off run of issue 12, before the receivers; `make plots`):
 
 ![current outputs: remote column over the remote rail's offset](img/remote.png)
+
+## Receivers for the current outputs (issue 16)
+
+A current output serves a remote column group only through a receiver beside the group (design-review
+R35). The IP delivers three receiver cells, each a `.subckt` of its own, placed by the integrator at
+the group, on the group's own rails. **Schematic only in this issue** (not drawn; pending
+`receivers_drawn`).
+
+| Cell | For | Ports | Diode XD (K units of the group's column device) |
+|---|---|---|---|
+| `cells/rx_sink.spice` (`rx_sink`, k = 8) | IS7..IS12 (8 I_k, 625 nA to 19.5 nA) | VDDR VSS PD IN OUT | 8 x pfet_01v8 W 12.5 x L 4 (colref_low), each column one unit: I_k |
+| `cells/rx_sink_lvt.spice` (`rx_sink_lvt`, w, l, k = 1) | IS1..IS6 (I_k, 5 uA to 156 nA) | VDDR VSS PD IN OUT | 1 x pfet_01v8_lvt W w x L l: W 40 x L 8 on taps 1-3, W 10 x L 10 on tap 4, W 4 x L 10 on tap 5, W 2 x L 10 on tap 6 |
+| `cells/rx_src.spice` (`rx_src`, w, l, k = 1) | IP1..IP6 (I_k, 5 uA to 156 nA) | VDDR VSSR PD IN OUT | 1 x nfet_01v8 W w x L l: W 30 x L 6 on tap 1, W 10 x L 10 on tap 2, W 4 x L 8 on taps 3-4, W 2 x L 16 on taps 5-6 |
+
+Ports: VDDR the group's supply (the sinks' columns' rail; for rx_src the aid's supply), VSS / VSSR the
+group's ground (VSSR the rail rx_src's columns copy from), PD power-down (a logic input at the group's
+levels, high = off), IN from the IP's ISk or IPk, OUT the group's bias line (every column's gate).
+
+Each receiver (the cell files give each size's reason): the diode XD, gates on OUT and drains on IN;
+two opposed diodes, XRF (W 0.42 x L 8) and XRR (W 4 x L 1), which hold V(IN) = V(OUT) to a few U_T at
+DC, so XD is a diode; the slew aid XA (W 4 x L 2), a current mirror of XRF of gain 38: while the line
+is far from its final V_SG the line's charging current I_s - I_XD runs through XRF, and XA pulls the
+line by 38 times that, letting go as XD's current reaches I_s (no threshold, no offset, nothing left on
+in operation but its own leakage); the power-down pull-up XPU to VDDR (rx_src: XPD to VSSR), W 1 x L 1
+through an inverter of PD (rx_src's nfet directly); a 10 pF MIM bypass XCB from OUT to VDDR (rx_src:
+to VSSR), the rail the columns copy from. In the sink receivers XRF, XRR and XA are pfet_01v8_lvt, XRF
+and XA in wells on VDDR (a shared body effect keeps the mirror matched and XA's leakage small), XRR in
+a well on IN; in rx_src XRF and XA are nfet_01v8, XRR nfet_01v8_lvt, bulks on VSSR. Four earlier cuts
+failed on body effect, leakage or the sink's compliance (`docs/failures.md`, issue 16).
+
+**Placement rules.**
+- Place the receiver inside or beside the group's column array, its XD units drawn as the group's
+  column devices (same W, L, orientation, fingers), interleaved with the columns or at the array's
+  centre with dummies, on the same rail strap as the columns: XD and each column must match as a
+  copy pair.
+- VDDR (VSSR for rx_src) is the rail the group's columns copy from: connect XD's source, XPU, XCB and
+  every column source to one strap of it. The group's rail may differ from the IP's VDD by up to
+  +-50 mV (the benches' range; the IP's sink compliance below sets the limit).
+- Route OUT only to the group's column gates, shielded by VDDR (VSSR); route IN from the IP's output
+  as a current line (an IR drop on it costs nothing within the compliance below).
+- PD: the group's power-down input, at the group's logic levels; tie it to the IP's PD (as the benches
+  do) so that the group is off whenever the IP is.
+- Compliance at the IP's pin in operation (V(IN), the group's V_SG below VDDR; the remote bench,
+  every output and rail offset; runs remote_tt6, remote_ss5, remote_ff5): V(ISk) 0.79-1.30 V at tt,
+  0.29-0.76 V at ss, 1.08-1.64 V at ff; V(IPk) 0.79-0.98 V (tt), 0.91-1.10 V (ss), 0.65-0.82 V (ff).
+  At ss the sink receivers' IN sits ~0.26 V under OUT (leakage into the line from the diffusions in
+  wells on VDDR, carried only by the body-effected XRF: `docs/failures.md`, issue 16), which puts the
+  IP's sinks of taps 7-8 at the edge of their compliance (IS7 -3.9% at a rail 50 mV low). While a
+  line slews, IN leaves OUT by the aid's V_SG and may leave the compliance for that while (the aid
+  carries the line).
+
+**Figures** (a receiver and a thousand columns of the group's column device on every output; the
+measured column's drain at VDD/2 from its group's rail; `signoff sim signoff/gwadder.toml BENCH
+--corner C -j 1 --out build/rcv/RUN` on branch i16-rcv, drawn core, schematic receivers, curout and
+cursrc):
+
+| Row | Figure | tt | ss | ff | Runs |
+|---|---|---|---|---|---|
+| remote_worst (at most 5%, aim 2.5%) | worst remote column against I_m/2^k, rail -50/0/+50 mV | 1.60% (IS3, +50 mV) | 3.88% (IS7, -50 mV) | 3.11% (IP6, +50 mV) | remote_tt6, remote_ss5, remote_ff5 |
+| remote_pd (at most 0.1%) | every remote column 100 us into PD, share of its running current | 0.042% (IS12) | 0.047% (IS12) | 0.071% (IS3) | rxpd_tt6, rxpd_ss6, rxpd_ff6 |
+| remote_psrr (at most 10 %/V) | worst remote column, 10 Hz-100 kHz: IP's VDD / group's VDDR / group's VSSR | 3.95 / 2.66 / 0.07 %/V | 7.80 / 5.32 / 2.52 %/V | 2.42 / 3.97 / 0.79 %/V | psr_tt6, psr_ss6, psr_ff6 |
+| remote_ready (at most 1,000 us, aim 500 us) | every remote column within 1% after 1.62 V, 10 us / 1 ms ramp | RX_RDY_TT | RX_RDY_SS | RX_RDY_FF | startup_tt6, startup_ss6, startup_ff6 |
+
+At tt, rail at the IP's: IS1..IS12 +0.80, +1.14, +1.53, +1.22, +1.28, +1.41, -0.20, -0.07, +0.07,
++0.21, +0.34, +0.49%; IP1..IP6 +0.75, +0.52, +0.60, +0.94, +0.79, +1.09% (run remote_tt6). A rail
+offset of +-50 mV moves a remote column by at most 0.13% at tt and ff (the group copies from its own
+rail), 1.3% at ss (IS7, at its sink's compliance edge). At ff the taps themselves read +1.3 to +1.9%
+and the lvt columns at VDD/2 add their own output conductance. The worst psrr at ss is IP5's group
+against the IP's VDD (7.80 %/V) and IS8's against its own rail (5.32 %/V). In power-down a column's
+remaining current is its own device's leakage with its gate at its source (the pull-up holds the line
+within 0.1 mV of VDDR): on an lvt column 207 pA at ff, 70 C for W 10 x L 10, 0.11% of tap 6's
+current, hence the narrower devices on the groups of taps 5-6. The remote bench's `open_shift_pct`
+(every output open against every output in use) stays under 1e-5%.
+
+**Readiness.** Each receiver follows its IP output. At tt after the 10 us ramp (run startup_tt6, tramp
+= 10u) the remote groups of taps 1-6 are ready within 76-142 us (IS1..IS6) and 12-57 us (IP1..IP6),
+those of taps 7-11 with their own lines VBP7..VBP11 (IS11 1,730 us, its line 1,742 us); with the 1 ms
+ramp 44-76 us on taps 1-6 and IS11 1,394 us. IS12's group, like tap 12's line, is not flat within the
+run's 5 ms, so remote_ready is not printed: the readout node T12 sets it. K = 8 puts seven more readout
+units (~11 pF) on each of T7..T12, which the splitter charges at I_k (taps_ready_small 1027 us before,
+2521 us with the first receivers, run startup_tt). With the boost of branch i16-boost merged in a
+scratch copy (a boost sized for T12's 5.4 pF), taps_ready 2187 us and remote_ready 1643 us at tt (run
+startup_merge_tt, first receivers). Pending: `gwadder:spec:remote_ready`.
 
 ## Tracking
 
@@ -370,6 +455,20 @@ per group of taps 7-12; `signoff run signoff/core.toml -j 3`: SIGNOFF PASS): are
 %/(mV/mm) (tap 12), grad_y 0.000; grad_bowl 0.156 / 0.168 / 0.138 %/mV (tap 7). On taps 7-12 the
 readout and the sink's copy are one piece each and sit side by side at the group's centre, half a
 piece off it each, so the output cells' copies see the readout half a piece away: the small x figure.
+
+**Issue 16** (the sink outputs of taps 7-12 at 8 I_k: eight copy units CSk on each of T7..T12; each
+group of taps 7-12 one row S S S S B B B B A B B B B S S S S, the readout in the centre, the output
+cell's copies next to it, the sink's outside; `signoff run signoff/core.toml -j 1` on branch i16-rcv:
+SIGNOFF PASS, drc clean, lvs match, faults caught): area 152,591 um^2 (450.2 x 339.0 um); split_ratio
+0.85% (ss, worst); grad_x 0.000, grad_y 0.000 %/(mV/mm) (every row now reads the same both ways);
+grad_bowl 0.127 %/mV (ss, tap 7; 0.107 to 0.127 over the corners). Pair terms of taps 7-12 per mV of
+bowl (a scratch read of the same GDS with `layout/gradient.py`'s functions): the output cells'
+copies -0.114 to -0.123 (tt), -0.124 to -0.135 (ss) %/mV, from -0.152 to -0.164 (tt) and -0.166 to
+-0.180 (ss) in issue 12's drawing, and 0.000 for a gradient in x (from -0.015); the sink outputs'
+copies (counted, not rated) -0.66 to -0.71 (tt), -0.72 to -0.78 (ss) %/mV, from 0.000 (their x term
+from -0.031 to 0.000). A row of one readout piece and sixteen copy pieces cannot give both copies the
+readout's mean r^2: the rated pair keeps the inner places, the sink's copies the outer; the
+two-dimensional groups of design-review R38 are the repair (not made in this issue).
 
 Every group's centroid, the single units' too, is the array's centre, and every copy's centroid its
 readout's, so no tap sees a linear gradient. In the bowl the copies add -0.10 to -0.13 %/mV on taps

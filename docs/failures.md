@@ -458,3 +458,29 @@ core, schematic receivers, curout and cursrc); the run folder named with each no
   themselves follow their tap within 10-60 us). With the boost of branch i16-boost merged in a scratch
   copy (sized for T12's 5.4 pF): taps_ready 2187 us and remote_ready 1643 us at tt (run
   startup_merge_tt). The boost must charge the larger nodes, or K be smaller.
+- **The sink copies of taps 7-12 lost their bowl match** (not fixed; R38): eight S units in the row of
+  each group of taps 7-12 (S S S S B B B B A B B B B S S S S) put them 5-8 pieces from the readout, so
+  their pair term per mV of bowl went from 0.000 to -0.66..-0.71 %/mV at tt (-0.72..-0.78 at ss),
+  while the rated output cells' copies improved from -0.15..-0.16 to -0.11..-0.12 (read from the GDS of
+  `signoff run signoff/core.toml`, SIGNOFF PASS). Cause: one row of one readout piece and sixteen copy
+  pieces cannot give two copies the readout's mean r^2; with the S units inside, grad_bowl (the rated
+  pair) would read about -0.66 %/mV and fail its 0.2 aim. Fix: two-dimensional readout groups
+  (design-review R38), a later issue.
+- **A standard-V_T aid slewed the high taps' lines slowly** (taps 1-3's remote groups ready after
+  380-500 us at tt, 14-30 us before; IS3's not flat within 5 ms; run startup_tt3). Cause: XRF as a
+  pfet_01v8 diode needs ~1 V of V_SG to carry the uA of a high tap's charging current, and IN cannot
+  fall that far within the sink's compliance, so the sink and the aid both starved. Fix: the sink
+  receivers' XRF and XA back to pfet_01v8_lvt, both in wells on VDDR (their shared body effect cuts
+  XA's leakage, L 2 more), XRR in its own well on IN: taps 1-6's groups ready after 76-142 us, taps
+  7-11's with their own lines (scratch run build/rcv/su5 of startup's deck with these cells), and
+  remote_worst 3.11% at ff (IS12 +2.58%; run remote_ff5).
+- **With the aid's well on VDDR, IN sits 0.26 V under OUT at ss** (open, the row met): remote_worst
+  3.88% at ss (IS7 -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run remote_ss5), 1.74% with the
+  standard-V_T aid in a well on OUT (remote_ss3). Cause: the line's p+ diffusions in wells on VDDR
+  (XA's and XRF's sources, XPU's drain) leak ~1-5 pA into OUT at ss; that current must leave through
+  XRF, whose body effect (|V_T| 0.81 V) makes it carry fA, so OUT's balance sets IN 0.26 V low and
+  the IP's sink of tap 7 works at the edge of its compliance (an operating-point deck,
+  build/rcv/dbg3). A wider XRR (W 8) made it slightly worse (0.27 V, build/rcv/dbg4): it is not the
+  path. Not fixed: a per-tap XRF sized for its current (moderate inversion at I_s, a gain of ~8) in a
+  well on OUT would keep both the leakage share and the offset small; the row holds (limit 5%), its
+  2.5% aim is missed at ss and ff.

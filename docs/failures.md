@@ -474,13 +474,13 @@ core, schematic receivers, curout and cursrc); the run folder named with each no
   XA's leakage, L 2 more), XRR in its own well on IN: taps 1-6's groups ready after 76-142 us, taps
   7-11's with their own lines (scratch run build/rcv/su5 of startup's deck with these cells), and
   remote_worst 3.11% at ff (IS12 +2.58%; run remote_ff5).
-- **With the aid's well on VDDR, IN sits 0.26 V under OUT at ss** (open, the row met): remote_worst
-  3.88% at ss (IS7 -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run remote_ss5), 1.74% with the
-  standard-V_T aid in a well on OUT (remote_ss3). Cause: the line's p+ diffusions in wells on VDDR
-  (XA's and XRF's sources, XPU's drain) leak ~1-5 pA into OUT at ss; that current must leave through
-  XRF, whose body effect (|V_T| 0.81 V) makes it carry fA, so OUT's balance sets IN 0.26 V low and
-  the IP's sink of tap 7 works at the edge of its compliance (an operating-point deck,
-  build/rcv/dbg3). A wider XRR (W 8) made it slightly worse (0.27 V, build/rcv/dbg4): it is not the
-  path. Not fixed: a per-tap XRF sized for its current (moderate inversion at I_s, a gain of ~8) in a
-  well on OUT would keep both the leakage share and the offset small; the row holds (limit 5%), its
-  2.5% aim is missed at ss and ff.
+- **With the aid's well on VDDR, IN sat 0.26 V under OUT at ss**: remote_worst 3.88% at ss (IS7
+  -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run remote_ss5), and at ss most remote groups were
+  not flat within startup's 5 ms (run startup_ss6: the offset settles through fA). Cause: the line's
+  p+ diffusions in wells on VDDR (XA's and XRF's sources, XPU's drain) leak ~1-3 pA into OUT at ss;
+  XRR (W 4 x L 1), which carries that in reverse, saturates at its own off-current, 2.65 pA, and the
+  rest had to pass the body-effected XRF (|V_T| 0.81 V, fA), so OUT's balance set IN 0.26 V low (an
+  operating-point deck, build/rcv/dbg3). A wider XRR (W 8) did not help (0.27 V, build/rcv/dbg4):
+  its own diffusions add leakage. Fix: a short XRR, W 1 x L 0.35, whose off-current is tens of pA at
+  ss: IN within 50-65 mV of OUT (build/rcv/dbg5), remote_worst 1.60% at ss (remote_ss7), 3.11% at ff
+  (remote_ff7).

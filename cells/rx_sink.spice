@@ -26,19 +26,23 @@
 * falls the mirror's input node IN slows (its conductance is I_R / n U_T), so the aid hands over to the
 * diode's own rate (C dV/dt = I_s - I_XD). After an overshoot (XD carrying more than I_s) IN rises
 * above OUT and XRR carries the excess into the line.
-* In operation OUT's leakages are pA: the p+ diffusions on OUT in wells on VDDR (XA's and XRF's sources,
-* XPU's drain) leak into it, XA's channel out of it. XRR, in a well of its own on IN (no body effect)
-* and short (W 1 x L 0.35), carries either at tens of mV of V(IN) - V(OUT) (its reverse current
-* saturates at its own off-current, which must exceed those leaks: W 4 x L 1 left IN 0.26 V under OUT
-* at ss), so XD stays saturated and carries I_s plus a few pA. XA's leakage is the one
+* In operation OUT's leakages are pA: XA's channel leaks out of it, and the p+ diffusions on OUT in
+* wells on VDDR (XA's and XRF's sources, XPU's drain) leak into it. XRR (W/L 4, in a well of its own on
+* IN: no body effect) carries an outward net leak at a few U_T of V(IN) - V(OUT), an inward one in
+* reverse up to its own off-current: at tt and ff IN sits within tens of mV of OUT, at ss (fA-level
+* off-currents, ~1-3 pA in) it sits 0.26 V under OUT, where the sinks of taps 7-8 reach the edge of
+* their compliance (remote_worst 3.88% at ss; docs/failures.md, issue 16). A short XRR (W 1 x L 0.35)
+* held IN within 65 mV at ss but its off-current at ff (nA) bypassed the mirror and slowed the low taps'
+* lines by ~1.5 ms: the rows rank readiness first. XD carries I_s plus OUT's net leak. XA's leakage is the one
 * error the aid leaves: its well on VDDR (V_SB = the line's V_SG) and L 2 keep it to ~0.1% of IS12's
 * 22.5 nA at ff, 70 C (remote_worst's IS12 +2.58% at ff against +2.50% with a standard-V_T aid).
 * Failed cuts (docs/failures.md, issue 16): nfet diodes on VSS (sources 1.3-1.6 V up) let IN float
 * 0.27 V above OUT and XD left saturation; the equalising pair in wells on VDDR with an nfet overshoot
 * pull-up leaking into OUT let IN fall 0.3 V under OUT at ss, out of the sink's compliance; an lvt aid
 * in a well on OUT leaked ~3 nA at ff (IS12 +13%); a standard-V_T aid and diode slewed the lines of
-* taps 1-3 in 380-500 us (IN cannot fall the ~1 V the diode needed within the sink's compliance); an
-* XRR of W 4 x L 1 saturated under OUT's inward leakage at ss (IN 0.26 V low, remote_worst 3.88%).
+* taps 1-3 in 380-500 us (IN cannot fall the ~1 V the diode needed within the sink's compliance);
+* XRR of W 1 x L 0.35 and of W 1 x L 1 (above and below this one's off-current) traded ss accuracy
+* against ff readiness.
 *
 * Power-down (PD, a logic input at the group's rail, high = down): XPU pulls OUT to VDDR, every column
 * off; the IP's sink is off in PD too (cells/curout.spice XPG); its leakage pulls IN down through XRF,
@@ -56,11 +60,10 @@
 * 1,250-1,570 at taps 7-12 (gm/ID tables, L 4): V_SG 0.67-1.02 V. Units with mult: each its own draw.
 XD IN OUT VDDR VDDR sky130_fd_pr__pfet_01v8 w=12.5 l=4 m={k} mult={k} as=3.63 ad=3.63 ps=25.58 pd=25.58
 * XRF: pfet_01v8_lvt W 0.42 x L 8, the mirror's input: V_SG 0.3-0.7 V at I_R of tap 12 while the line
-* slews (IN stays near the sink's compliance). XRR: pfet_01v8_lvt W 1 x L 0.35 in a well on IN: its
-* off-current (tens of pA at ss) above OUT's leakages, so V(IN) - V(OUT) stays at tens of mV (50-65 mV
-* at ss, an operating point of rxpd's deck, build/rcv/dbg5 on branch i16-rcv).
+* slews (IN stays near the sink's compliance). XRR: pfet_01v8_lvt W 4 x L 1 in a well on IN (see above:
+* its off-current sets IN's offset at ss; W 1 x L 1 read 4.49% at ss, W 1 x L 0.35 1.60%).
 XRF IN IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * XA: pfet_01v8_lvt W 4 x L 2, the aid, XRF's mirror (A = 38): (1 + A) I_R, up to 0.76 uA on tap 12 at
 * tt, slews a thousand columns' line (~0.45 nF) by its ~0.8 V in ~0.5 ms from the sink's first current.
 XA VSS IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -6,7 +6,7 @@
 * a model: SPICE cannot pass a device type, so the lvt diode is this cell and the pfet_01v8 one is
 * rx_sink. Every other device, its size and its reason are rx_sink's (read the notes there): XD's
 * gates on the line OUT and drains on IN, the opposed pfet_01v8_lvt diodes XRF (W 0.42 x L 8, well on
-* VDDR) and XRR (W 1 x L 0.35, well on IN), the aid XA (W 4 x L 2, well on VDDR: XRF's mirror, pulls OUT
+* VDDR) and XRR (W 4 x L 1, well on IN), the aid XA (W 4 x L 2, well on VDDR: XRF's mirror, pulls OUT
 * down with 38 times the line's charging current), the PD pull-up XPU and the bypass XCB. Schematic only (pending receivers_drawn).
 * Parameters: w, l (the column device), k (units, 1).
 * Ports: VDDR (the group's rail), VSS, PD (logic, high = down), IN (from the IP's ISk), OUT (the line).
@@ -15,7 +15,7 @@
 * 9-16, gm/gds 305-510 at W/L 1: benches/loads.sp).
 XD IN OUT VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w={w} l={l} m={k} mult={k} as={w * 0.29} ad={w * 0.29} ps={2 * (w + 0.29)} pd={2 * (w + 0.29)}
 XRF IN IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XA VSS IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XIP PDB PD VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58

@@ -236,7 +236,7 @@ group's ground (VSSR the rail rx_src's columns copy from), PD power-down (a logi
 levels, high = off), IN from the IP's ISk or IPk, OUT the group's bias line (every column's gate).
 
 Each receiver (the cell files give each size's reason): the diode XD, gates on OUT and drains on IN;
-two opposed diodes, XRF (W 0.42 x L 8) and XRR (W 1 x L 0.35; rx_src: W 4 x L 1), which hold V(IN) = V(OUT) to a few U_T at
+two opposed diodes, XRF (W 0.42 x L 8) and XRR (W 4 x L 1), which hold V(IN) = V(OUT) to a few U_T at
 DC, so XD is a diode; the slew aid XA (W 4 x L 2), a current mirror of XRF of gain 38: while the line
 is far from its final V_SG the line's charging current I_s - I_XD runs through XRF, and XA pulls the
 line by 38 times that, letting go as XD's current reaches I_s (no threshold, no offset, nothing left on

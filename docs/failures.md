@@ -474,13 +474,17 @@ core, schematic receivers, curout and cursrc); the run folder named with each no
   XA's leakage, L 2 more), XRR in its own well on IN: taps 1-6's groups ready after 76-142 us, taps
   7-11's with their own lines (scratch run build/rcv/su5 of startup's deck with these cells), and
   remote_worst 3.11% at ff (IS12 +2.58%; run remote_ff5).
-- **With the aid's well on VDDR, IN sat 0.26 V under OUT at ss**: remote_worst 3.88% at ss (IS7
-  -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run remote_ss5), and at ss most remote groups were
-  not flat within startup's 5 ms (run startup_ss6: the offset settles through fA). Cause: the line's
-  p+ diffusions in wells on VDDR (XA's and XRF's sources, XPU's drain) leak ~1-3 pA into OUT at ss;
-  XRR (W 4 x L 1), which carries that in reverse, saturates at its own off-current, 2.65 pA, and the
-  rest had to pass the body-effected XRF (|V_T| 0.81 V, fA), so OUT's balance set IN 0.26 V low (an
-  operating-point deck, build/rcv/dbg3). A wider XRR (W 8) did not help (0.27 V, build/rcv/dbg4):
-  its own diffusions add leakage. Fix: a short XRR, W 1 x L 0.35, whose off-current is tens of pA at
-  ss: IN within 50-65 mV of OUT (build/rcv/dbg5), remote_worst 1.60% at ss (remote_ss7), 3.11% at ff
-  (remote_ff7).
+- **With the aid's well on VDDR, IN sits 0.26 V under OUT at ss** (open; the row is met, its aim
+  not): remote_worst 3.88% at ss (IS7 -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run
+  remote_ss5), and at ss most remote groups are not flat within startup's 5 ms (run startup_ss6: the
+  offset settles through fA). Cause: the line's p+ diffusions in wells on VDDR (XA's and XRF's
+  sources, XPU's drain) leak ~1-3 pA into OUT at ss; XRR (W 4 x L 1), which carries that in reverse,
+  saturates at its own off-current, 2.65 pA, and the rest must pass the body-effected XRF (|V_T| 0.81
+  V, fA), so OUT's balance sets IN 0.26 V low (an operating-point deck, build/rcv/dbg3). Tried: XRR W 8
+  x L 1 (0.27 V, build/rcv/dbg4); W 1 x L 0.35, whose off-current is tens of pA at ss: IN within
+  50-65 mV (build/rcv/dbg5) and remote_worst 1.60% at ss (remote_ss7), but at ff its nA of
+  off-current bypassed the mirror and the groups of taps 10-11 came ready 1442 / 2668 us after the
+  10 us ramp against 526 / 1071 us (startup_ff7, startup_ff6); W 1 x L 1 4.49% at ss (remote_ss8).
+  Kept W 4 x L 1 (readiness is the row, 2.5% the aim). Repair for a later cut: no p+ on OUT in a VDDR
+  well (the aid and its mirror in a well on OUT need standard-V_T devices against their leakage, and
+  those starve the high taps: the notes above), or an XRF sized per tap.

@@ -237,7 +237,7 @@ levels, high = off), IN from the IP's ISk or IPk, OUT the group's bias line (eve
 
 Each receiver (the cell files give each size's reason): the diode XD, gates on OUT and drains on IN;
 two opposed diodes, XRF (W 0.42 x L 8) and XRR (W 4 x L 1), which hold V(IN) = V(OUT) to a few U_T at
-DC, so XD is a diode; the slew aid XA (W 4 x L 2), a current mirror of XRF of gain 38: while the line
+DC at tt and ff (0.26 V at ss: below), so XD is a diode; the slew aid XA (W 4 x L 2), a current mirror of XRF of gain 38: while the line
 is far from its final V_SG the line's charging current I_s - I_XD runs through XRF, and XA pulls the
 line by 38 times that, letting go as XD's current reaches I_s (no threshold, no offset, nothing left on
 in operation but its own leakage); the power-down pull-up XPU to VDDR (rx_src: XPD to VSSR), W 1 x L 1
@@ -278,7 +278,7 @@ cursrc):
 | remote_worst (at most 5%, aim 2.5%) | worst remote column against I_m/2^k, rail -50/0/+50 mV | 1.60% (IS3, +50 mV) | 3.88% (IS7, -50 mV) | 3.11% (IP6, +50 mV) | remote_tt6, remote_ss5, remote_ff5 |
 | remote_pd (at most 0.1%) | every remote column 100 us into PD, share of its running current | 0.042% (IS12) | 0.047% (IS12) | 0.071% (IS3) | rxpd_tt6, rxpd_ss6, rxpd_ff6 |
 | remote_psrr (at most 10 %/V) | worst remote column, 10 Hz-100 kHz: IP's VDD / group's VDDR / group's VSSR | 3.95 / 2.66 / 0.07 %/V | 7.80 / 5.32 / 2.52 %/V | 2.42 / 3.97 / 0.79 %/V | psr_tt6, psr_ss6, psr_ff6 |
-| remote_ready (at most 1,000 us, aim 500 us) | every remote column within 1% after 1.62 V, 10 us / 1 ms ramp | not printed: IS12 not flat within 5 ms (IS11 1,730 / 1,394 us) | not printed: ten groups not flat within 5 ms (the ss offset below) | 2,251 / 1,921 us (IS12; tap 12's line 1,850 / 1,436 us) | startup_tt6, startup_ss6, startup_ff6 |
+| remote_ready (at most 1,000 us, aim 500 us) | every remote column within 1% after 1.62 V, 10 us / 1 ms ramp | not printed: IS12 not flat within 5 ms (IS11 1,730 / 1,394 us) | not printed: ten sink groups not flat within 5 ms (the ss offset above) | 2,251 / 1,921 us (IS12; tap 12's line 1,850 / 1,436 us) | startup_tt6, startup_ss6, startup_ff6 |
 
 At tt, rail at the IP's: IS1..IS12 +0.80, +1.14, +1.53, +1.22, +1.28, +1.41, -0.20, -0.07, +0.07,
 +0.21, +0.34, +0.49%; IP1..IP6 +0.75, +0.52, +0.60, +0.94, +0.79, +1.09% (run remote_tt6). A rail
@@ -297,14 +297,15 @@ those of taps 7-11 with their own lines VBP7..VBP11 (IS11 1,730 us, its line 1,7
 ramp 44-76 us on taps 1-6 and IS11 1,394 us. IS12's group, like tap 12's line, is not flat within the
 run's 5 ms, so remote_ready is not printed at tt: the readout node T12 sets it. At ff every group is
 read: IS12's 2,251 us (10 us ramp) and 1,921 us (1 ms), 400-500 us after tap 12's own line (run
-startup_ff6). At ss ten sink groups still drift by 0.1-0.8% over the run's last 1.7 ms (run
-startup_ss6): the offset of IN under OUT at ss (above) settles through fA of leakage. K = 8 puts seven
+startup_ff6). At ss nine sink groups still drift by 0.1-0.6% over the run's last 1.7 ms and IS12's is far
+from its final current (run startup_ss6): the offset of IN under OUT at ss (above) settles through
+fA of leakage. K = 8 puts seven
 more readout units (~11 pF) on each of T7..T12, which the splitter charges at I_k (taps_ready_small
 1027 us before, 2521 us with the first receivers, run startup_tt). With the boost of branch i16-boost
 merged in a scratch copy (a boost sized for T12's 5.4 pF), taps_ready 2187 us and remote_ready 1643 us
 at tt (run startup_merge_tt, first receivers). After a 20 us PD pulse at tt the sink groups of taps
-1-11 are back within 72-1,556 us of PD's release and the source groups within 9-54 us (run pdrelease_tt6, printed as rreadypdsK_us and
-rreadypdpK_us; remote_ready_pd_us is not printed: IS12). Pending: `gwadder:spec:remote_ready`.
+1-11 are back within 72-1,556 us of PD's release and the source groups within 9-54 us (run
+pdrelease_tt6, printed as rreadypdsK_us and rreadypdpK_us; remote_ready_pd_us is not printed: IS12). Pending: `gwadder:spec:remote_ready`.
 
 ## Tracking
 

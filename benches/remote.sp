@@ -1,13 +1,15 @@
-* Gwadder remote: every current output into its remote group's own diode (issue 12; design-review R26;
-* architecture.md, In a sensor). The whole generator at the code the trim search reaches at this corner
+* Gwadder remote: every current output into its remote group, the IP's receiver and a thousand columns
+* of the group's column device (issue 12; issue 16; design-review R26, R35; architecture.md, In a sensor
+* and At a sensor's scale). The whole generator at the code the trim search reaches at this corner
 * (benches/dcsearch.inc), DC with nodesets, every VBPk with its product load and every ISk/IPk with its
 * remote group (benches/fixture.sp, benches/loads.sp). At each remote-rail offset dv in -50, 0, +50 mV
 * (the sinks' group rail VDDR at VDD + dv, the sources' group VSSR at VSS + dv), for each output:
 *   isk_m50_pct, isk_0_pct, isk_p50_pct (k = 1..12), ipk_... (k = 1..6)   the remote group's measured
-*        column against I_m/2^k at dv = -50, 0, +50 mV (its drain at vcol = VDD/2)
+*        column against I_m/2^k at dv = -50, 0, +50 mV (its drain at vcol from its group's rail:
+*        benches/fixture.sp vcds, vcdp)
 *   remote_worst_pct   the largest magnitude over every output and offset (row remote_worst)
 *   is_vout_lo_v, is_vout_hi_v   the span of V(ISk) over the taps and offsets (the sink's compliance
-*        as used: from the lowest to the highest remote diode voltage); ip_vout_lo_v, ip_vout_hi_v alike
+*        as used: from the lowest to the highest receiver input voltage); ip_vout_lo_v, ip_vout_hi_v alike
 * Then every current output open (each group's RC altered to 1 TOhm: an unused output):
 *   open_shift_pct     the largest change of a tap's reader (benches/readers.sp) or measured column
 *                      against the loaded run (the readouts and the taps must not move)

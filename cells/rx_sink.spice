@@ -65,7 +65,7 @@ XD IN OUT VDDR VDDR sky130_fd_pr__pfet_01v8 w=12.5 l=4 m={k} mult={k} as=3.63 ad
 XRF IN IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XRR OUT OUT IN IN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * XA: pfet_01v8_lvt W 4 x L 2, the aid, XRF's mirror (A = 38): (1 + A) I_R, up to 0.76 uA on tap 12 at
-* tt, slews a thousand columns' line (~0.45 nF) by its ~0.8 V in ~0.5 ms from the sink's first current.
+* tt, slews a thousand columns' line (0.1-0.45 nF of gates) by its ~0.8 V in 0.1-0.5 ms.
 XA VSS IN OUT VDDR sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Power-down: XIP/XIN make PDB (a logic level only); XPU pfet_01v8 W 1 x L 1 pulls OUT to VDDR in
 * microseconds and leaks < 1 pA at V_SG = 0 in operation (outcell_low's XPU).

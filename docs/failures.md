@@ -433,3 +433,72 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   (`benches/dcsearch.inc`), code 12 at tt as cal's, figures unchanged (drift -8.56 / +10.29%, tracked
   -0.13 / -0.65%), 808 CPU-s at tt against 941 s (`signoff sim signoff/gwadder.toml track --corner tt`).
 
+## Issue 16: receivers for the current outputs
+
+Runs: `signoff sim signoff/gwadder.toml BENCH --corner C --out build/rcv/...` on this branch (drawn
+core, schematic receivers, curout and cursrc); the run folder named with each note.
+
+- **The first receivers' diode was no diode** (remote_worst 3.80% at tt, from 2.22% with the bare
+  diodes of issue 12, run remote_tt; at ff, 70 C the IS6 group's column carried 12.6% more than its
+  receiver, an operating point of the rxpd deck). Cause: the opposed diodes that join the sink's node
+  IN to the line OUT were nfet_01v8_lvt with their bulk on VSS while their sources sat 1.3-1.6 V up
+  (|V_T| 0.66 V): at DC they carried 2-13 pA at 0.27 V, less than the leakages on OUT, so IN floated
+  0.25-0.27 V above OUT and XD (drain on IN) ran at V_SD 0.11 V, out of saturation, while its columns
+  sat at VDD/2. Fix: pfet diodes, each in a well on its own source (the nfet receiver: nfet diodes on
+  VSSR, the rail its line sits 0.4-0.7 V above).
+- **Wells on VDDR instead** (remote_worst 5.33% at ss, IS7 -5.3%, V(IS) down to 0.19 V; run
+  remote_ss). Cause: at ss the sink receivers' lines sit ~1.1 V under VDDR, so diodes in wells on VDDR
+  had the same body effect; IN fell 0.3 V under OUT and the IP's sink left its compliance. Fix: wells
+  on the sources (XRF and the aid XA in one well on OUT, XRR in one on IN): 1.34% at ss (remote_ss2).
+- **An lvt aid leaked at ff** (remote_worst 13.1% at ff, IS12 +13.0%, IS11 +7.2%; run remote_ff).
+  Cause: XA (pfet_01v8_lvt W 4 x L 1, no body effect once in its own well) leaked ~3 nA off the line
+  at V_SG = 0, 70 C, which the receiver's diode XD then carried on top of IS12's 22.5 nA. Fix: XA and
+  its mirror's input XRF pfet_01v8 (nfet_01v8 in the source receiver); the overshoot pull-up XB, whose
+  leakage ran into the line against the equalising pair, left out: 3.11% at ff (remote_ff2).
+- **The voltage-mode aid fought the power-down pull-up** (remote_pd 0.169% at ff, IS6; run rxpd_ff).
+  Cause: in PD the IP's sink leaks and pulls IN down; the first aid turned on with V(OUT) - V(IN) and
+  held tap 6's line 23.5 mV under VDDR after 100 us (deck build/rcv/dbg). Fix: the aid as a current
+  mirror of XRF (gain 38), so it carries 38 times the sink's leak and the pull-up wins (the line 78 uV
+  from VDDR): 0.112% (rxpd_ff2).
+- **An lvt column is not off at V_SG = 0 at ff, 70 C** (remote_pd 0.112% at ff, IS6; run rxpd_ff2).
+  Cause: the group's column device of taps 4-6 (pfet_01v8_lvt W 10 x L 10) leaks 207 pA with its gate
+  at its source, 0.11% of tap 6's 180 nA; no pull-up to the group's own rail can do better. Fix: the
+  groups of taps 5 and 6 use W 4 x L 10 and W 2 x L 10 (their current at a higher V_SG, so the leak is
+  a smaller share; `benches/loads.sp`): IS6 0.039%, worst 0.071% (IS3) at ff (rxpd_ff3).
+- **Taps ready and remote ready missed** (not fixed here): the sink outputs of taps 7-12 deliver 8 I_k
+  from eight readout units in the core, seven more gates (~11 pF) on each readout node T7..T12, which
+  the splitter charges at I_k: taps_ready_small 2521 us at tt (1027 us before), tap 12 at the product
+  load not flat within 5 ms, IS12's remote group ready after 2822 us (run startup_tt; the receivers
+  themselves follow their tap within 10-60 us). With the boost of branch i16-boost merged in a scratch
+  copy (sized for T12's 5.4 pF): taps_ready 2187 us and remote_ready 1643 us at tt (run
+  startup_merge_tt). The boost must charge the larger nodes, or K be smaller.
+- **The sink copies of taps 7-12 lost their bowl match** (not fixed; R38): eight S units in the row of
+  each group of taps 7-12 (S S S S B B B B A B B B B S S S S) put them 5-8 pieces from the readout, so
+  their pair term per mV of bowl went from 0.000 to -0.66..-0.71 %/mV at tt (-0.72..-0.78 at ss),
+  while the rated output cells' copies improved from -0.15..-0.16 to -0.11..-0.12 (read from the GDS of
+  `signoff run signoff/core.toml`, SIGNOFF PASS). Cause: one row of one readout piece and sixteen copy
+  pieces cannot give two copies the readout's mean r^2; with the S units inside, grad_bowl (the rated
+  pair) would read about -0.66 %/mV and fail its 0.2 aim. Fix: two-dimensional readout groups
+  (design-review R38), a later issue.
+- **A standard-V_T aid slewed the high taps' lines slowly** (taps 1-3's remote groups ready after
+  380-500 us at tt, 14-30 us before; IS3's not flat within 5 ms; run startup_tt3). Cause: XRF as a
+  pfet_01v8 diode needs ~1 V of V_SG to carry the uA of a high tap's charging current, and IN cannot
+  fall that far within the sink's compliance, so the sink and the aid both starved. Fix: the sink
+  receivers' XRF and XA back to pfet_01v8_lvt, both in wells on VDDR (their shared body effect cuts
+  XA's leakage, L 2 more), XRR in its own well on IN: taps 1-6's groups ready after 76-142 us, taps
+  7-11's with their own lines (scratch run build/rcv/su5 of startup's deck with these cells), and
+  remote_worst 3.11% at ff (IS12 +2.58%; run remote_ff5).
+- **With the aid's well on VDDR, IN sits 0.26 V under OUT at ss** (open; the row is met, its aim
+  not): remote_worst 3.88% at ss (IS7 -3.9% at a rail 50 mV low, V(IS) down to 0.29 V; run
+  remote_ss5), and at ss most remote groups are not flat within startup's 5 ms (run startup_ss6: the
+  offset settles through fA). Cause: the line's p+ diffusions in wells on VDDR (XA's and XRF's
+  sources, XPU's drain) leak ~1-3 pA into OUT at ss; XRR (W 4 x L 1), which carries that in reverse,
+  saturates at its own off-current, 2.65 pA, and the rest must pass the body-effected XRF (|V_T| 0.81
+  V, fA), so OUT's balance sets IN 0.26 V low (an operating-point deck, build/rcv/dbg3). Tried: XRR W 8
+  x L 1 (0.27 V, build/rcv/dbg4); W 1 x L 0.35, whose off-current is tens of pA at ss: IN within
+  50-65 mV (build/rcv/dbg5) and remote_worst 1.60% at ss (remote_ss7), but at ff its nA of
+  off-current bypassed the mirror and the groups of taps 10-11 came ready 1442 / 2668 us after the
+  10 us ramp against 526 / 1071 us (startup_ff7, startup_ff6); W 1 x L 1 4.49% at ss (remote_ss8).
+  Kept W 4 x L 1 (readiness is the row, 2.5% the aim). Repair for a later cut: no p+ on OUT in a VDDR
+  well (the aid and its mirror in a well on OUT need standard-V_T devices against their leakage, and
+  those starve the high taps: the notes above), or an XRF sized per tap.

@@ -17,7 +17,7 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 xmaster vdd 0 pd vr vn vk vpg vpg iout vcp master
-xtrim vr 0 b4 b3 b2 b1 b0 0 vdd trim_res
+xtrim vr 0 b4 b3 b2 b1 b0 vdd vdd vdd 0 vdd trim_res
 vio iout ioh 0
 vioh ioh 0 1.25
 .nodeset v(vn)=0.5 v(vr)=0.1 v(vpg)={vdd-0.65}

@@ -18,10 +18,24 @@
 * off = segment in. Design-review R13: the switch of the segment of weight w is made of 16/w parallel
 * unit switches, so its R_on is w * R_on(unit) / 16, proportional to the weight (R_on <= u/20 at the
 * LSB): every step is then w * (u - R_on(unit)/16), binary-exact whatever the corner does to R_on.
+* Fine segment (issue 16; design-review R33, R34): three sub-LSB bits F2..F0 that only tracking moves
+* (the search leaves them at 111, their power-up value: R is then exactly the 5-bit ladder's). A
+* tracking step of one LSB moved every tap by 2.7-4.0%; one step of the fine code moves it by 1/8 of
+* that, 0.23-0.50%, inside the 1% limit (aim 0.5%) at every corner. Each fine bit shunts one unit of
+* the base string (XR20, XR21, XR22) by a string of units and a switch: bit low = switch on = that
+* unit paralleled, R lower; bit high = switch off = R as without the fine segment. The shunt of the
+* bit of weight 1/2^k (k = 1, 2, 3) is 2^k - 1 units in series with 2^(4-k) unit switches in parallel,
+* i.e. (2^k - 1) u + 2^k r with r = R_on(unit switch)/16, the R_on per unit of weight of every coarse
+* switch. A unit u paralleled by it loses u^2 / (u + (2^k - 1) u + 2^k r) = u^2 / (2^k (u + r)), and a
+* coarse step is u - r, so each fine weight is (u - r) / 2^k times 1 / (1 - (r/u)^2) = 1.0007 at r = 8
+* ohm, u = 308 ohm: the fine steps are binary in the coarse step whatever the corner does to R_on
+* (R_on enters at second order), and the carry (fine 111 -> 000, code + 1) is a fine step, not a jump.
+* With the combined code K = 8 code + fine (0..255): R = (23 + code + 1/2 - (7 - fine)/8) u, SRCH low.
 * XR0 is the unit that touches VR: I_m = @r.<path>.xr0.rbody[i].
-* Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), SRCH (high during the search:
-* the half-unit segment shorted), VDD (the inverters' supply).
-.subckt trim_res VR VSS B4 B3 B2 B1 B0 SRCH VDD
+* Ports: VR (top of the ladder), VSS, B4..B0 (logic levels 0 / VDD), F2..F0 (the fine bits, logic
+* levels; 111 at power-up), SRCH (high during the search: the half-unit segment shorted), VDD (the
+* inverters' supply).
+.subckt trim_res VR VSS B4 B3 B2 B1 B0 F2 F1 F0 SRCH VDD
 * Base string: 23 units from VR (with the unit and the 31 binary units below it, the calibrated
 * code sits near 2 at ss, 12 at tt and 29 at ff: about two codes spare at each end, see the header).
 XR0 VR nb1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
@@ -159,6 +173,47 @@ XSH_28 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.5
 XSH_29 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XSH_30 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 XSH_31 sh gsh VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Fine segment (header): shunts across the last three base units, whose nodes sit near V_R (<= 0.1 V),
+* so every shunt switch sees V_GS >= VDD - 0.1 V when on, as the coarse switches do. The shunt units
+* are the ladder's own unit (same res_high_po size), so a fine weight follows the coarse step over
+* temperature and corner; the switch counts keep R_on at 2^k r (header), exact in proportion to the
+* shunt's units as every coarse switch is to its weight. Off, a switch leaks into a node pair that
+* differs by one unit's drop (about 3 mV): nothing the master can see.
+* F2 (weight 1/2 of the step): XR22 paralleled by one unit and 8 unit switches (R_on/8 = 2r).
+XRF2_0 nb22 nf2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XSF2_0 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_1 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_2 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_3 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_4 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_5 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_6 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF2_7 nf2 gf2 s16 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* F1 (weight 1/4): XR21 paralleled by three units in series and 4 unit switches (R_on/4 = 4r).
+XRF1_0 nb21 nf1_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF1_1 nf1_1 nf1_2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF1_2 nf1_2 nf1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XSF1_0 nf1 gf1 nb22 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF1_1 nf1 gf1 nb22 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF1_2 nf1 gf1 nb22 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF1_3 nf1 gf1 nb22 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* F0 (weight 1/8): XR20 paralleled by seven units in series and 2 unit switches (R_on/2 = 8r).
+XRF0_0 nb20 nf0_1 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_1 nf0_1 nf0_2 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_2 nf0_2 nf0_3 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_3 nf0_3 nf0_4 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_4 nf0_4 nf0_5 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_5 nf0_5 nf0_6 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XRF0_6 nf0_6 nf0 VSS sky130_fd_pr__res_high_po w=5.73 l=4.16
+XSF0_0 nf0 gf0 nb21 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XSF0_1 nf0 gf0 nb21 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* Fine bit inverters (switch gate = NOT bit), as the coarse bits' (F2's 8 switches are B1's load).
+XIF2P gf2 F2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIF2N gf2 F2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIF1P gf1 F1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIF1N gf1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIF0P gf0 F0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XIF0N gf0 F0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * SRCH buffer (two inverters, the same as the bit inverters): gsh = SRCH, driven from VDD.
 XIHP nsh SRCH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIHN nsh SRCH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

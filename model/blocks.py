@@ -116,7 +116,7 @@ def ladder_deck(env, temps):
         lines.append(f"bb{b} b{b} 0 v = {{vdd}} * (floor(floor(v(code) + 0.5) / {2**b})"
                      f" - 2 * floor(floor(v(code) + 0.5) / {2**(b+1)}))")
     lines += ["xmaster vdd 0 pd vr vn vk vpg vpg iout vcp master",
-              "xtrim vr 0 b4 b3 b2 b1 b0 srch vdd trim_res",
+              "xtrim vr 0 b4 b3 b2 b1 b0 f2 f1 f0 srch vdd trim_res",
               ".nodeset v(vn)=0.45 v(vr)=0.09"]
     probes = ["@r.xtrim.xr0.rbody[i]", "v(vr)", "v(vcp)"]
     ctl = [".control",
@@ -143,7 +143,7 @@ def readout_deck(env, temps):
              "vdd vdd 0 {vdd}", "vpd pd 0 0", "vsrch srch 0 0"]
     lines += [f"vb{b} b{b} 0 0" for b in range(4, -1, -1)]
     lines += ["xmaster vdd 0 pd vr vn vk vpg vpg iout vcp master",
-              "xtrim vr 0 b4 b3 b2 b1 b0 srch vdd trim_res",
+              "xtrim vr 0 b4 b3 b2 b1 b0 f2 f1 f0 srch vdd trim_res",
               "* MP3's copy into the splitter, through an ammeter",
               "vio iout in 0",
               "xsplit vdd 0 in 0 " + " ".join(f"t{k}" for k in TAPS) + " "

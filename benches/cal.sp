@@ -70,13 +70,15 @@ vtrel treln 0 {trel}
 vtw twn 0 {max(t0 + tready, trel + textra + 101u)}
 
 * The trim logic: rtl/trim_cosim.v built by scripts/build_cosim.sh. TRK (the tracking strobe) held
-* low: the search alone, as at power-up.
+* low: the search alone, as at power-up. The fine code f2..f0 (tracking's, issue 16) stays 111 from
+* reset through the search; the IP of benches/fixture.sp (gwadder) has its fine bits tied to 111, so
+* f2..f0 drive nothing here (benches/track.py wires them to gwadder_trk).
 vtrk trk 0 0
 aadc [clka rstna pd cmp trk] [dclk drstn dpd dcmp dtrk] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2})
-adut [dclk drstn dpd dcmp dtrk] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] trimsar
+adut [dclk drstn dpd dcmp dtrk] [dc4 dc3 dc2 dc1 dc0 df2 df1 df0 drst den dsrch dclkc ddone] trimsar
 .model trimsar d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
-adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 rst en srch clkc done] dacb
+adac [dc4 dc3 dc2 dc1 dc0 df2 df1 df0 drst den dsrch dclkc ddone] [b4 b3 b2 b1 b0 f2 f1 f0 rst en srch clkc done] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 * Steps of at most tmax = 1 us: the clock's edges, the dac_bridge's 1 ns transitions (breakpoints) and

@@ -36,13 +36,13 @@ vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vrstn rstn 0 pwl(0 0 2.2u 0 2.201u {vdd} 110u {vdd} 110.001u 0 112.2u 0 112.201u {vdd})
 vpd pd 0 pwl(0 0 120.6u 0 120.601u {vdd} 121.4u {vdd} 121.401u 0)
 
-* --- the logic (TRK, the tracking strobe, held low) ---
+* --- the logic (TRK, the tracking strobe, held low; the fine code f2..f0 stays 111 and drives nothing) ---
 vtrk trk 0 0
 aadc [clk rstn pd cmp trk] [dclk drstn dpd dcmp dtrk] adcb
 .model adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
-adut [dclk drstn dpd dcmp dtrk] [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] trim
+adut [dclk drstn dpd dcmp dtrk] [dc4 dc3 dc2 dc1 dc0 df2 df1 df0 drst den dsrch dclkc ddone] trim
 .model trim d_cosim simulation="$ROOT/build/cosim/trim_cosim.so"
-adac [dc4 dc3 dc2 dc1 dc0 drst den dsrch dclkc ddone] [c4 c3 c2 c1 c0 rst en srch clkc done] dacb
+adac [dc4 dc3 dc2 dc1 dc0 df2 df1 df0 drst den dsrch dclkc ddone] [c4 c3 c2 c1 c0 f2 f1 f0 rst en srch clkc done] dacb
 .model dacb dac_bridge out_low=0 out_high={vdd}
 
 * --- ideal ramp ---

@@ -22,32 +22,41 @@
 // power-up with PD high, when rst_n has held the flag clear). While aborted the outputs sit at
 // their reset values; the search restarts from 10000 on the 50th rising edge after PD falls (the
 // master needs 50 us). After DONE the code is kept and PD changes nothing, but it aborts a
-// tracking event (below). rst_n low: code 10000, RST high, EN low, SRCH low, CLKC low, DONE low.
+// tracking event (below). rst_n low: code 10000, fine 111, RST high, EN low, SRCH low, CLKC low,
+// DONE low.
 //
 // CLKC is the clock gated by an enable registered on the falling edge (glitch-free), so the
 // comparator fires exactly on the 8th rising edge of the ramp.
 //
-// Tracking (architecture.md, Operation 6; design-review R27). TRK is a frame-boundary strobe from
-// the sensor's timing, asynchronous to CLK: two flops synchronise it and a third detects its
-// rising edge on the clock, so an edge of TRK starts a tracking event on the 3rd rising clock edge
-// after it (the 2nd to 4th if TRK moves within a flop's aperture of a clock edge). An event runs
-// only in DONE with the abort flag low; a TRK edge during the search, during PD (or the two edges
-// after PD falls, while the flag is still high) or during an event is ignored, not queued. The
-// search leaves code c "fast" at c (CMP = 1 at the strobe with SRCH high) and not fast at c + 1;
-// an event re-verifies that with the search's own slot and SRCH high (the same half-LSB offset):
-//   slot A: code min(c + 1, 31), SRCH high; CMP = 1 (still fast at c + 1): the code moves to
-//           min(c + 1, 31) on A's decision edge and the event ends (15 cycles)
-//   slot B: code c, SRCH high; CMP = 0 (no longer fast at c): the code moves to max(c - 1, 0),
-//           else c is kept; the event ends on B's decision edge (30 cycles)
-// Each slot is 15 cycles as in the search (RST 6, ramp 8, strobe, decision on edge +15); the event
-// ends with EN low, RST high, SRCH low and the new code on that edge. DONE stays high throughout
-// (the code is calibrated; every step is at most one LSB). While the slots run, B4..B0 and SRCH
-// drive trim_res, so every tap moves with them: about half an LSB low in slot A (code c + 1, the
-// half-unit segment out), half an LSB high in slot B (code c, segment out), and a one-step change
-// moves every tap by one LSB when the event ends. TRK's minimum spacing is therefore the event's
-// 30 cycles plus the 3 of the synchroniser (33 us at 1 MHz); a frame is far longer. PD during an
-// event aborts it on the next rising edge: code c again, EN low, RST high, SRCH low, DONE high.
-// rst_n clears the synchroniser. Every step is counted; nothing waits on CMP.
+// Tracking (architecture.md, Operation 6 and "At a sensor's scale"; design-review R27, R33, R34,
+// R40). TRK is a frame-boundary strobe from the sensor's timing, asynchronous to CLK: two flops
+// synchronise it and a third detects its rising edge on the clock, so an edge of TRK starts a
+// tracking event on the 3rd rising clock edge after it (the 2nd to 4th if TRK moves within a flop's
+// aperture of a clock edge). Tracking moves the combined code K = {code, fine} = 8 code + fine
+// (0..255): fine[2:0] drives trim_res's fine segment (F2..F0), whose step is 1/8 of the coarse step
+// (0.23-0.50% of every tap), so one event moves every tap by at most one fine step. fine is 111
+// from reset, through the search and at DONE (trim_res is then exactly the 5-bit ladder), so the
+// search and its rows are unchanged. An event runs only in DONE with the abort flag low, and not
+// before the 50th rising edge after PD falls (the master's 50 us, as the search's restart: R40); a
+// TRK edge during the search, during PD or those 50 edges after it, or during an event is ignored,
+// not queued. An event re-verifies the slope at the kept K with two of the search's slots, SRCH LOW
+// (no half-LSB offset), one fine step either side of K:
+//   slot A: K + 1 (saturated at 255); CMP = 1 (fast at K + 1): K + 1 on A's decision edge, end
+//           (15 cycles)
+//   slot B: K - 1 (saturated at 0); CMP = 0 (not fast at K - 1): K - 1 kept on B's decision
+//           edge, else K again; the event ends there (30 cycles)
+// So the code moves up from K only where the slope at K + 1 is still fast, and back down from K + 1
+// only where the slope at K is slow: the two thresholds lie one fine step apart (hysteresis of one
+// fine step, 1.8-4 mV of VRAMP at the strobe against the comparator's ~0.3 mV of noise: R33), and
+// the code holds wherever the target lies between K - 1 and K + 1 (the hold band, +-1 fine step of
+// slope). Each slot is 15 cycles as in the search (RST 6, ramp 8, strobe, decision on edge +15); the
+// event ends with EN low, RST high, SRCH low and the new code on that edge. DONE stays high
+// throughout. While the slots run, code and fine drive trim_res, so every tap moves by one fine
+// step for 15 us in each slot, and a step moves every tap by one fine step when the event ends.
+// TRK's minimum spacing is the event's 30 cycles plus the 3 of the synchroniser (33 us at 1 MHz); a
+// frame is far longer. PD during an event aborts it on the next rising edge: K again, EN low, RST
+// high, SRCH low, DONE high. rst_n clears the synchroniser. Every step is counted; nothing waits on
+// CMP.
 module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -55,6 +64,7 @@ module trim_sar (
     input  logic       cmp,
     input  logic       trk,
     output logic [4:0] code,
+    output logic [2:0] fine,
     output logic       rst,
     output logic       en,
     output logic       srch,
@@ -71,30 +81,37 @@ module trim_sar (
   localparam logic [5:0] WAIT_LAST   = RESTART - 6'd3;
   localparam logic [4:0] CODE_START  = 5'b10000;
 
-  localparam logic [4:0] CODE_MAX    = 5'b11111;
+  localparam logic [2:0] FINE_START  = 3'b111;  // the fine segment out: the 5-bit ladder
+  localparam logic [7:0] K_MAX       = 8'hff;
 
   typedef enum logic [2:0] {
     S_IDLE,  // after reset: nothing has started
     S_RUN,   // ramp slots 0..5
     S_WAIT,  // aborted by PD, counting towards the restart
     S_DONE,  // calibrated: code kept, EN low, RST high
-    S_TRK    // tracking event: slot 0 (A, code c + 1), slot 1 (B, code c); DONE stays high
+    S_TRK    // tracking event: slot 0 (A, K + 1), slot 1 (B, K - 1); DONE stays high
   } state_t;
 
   state_t     state;
   logic [2:0] slot;      // 0..4 trial of bit B(4-slot), 5 verify
   logic [3:0] step;      // edges since the slot started, 0..14
   logic [5:0] wait_cnt;  // edges seen with the abort flag low
+  logic       pd_hold;   // in DONE: PD was high and the master's 50 edges have not passed yet
   logic [1:0] abort_q;   // abort flag: asynchronous set by pd, synchronous release
   logic       arm;       // the next rising edge is the strobe
   logic       strobe_en; // arm, retimed on the falling edge: gates CLKC
   logic [2:0] trk_q;     // TRK: two synchronising flops, then the previous synchronised value
-  logic [4:0] kept;      // the code at the start of a tracking event (c)
+  logic [7:0] kept;      // the combined code {code, fine} at the start of a tracking event (K)
 
   // TRK's rising edge, synchronised: high for one clock period.
   wire trk_rise = trk_q[1] & ~trk_q[2];
-  // Slot A's code: c + 1, saturated at 31.
-  wire [4:0] code_up = (code == CODE_MAX) ? CODE_MAX : code + 5'd1;
+  // The combined code and its neighbours, saturated at 0 and 255.
+  wire [7:0] k_now  = {code, fine};
+  wire [7:0] k_up   = (k_now == K_MAX) ? K_MAX : k_now + 8'd1;
+  wire [7:0] k_down = (kept == 8'd0) ? 8'd0 : kept - 8'd1;
+  // In DONE, a TRK edge may start an event: the abort flag low and the master's 50 edges after PD
+  // passed (pd_hold counts them as S_WAIT does for the restart; the 50th edge itself may start one).
+  wire trk_ready = !pd_hold || wait_cnt == WAIT_LAST;
 
   // PD itself joins the flag: rst_n holds abort_q clear even while PD is high, and only PD's
   // rising edge sets it, so with PD held through rst_n's release the flag alone would let the
@@ -128,29 +145,35 @@ module trim_sar (
       step     <= 4'd0;
       wait_cnt <= 6'd0;
       code     <= CODE_START;
+      fine     <= FINE_START;
       rst      <= 1'b1;
       en       <= 1'b0;
       srch     <= 1'b0;
       done     <= 1'b0;
       arm      <= 1'b0;
-      kept     <= CODE_START;
-    end else if (abort && state == S_TRK) begin
-      // PD during a tracking event: abort it and keep the code it started from.
+      kept     <= {CODE_START, FINE_START};
+      pd_hold  <= 1'b0;
+    end else if (abort && (state == S_TRK || state == S_DONE)) begin
+      // PD in DONE holds the code; during a tracking event it aborts the event and keeps the code it
+      // started from. Either way TRK waits for the master's 50 edges after PD falls.
       state    <= S_DONE;
       slot     <= 3'd0;
       step     <= 4'd0;
-      code     <= kept;
+      wait_cnt <= 6'd0;
+      pd_hold  <= 1'b1;
+      if (state == S_TRK) {code, fine} <= kept;
       rst      <= 1'b1;
       en       <= 1'b0;
       srch     <= 1'b0;
       arm      <= 1'b0;
-    end else if (abort && state != S_DONE) begin
+    end else if (abort) begin
       // Aborted (or still held) by PD: reset values, and count from zero again.
       state    <= S_WAIT;
       slot     <= 3'd0;
       step     <= 4'd0;
       wait_cnt <= 6'd0;
       code     <= CODE_START;
+      fine     <= FINE_START;
       rst      <= 1'b1;
       en       <= 1'b0;
       srch     <= 1'b0;
@@ -196,22 +219,26 @@ module trim_sar (
         end
 
         S_DONE: begin
-          // Calibrated: hold the code; a TRK edge (with the abort flag low) starts an event with
-          // slot A at c + 1. PD here changes nothing, and a TRK edge under PD is lost.
-          if (trk_rise && !abort) begin
+          // Calibrated: hold the code; a TRK edge (abort flag low, the master's 50 edges after PD
+          // passed) starts an event with slot A at K + 1, SRCH low.
+          if (pd_hold) begin
+            if (wait_cnt == WAIT_LAST) pd_hold  <= 1'b0;
+            else                       wait_cnt <= wait_cnt + 6'd1;
+          end
+          if (trk_rise && trk_ready) begin
             state <= S_TRK;
             slot  <= 3'd0;
             step  <= 4'd0;
-            kept  <= code;
-            code  <= code_up;
+            kept  <= k_now;
+            {code, fine} <= k_up;
             rst   <= 1'b1;
             en    <= 1'b1;
-            srch  <= 1'b1;
+            srch  <= 1'b0;
           end
         end
 
         S_TRK: begin
-          // The search's slot timing; DONE stays high.
+          // The search's slot timing, SRCH low; DONE stays high.
           arm <= (step == STROBE_STEP - 4'd2);
           if (step == RST_CYCLES - 4'd1) rst <= 1'b0;
           if (step != STROBE_STEP) begin
@@ -220,16 +247,16 @@ module trim_sar (
             step <= 4'd0;
             rst  <= 1'b1;
             if (slot == 3'd0 && !cmp) begin
-              // Not fast at c + 1: slot B at c.
+              // Not fast at K + 1: slot B at K - 1.
               slot <= 3'd1;
-              code <= kept;
+              {code, fine} <= k_down;
             end else begin
-              // Slot A fast: c + 1 (already on B4..B0). Slot B: c kept if fast, else c - 1.
+              // Slot A fast: K + 1 (already on the bits). Slot B: K - 1 (on the bits) if not fast
+              // there, else K again.
               state <= S_DONE;
               slot  <= 3'd0;
               en    <= 1'b0;
-              srch  <= 1'b0;
-              if (slot == 3'd1 && !cmp && kept != 5'd0) code <= kept - 5'd1;
+              if (slot == 3'd1 && cmp) {code, fine} <= kept;
             end
           end
         end

@@ -3,10 +3,12 @@
 //
 // Master and trim resistor (cells/master.spice, cells/trim_res.spice; Delbrueck and van Schaik,
 // "Bias Current Generators with Wide Dynamic Range", sec. 2.1, eq. 1):
-//   I_m = U_T ln(M) / R,   R(code, srch) = (BASE + code + (srch ? 0 : 1/2)) u
-// SRCH high shorts the half-unit segment: the search runs half an LSB fast at every code.
+//   I_m = U_T ln(M) / R,   R(code, fine, srch) = (BASE + code + (srch ? 0 : 1/2) - (7 - fine)/8) u
+// SRCH high shorts the half-unit segment: the search runs half an LSB fast at every code. The fine
+// code (tracking's, issue 16) takes (7 - fine)/8 of a unit off: 111, its value from reset through
+// the search, leaves the 5-bit ladder.
 // Ramp: tap 3 (I_m / 8) into C; slope = I_3 / C, so slope is proportional to 1 / R:
-//   slope(code, srch) = S0 (BASE + target + 1/2) / (BASE + code + (srch ? 0 : 1/2))   [V/us]
+//   slope(code, fine, srch) = S0 (BASE + target + 1/2) / (BASE + code + (srch ? 0 : 1/2) - (7 - fine)/8)
 // where target is the master's ideal code: the real code at which the trimmed slope (SRCH low)
 // would be exactly S0 = 0.1 V/us. The untrimmed slope (B4's trial: code 16, SRCH high) is then
 // S0 (BASE + target + 1/2) / (BASE + 16), 0.0603 V/us at target 0 to 0.1397 V/us at target 31.
@@ -22,6 +24,7 @@
 `timescale 1ns / 1ps
 module trim_model (
     input  logic [4:0] code,
+    input  logic [2:0] fine,
     input  logic       srch,
     input  logic       rst,
     input  logic       en,
@@ -44,26 +47,27 @@ module trim_model (
 
   initial cmp = 1'b0;
 
-  function automatic real slope(input logic [4:0] c, input logic s);
-    return S0 * (BASE + target + 0.5) / (BASE + real'(c) + (s ? 0.0 : 0.5));
+  function automatic real slope(input logic [4:0] c, input logic [2:0] f, input logic s);
+    return S0 * (BASE + target + 0.5) / (BASE + real'(c) + (s ? 0.0 : 0.5) - (7.0 - real'(f)) / 8.0);
   endfunction
 
   // Integrate up to each change of the ramp's inputs with the values held before it.
   logic [4:0] code_q = 5'b10000;
+  logic [2:0] fine_q = 3'b111;
   logic       srch_q = 1'b0, rst_q = 1'b1, en_q = 1'b0;
-  always @(code or srch or rst or en) begin
+  always @(code or fine or srch or rst or en) begin
     if (rst_q === 1'b1)        vramp = 0.0;
-    else if (en_q === 1'b1)    vramp = vramp + slope(code_q, srch_q) * ($realtime - t_last) / 1000.0;
+    else if (en_q === 1'b1)    vramp = vramp + slope(code_q, fine_q, srch_q) * ($realtime - t_last) / 1000.0;
     if (rst === 1'b1)          vramp = 0.0;
     t_last = $realtime;
-    code_q = code; srch_q = srch; rst_q = rst; en_q = en;
+    code_q = code; fine_q = fine; srch_q = srch; rst_q = rst; en_q = en;
   end
 
   // VRAMP at time t, from its value at t_last and the code and SRCH held since then.
   function automatic real v_at_strobe(input realtime t);
     if (rst_q === 1'b1) return 0.0;
     if (en_q !== 1'b1) return vramp;
-    return vramp + slope(code_q, srch_q) * (t - t_last) / 1000.0;
+    return vramp + slope(code_q, fine_q, srch_q) * (t - t_last) / 1000.0;
   endfunction
 
   always @(posedge clkc) begin

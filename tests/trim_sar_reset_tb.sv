@@ -4,10 +4,10 @@
 //
 // Run (tests/logic.sh reset does this in $SIGNOFF_DIR):
 //   iverilog -g2012 -o reset.vvp rtl/trim_sar.sv tests/trim_sar_reset_tb.sv && vvp -n reset.vvp
-// Eight power-up scenarios run side by side, each on its own trim_sar. In each, the inputs start
+// Nine power-up scenarios run side by side, each on its own trim_sar. In each, the inputs start
 // as a power-up leaves them (X or Z), rst_n is pulled low, and from 1 ns after rst_n's fall (or
-// after its release, where rst_n is low from time 0 and never falls) every output (code, rst, en,
-// srch, clkc, done) must be 0 or 1: checked on every change of an output and every 50 ns, through
+// after its release, where rst_n is low from time 0 and never falls) every output (code, fine, rst,
+// en, srch, clkc, done) must be 0 or 1: checked on every change of an output and every 50 ns, through
 // the search and 20 us past DONE's edge. CMP stays unknown until CLKC's first rise (the
 // comparator's latch holds its power-up state until the first strobe), then takes the bits of a
 // fixed pattern at each strobe. Each output that is ever unknown after that counts once in its
@@ -34,6 +34,11 @@
 //                     cmp driven X during the glitch; checked from the first fall at 1.2
 //   7 clock_late      X inputs; clk low from 1 with no edge through the reset (rst_n low at 1.2,
 //                     pd low at 2, released at 4.2); the clock starts at 6
+//   8 pd_after_done   a clean start (rst_n low at 1.2, released at 4.2), then PD X from 100 to
+//                     100.3 (a floating pin in DONE), high to 103.2 and again from 130.2 to 130.6
+//                     (a pulse shorter than a period): the wait of 50 edges after PD before a TRK
+//                     edge is taken (issue 16, R40) starts from an unknown PD and restarts, with
+//                     TRK toggling through it and events after it
 `timescale 1ns / 1ps
 
 module trim_sar_reset_scenario #(parameter integer ID = 0) ();
@@ -41,8 +46,9 @@ module trim_sar_reset_scenario #(parameter integer ID = 0) ();
 
   logic       clk, rst_n, pd, cmp, trk;
   logic [4:0] code;
+  logic [2:0] fine;
   logic       rst, en, srch, clkc, done;
-  trim_sar dut (.clk, .rst_n, .pd, .cmp, .trk, .code, .rst, .en, .srch, .clkc, .done);
+  trim_sar dut (.clk, .rst_n, .pd, .cmp, .trk, .code, .fine, .rst, .en, .srch, .clkc, .done);
 
   // TRK: unknown (Z in z_inputs) until 1.55 us, then high 4.3 us, low 7.1 us, to the end.
   initial begin
@@ -60,7 +66,7 @@ module trim_sar_reset_scenario #(parameter integer ID = 0) ();
   logic    clk_run = 1'b0;               // the clock generator toggles clk when set
   logic    clk_x = 1'b0;                 // the clock toggles between 0 and X
   integer  unknowns = 0;                 // outputs found unknown after arming, each counted once
-  logic [5:0] seen = 6'b0;               // code, rst, en, srch, clkc, done
+  logic [6:0] seen = 7'b0;               // code, fine, rst, en, srch, clkc, done
   realtime t_done = -1.0;
   logic    pattern_bit;
   logic [7:0] lfsr = 8'hA5;              // fixed pattern of CMP decisions
@@ -70,17 +76,18 @@ module trim_sar_reset_scenario #(parameter integer ID = 0) ();
   endfunction
 
   task automatic check(input string when_);
-    logic [5:0] bad;
+    logic [6:0] bad;
     string      out, val;
-    bad = {is_x(code), is_x({4'b0, rst}), is_x({4'b0, en}), is_x({4'b0, srch}),
+    bad = {is_x(code), is_x({2'b0, fine}), is_x({4'b0, rst}), is_x({4'b0, en}), is_x({4'b0, srch}),
            is_x({4'b0, clkc}), is_x({4'b0, done})};
-    for (int i = 5; i >= 0; i--) begin
+    for (int i = 6; i >= 0; i--) begin
       if (bad[i] && !seen[i]) begin
         seen[i] = 1'b1;
         unknowns = unknowns + 1;
         trim_sar_reset_tb.unknowns_total = trim_sar_reset_tb.unknowns_total + 1;
         case (i)
-          5: begin out = "code"; val = $sformatf("%b", code); end
+          6: begin out = "code"; val = $sformatf("%b", code); end
+          5: begin out = "fine"; val = $sformatf("%b", fine); end
           4: begin out = "rst";  val = $sformatf("%b", rst);  end
           3: begin out = "en";   val = $sformatf("%b", en);   end
           2: begin out = "srch"; val = $sformatf("%b", srch); end
@@ -100,7 +107,7 @@ module trim_sar_reset_scenario #(parameter integer ID = 0) ();
     if (clk_run) clk = 1'b0;
   end
 
-  always @(code or rst or en or srch or clkc or done) if (armed) check("output changed");
+  always @(code or fine or rst or en or srch or clkc or done) if (armed) check("output changed");
   initial forever begin
     #50;
     if (armed) check("periodic");
@@ -206,13 +213,27 @@ module trim_sar_reset_scenario #(parameter integer ID = 0) ();
         #2200 rst_n = 1'b1;
         #1800 clk_run = 1'b1;
       end
+      8: begin
+        name = "pd_after_done";
+        {clk, rst_n, pd, cmp} = 4'bxxxx;
+        fork arm_after_fall(); join_none
+        #1200 rst_n = 1'b0;
+        #800 clk = 1'b0; clk_run = 1'b1;
+        pd = 1'b0;
+        #2200 rst_n = 1'b1;
+        #95800 pd = 1'bx;
+        #300 pd = 1'b1;
+        #2900 pd = 1'b0;
+        #27000 pd = 1'b1;
+        #400 pd = 1'b0;
+      end
       default: $fatal(1, "trim_sar_reset_tb: no scenario %0d", ID);
     endcase
   end
 endmodule
 
 module trim_sar_reset_tb;
-  localparam integer  N = 8;
+  localparam integer  N = 9;
   localparam realtime END_NS = 200000.0;   // every scenario's DONE lies before 160 us
 
   genvar g;

@@ -46,22 +46,33 @@
 //             TRK_HIGH; a PD pulse at at_ns for width_ns when width_ns > 0. Checked: the case's
 //             code_end and its number of tracking events (both written by tests/cases/
 //             logic_cases.py from the rules below, apart from this bench), beside the edge-by-edge
-//             reference.
-// A track case's line has six more fields: target2 trk_ns trk_n trk_gap_ns code_end events.
+//             reference. code_end is the combined code K = 8 code + fine (tracking moves the fine
+//             code, issue 16).
+//   frames    R33: a search at target with the comparator random within +-band_mv of VREF (its
+//             noise), then trk_n TRK edges trk_gap_ns apart at the same target (a fixed
+//             temperature, the target on a code boundary or a fine offset from one): the code
+//             changes over the last 100 frames are counted (printed as track_toggles, the most over
+//             the frames cases), and K must end in its hold band, |K - K*| <= 1.5 with K* = 8 target
+//             + 7 (one fine step either side, and the noise's share of one); beside the edge-by-edge
+//             reference. code_end and events are -1 (not checked).
+// A track or frames case's line has six more fields: target2 trk_ns trk_n trk_gap_ns code_end events.
 //
-// Tracking reference: TRK is sampled on each rising edge into two synchronising flops and a third
-// that detects its rise, all cleared by rst_n: an edge k sees a rise when TRK was high at edge k - 2
-// and low at edge k - 3. In DONE, such an edge with the abort flag low starts an event (the flag is
-// high on every edge with PD high and on the two edges after PD falls). Event: slot A at
-// min(c + 1, 31), slot B at c, each a search slot with SRCH high and DONE high (RST high for edges
-// +0..+5, CLKC on +14, the decision on +15 from CMP); A's CMP = 1 ends the event at min(c + 1, 31),
-// else slot B starts on that edge; B's CMP = 0 ends it at max(c - 1, 0), CMP = 1 at c; the end edge
-// gives DONE's outputs with the new code. A rise in the search, in an event or under the abort flag
-// is lost. An abort edge during an event gives DONE's outputs with c.
+// Tracking reference (issue 16): the combined code K = {code, fine}, 8 code + fine; the search
+// leaves fine at 111 (from reset, through the search and at DONE). TRK is sampled on each rising
+// edge into two synchronising flops and a third that detects its rise, all cleared by rst_n: an
+// edge k sees a rise when TRK was high at edge k - 2 and low at edge k - 3. In DONE, such an edge
+// with the abort flag low starts an event (the flag is high on every edge with PD high and on the
+// two edges after PD falls), and, once PD has come in DONE or in an event, only from the 50th edge
+// after PD fell (R40). Event: slot A at min(K + 1, 255), slot B at max(K - 1, 0), each a search
+// slot with SRCH LOW and DONE high (RST high for edges +0..+5, CLKC on +14, the decision on +15
+// from CMP); A's CMP = 1 ends the event at min(K + 1, 255), else slot B starts on that edge; B's
+// CMP = 0 ends it at max(K - 1, 0), CMP = 1 at K; the end edge gives DONE's outputs with the new
+// K. A rise in the search, in an event, under the abort flag or in PD's 50 edges is lost. An abort
+// edge during an event gives DONE's outputs with K.
 `timescale 1ns / 1ps
 module trim_sar_tb;
   localparam realtime TCLK      = 1000.0;   // ns: 1 MHz
-  localparam integer  MAX_EDGES = 400000;   // bound of the whole run, in clock cycles
+  localparam integer  MAX_EDGES = 2000000;  // bound of the whole run, in clock cycles
   localparam integer  CASE_EDGES = 400;     // bound for DONE after a case's last event
   localparam integer  AFTER_DONE = 60;      // cycles watched after DONE
   localparam integer  DONE_LIMIT = 100;     // cycles from rst_n's release to DONE (cal_cycles)
@@ -69,14 +80,16 @@ module trim_sar_tb;
   localparam logic [4:0] CODE_START = 5'b10000;
 
   localparam realtime TRK_HIGH  = 5000.0;   // ns: TRK's high time in a track case
+  localparam integer  FRAMES_COUNTED = 100; // a frames case counts the code changes of its last 100
 
   logic       clk = 1'b0, rst_n = 1'b1, pd = 1'b0, trk = 1'b0;
   logic       cmp;
   logic [4:0] code;
+  logic [2:0] fine;
   logic       rst, en, srch, clkc, done;
 
-  trim_sar   dut  (.clk, .rst_n, .pd, .cmp, .trk, .code, .rst, .en, .srch, .clkc, .done);
-  trim_model model(.code, .srch, .rst, .en, .clkc, .cmp);
+  trim_sar   dut  (.clk, .rst_n, .pd, .cmp, .trk, .code, .fine, .rst, .en, .srch, .clkc, .done);
+  trim_model model(.code, .fine, .srch, .rst, .en, .clkc, .cmp);
 
   // ---------------------------------------------------------------- clock and its edge record
   integer  edge_n = 0;                // rising edges so far (edge_n is set before clk rises)
@@ -118,6 +131,11 @@ module trim_sar_tb;
   integer rel_edge  = 0;               // edge_n when rst_n last rose
   integer trk_events_all = 0;          // tracking events over the run (printed)
   integer trk_aborts_all = 0;
+  integer toggles_max = -1;            // the most code changes in 100 frames over the frames cases
+  integer frames_cases = 0;
+  localparam integer MAX_FRAMES = 512;
+  logic [7:0] k_frame [0:MAX_FRAMES-1]; // frames: K before each TRK edge, then after the last event
+  integer n_frame = 0;
 
   task automatic fail(input string msg);
     if (case_errs < 5)
@@ -135,15 +153,17 @@ module trim_sar_tb;
   integer     done_edge = -1;          // edge of DONE
   realtime    t_done = 0;              // time of DONE
   integer     restarts = 0;            // search starts after a PD abort
-  logic [4:0] done_code;
+  logic [7:0] done_k;                  // the combined code K kept in DONE
   real        v_verify = -1.0;         // VRAMP at the verify ramp's strobe
   logic       prev_cmp = 1'b0;         // CMP after the previous edge (the strobe's decision)
   logic [4:0] search_code;             // the code at DONE (before any tracking event)
   real        target_after = 12.0;     // the model's target from DONE's edge on
   integer     trk_events = 0;          // tracking events started
   integer     trk_aborts = 0;          // tracking events aborted by PD
-  integer     trk_slot = 0;            // 0: slot A (c + 1), 1: slot B (c)
-  logic [4:0] trk_code;                // the code on B4..B0 in the event's current slot
+  integer     trk_slot = 0;            // 0: slot A (K + 1), 1: slot B (K - 1)
+  logic [7:0] trk_k;                   // K on the code and fine bits in the event's current slot
+  logic       pd_in_done = 1'b0;       // PD came in DONE or in an event (TRK waits 50 edges after it)
+  logic [2:0] exp_fine = 3'b111;       // the fine code expect_outputs checks
 
   function automatic logic [4:0] sar_step(input logic [4:0] c, input integer k, input logic d);
     logic [4:0] bit_k, bit_next;
@@ -163,9 +183,17 @@ module trim_sar_tb;
     if (has_x({code, rst, en, srch, clkc, done}))
       fail($sformatf("%s: an output is unknown (code %b rst %b en %b srch %b clkc %b done %b)",
                      what, code, rst, en, srch, clkc, done));
-    else if (code !== c || rst !== r || en !== e || srch !== s || done !== d)
-      fail($sformatf("%s: code %b rst %b en %b srch %b done %b, expected %b %b %b %b %b",
-                     what, code, rst, en, srch, done, c, r, e, s, d));
+    else if (code !== c || fine !== exp_fine || rst !== r || en !== e || srch !== s || done !== d)
+      fail($sformatf("%s: code %b fine %b rst %b en %b srch %b done %b, expected %b %b %b %b %b %b",
+                     what, code, fine, rst, en, srch, done, c, exp_fine, r, e, s, d));
+  endtask
+
+  // The outputs with the combined code K on code and fine.
+  task automatic expect_k(input string what, input logic [7:0] k, input logic r, input logic e,
+                          input logic s, input logic d);
+    exp_fine = k[2:0];
+    expect_outputs(what, k[7:3], r, e, s, d);
+    exp_fine = 3'b111;
   endtask
 
   task automatic expect_reset(input string what);
@@ -205,8 +233,11 @@ module trim_sar_tb;
     if (phase != P_OFF) phase = P_IDLE;
   end
 
-  function automatic logic [4:0] code_up(input logic [4:0] c);
-    return (c == 5'd31) ? 5'd31 : c + 5'd1;
+  function automatic logic [7:0] k_up(input logic [7:0] k);
+    return (k == 8'd255) ? 8'd255 : k + 8'd1;
+  endfunction
+  function automatic logic [7:0] k_down(input logic [7:0] k);
+    return (k == 8'd0) ? 8'd0 : k - 8'd1;
   endfunction
 
   // Every rising edge, 1 ns after it (every output of the edge has settled; no stimulus moves
@@ -225,44 +256,47 @@ module trim_sar_tb;
       P_OFF: ;
       P_RESET: expect_reset("rst_n low");
       P_DONE: begin
-        // The abort flag: PD high at this edge or fallen since the edge before the last.
-        if (trk_rise_at_edge && !(pd_at_edge === 1'b1 || edge_n - pd_fall_edge <= 2)) begin
+        // The abort flag: PD high at this edge or fallen since the edge before the last; after a PD
+        // in DONE, TRK waits for the 50th edge after PD fell.
+        if (pd_at_edge === 1'b1 || pd_rose_at_edge === 1'b1) pd_in_done = 1'b1;
+        if (trk_rise_at_edge && !(pd_at_edge === 1'b1 || edge_n - pd_fall_edge <= 2) &&
+            !(pd_in_done && edge_n - pd_fall_edge < RESTART)) begin
           phase      = P_TRK;
           trk_slot   = 0;
           slot_start = edge_n;
-          trk_code   = code_up(done_code);
+          trk_k      = k_up(done_k);
           trk_events = trk_events + 1;
-          expect_outputs("tracking: slot A starts", trk_code, 1'b1, 1'b1, 1'b1, 1'b1);
+          expect_k("tracking: slot A starts", trk_k, 1'b1, 1'b1, 1'b0, 1'b1);
         end else begin
-          expect_outputs("after DONE", done_code, 1'b1, 1'b0, 1'b0, 1'b1);
+          expect_k("after DONE", done_k, 1'b1, 1'b0, 1'b0, 1'b1);
         end
       end
       P_TRK: begin
+        if (pd_at_edge === 1'b1 || pd_rose_at_edge === 1'b1) pd_in_done = 1'b1;
         if (pd_at_edge === 1'b1 || edge_n - pd_fall_edge <= 2) begin
           abort_edge = 1'b1;
           phase      = P_DONE;
           trk_aborts = trk_aborts + 1;
-          expect_outputs("tracking: aborted by PD", done_code, 1'b1, 1'b0, 1'b0, 1'b1);
+          expect_k("tracking: aborted by PD", done_k, 1'b1, 1'b0, 1'b0, 1'b1);
         end else begin
           step = edge_n - slot_start;
           if (step == 15) begin
             if (trk_slot == 0 && prev_cmp !== 1'b1) begin
               trk_slot   = 1;
               slot_start = edge_n;
-              trk_code   = done_code;
-              expect_outputs("tracking: slot B starts", trk_code, 1'b1, 1'b1, 1'b1, 1'b1);
+              trk_k      = k_down(done_k);
+              expect_k("tracking: slot B starts", trk_k, 1'b1, 1'b1, 1'b0, 1'b1);
             end else begin
-              if (trk_slot == 0)                              done_code = trk_code;
-              else if (prev_cmp !== 1'b1 && done_code != 5'd0) done_code = done_code - 5'd1;
+              if (trk_slot == 0 || prev_cmp !== 1'b1) done_k = trk_k;
               phase = P_DONE;
-              expect_outputs($sformatf("tracking: end of slot %s (decision %b)",
-                                       trk_slot == 0 ? "A" : "B", prev_cmp),
-                             done_code, 1'b1, 1'b0, 1'b0, 1'b1);
+              expect_k($sformatf("tracking: end of slot %s (decision %b)",
+                                 trk_slot == 0 ? "A" : "B", prev_cmp),
+                       done_k, 1'b1, 1'b0, 1'b0, 1'b1);
             end
           end else begin
             strobe_expected = (step == 14);
-            expect_outputs($sformatf("tracking: slot %s, edge +%0d", trk_slot == 0 ? "A" : "B", step),
-                           trk_code, step < 6, 1'b1, 1'b1, 1'b1);
+            expect_k($sformatf("tracking: slot %s, edge +%0d", trk_slot == 0 ? "A" : "B", step),
+                     trk_k, step < 6, 1'b1, 1'b0, 1'b1);
           end
         end
       end
@@ -302,7 +336,7 @@ module trim_sar_tb;
               phase     = P_DONE;
               done_edge = edge_n;
               t_done    = t_rise;
-              done_code = ref_code;
+              done_k    = {ref_code, 3'b111};
               search_code = ref_code;
               v_verify  = model.v_strobe;
               model.target = target_after;   // the die warms or cools from here (track cases)
@@ -352,15 +386,17 @@ module trim_sar_tb;
     realtime t_rel;
     integer  cycles;
     real     half_step_v;
+    integer  toggles;
+    real     k_star;
     case_name = name;
     case_errs = 0;
     n_cases   = n_cases + 1;
     if (kind != "clean" && kind != "noisy" && kind != "pd_pulse" && kind != "pd_held" &&
-        kind != "pd_done" && kind != "rstn" && kind != "track")
+        kind != "pd_done" && kind != "rstn" && kind != "track" && kind != "frames")
       $fatal(1, "trim_sar_tb: case %s has an unknown kind %s", name, kind);
     if (kind == "pd_pulse" && width_ns >= TCLK)
       $fatal(1, "trim_sar_tb: case %s: a pd_pulse is shorter than a clock period", name);
-    if (kind == "track" && trk_n > 1 && trk_gap_ns <= TRK_HIGH + 1000.0)
+    if ((kind == "track" || kind == "frames") && trk_n > 1 && trk_gap_ns <= TRK_HIGH + 1000.0)
       $fatal(1, "trim_sar_tb: case %s: TRK's edges lie more than its high time and a period apart", name);
     if (at_ns < -2500.0)
       $fatal(1, "trim_sar_tb: case %s: events start at most 2.5 us before the release", name);
@@ -372,11 +408,13 @@ module trim_sar_tb;
     trk           = 1'b0;
     rst_n         = 1'b0;
     model.target  = target;
-    target_after  = (kind == "track") ? target2 : target;
+    target_after  = (kind == "track" || kind == "frames") ? target2 : target;
+    pd_in_done    = 1'b0;
+    n_frame       = 0;
     trk_events    = 0;
     trk_aborts    = 0;
     pd_fall_edge  = -100;
-    model.band_mv = (kind == "noisy") ? band_mv : 0.0;
+    model.band_mv = (kind == "noisy" || kind == "frames") ? band_mv : 0.0;
     model.seed    = seed;
     done_edge     = -1;
     restarts      = 0;
@@ -394,9 +432,11 @@ module trim_sar_tb;
         end
       end
       begin
-        if (kind == "track") begin
+        if (kind == "track" || kind == "frames") begin
           #(3000.0 + trk_ns);
           for (int i = 0; i < trk_n; i++) begin
+            if (n_frame < MAX_FRAMES) k_frame[n_frame] = {code, fine};
+            n_frame = n_frame + 1;
             trk = 1'b1;
             #(TRK_HIGH) trk = 1'b0;
             if (i < trk_n - 1) #(trk_gap_ns - TRK_HIGH);
@@ -417,19 +457,39 @@ module trim_sar_tb;
       repeat (AFTER_DONE) @(posedge clk);
       #2;
       cycles = done_edge - rel_edge;
-      if (!code_right(search_code, target) && kind != "noisy")
+      if (!code_right(search_code, target) && kind != "noisy" && kind != "frames")
         fail($sformatf("search ended on code %0d; the target %0.2f lies outside its window", search_code, target));
-      if (kind == "noisy" && (search_code > target + 1.0 + 1.0e-9 || search_code < target - 1.0 - 1.0e-9))
+      if ((kind == "noisy" || kind == "frames") && (search_code > target + 1.0 + 1.0e-9 || search_code < target - 1.0 - 1.0e-9))
         fail($sformatf("ended on code %0d, more than one code from the target %0.2f", search_code, target));
       if (kind == "track") begin
         if (trk_events != events)
           fail($sformatf("%0d tracking events, expected %0d", trk_events, events));
-        if (done_code != code_end || code !== 5'(code_end))
-          fail($sformatf("code %0d after tracking (reference %0d), expected %0d", code, done_code, code_end));
+        if (done_k != code_end || {code, fine} !== 8'(code_end))
+          fail($sformatf("K %0d after tracking (reference %0d), expected %0d", {code, fine}, done_k, code_end));
+      end else if (kind == "frames") begin
+        // The code changes of the last FRAMES_COUNTED frames, and K in its hold band at the end.
+        if (n_frame < MAX_FRAMES) k_frame[n_frame] = {code, fine};
+        n_frame = n_frame + 1;
+        toggles = 0;
+        for (int i = n_frame - FRAMES_COUNTED; i < n_frame; i++)
+          if (i > 0 && k_frame[i] != k_frame[i - 1]) toggles = toggles + 1;
+        if (n_frame < FRAMES_COUNTED + 1 || n_frame > MAX_FRAMES)
+          fail($sformatf("%0d frames: at least %0d, at most %0d", n_frame - 1, FRAMES_COUNTED, MAX_FRAMES - 1));
+        else if (toggles > toggles_max) toggles_max = toggles;
+        frames_cases = frames_cases + 1;
+        k_star = 8.0 * target2 + 7.0;
+        if (real'({code, fine}) > k_star + 1.5 || real'({code, fine}) < k_star - 1.5)
+          fail($sformatf("K %0d after %0d frames, outside the hold band of K* = %0.3f", {code, fine},
+                         trk_n, k_star));
+        if (trk_events != trk_n)
+          fail($sformatf("%0d tracking events in %0d frames", trk_events, trk_n));
+        $display("frames %s: %0d code changes in the last %0d frames, K %0d (K* %0.3f)", name, toggles,
+                 FRAMES_COUNTED, {code, fine}, k_star);
       end else if (trk_events != 0) begin
         fail($sformatf("%0d tracking events without TRK", trk_events));
       end
-      if ((kind == "clean" || kind == "noisy" || kind == "rstn" || kind == "pd_done" || kind == "track") && cycles > DONE_LIMIT)
+      if ((kind == "clean" || kind == "noisy" || kind == "rstn" || kind == "pd_done" || kind == "track" ||
+           kind == "frames") && cycles > DONE_LIMIT)
         fail($sformatf("DONE %0d cycles after rst_n's release (limit %0d)", cycles, DONE_LIMIT));
       if (kind == "pd_pulse" || kind == "pd_held") begin
         if (restarts != 1) fail($sformatf("%0d restarts after PD, expected 1", restarts));
@@ -438,7 +498,7 @@ module trim_sar_tb;
       end
       // Verify ramp: SRCH low at the final code; in range, its strobe within half a step of VREF.
       half_step_v = 0.8 * 0.5 / (23.5 + search_code);
-      if (kind != "noisy" && target >= 0.0 && target <= 31.0 &&
+      if (kind != "noisy" && kind != "frames" && target >= 0.0 && target <= 31.0 &&
           (v_verify > 0.8 + half_step_v + 1.0e-9 || v_verify < 0.8 - half_step_v - 1.0e-9))
         fail($sformatf("verify ramp at %0.4f V at its strobe, more than half a step (%0.4f V) from 0.8 V",
                        v_verify, half_step_v));
@@ -478,9 +538,9 @@ module trim_sar_tb;
         n = $sscanf(line, "%s %s %f %d %f %f %f %f %f %d %f %d %d", name, kind, target, seed, band_mv,
                     at_ns, width_ns, target2, trk_ns, trk_n, trk_gap_ns, code_end, events);
         if (n != 7 && n != 13)
-          $fatal(1, "trim_sar_tb: %s line %0d: 7 fields (13 for a track case) expected: %s", path, lines, line);
-        if ((kind == "track") != (n == 13))
-          $fatal(1, "trim_sar_tb: %s line %0d: a track case has 13 fields, every other 7", path, lines);
+          $fatal(1, "trim_sar_tb: %s line %0d: 7 fields (13 for a track or frames case) expected: %s", path, lines, line);
+        if ((kind == "track" || kind == "frames") != (n == 13))
+          $fatal(1, "trim_sar_tb: %s line %0d: a track or frames case has 13 fields, every other 7", path, lines);
         run_case(name, kind, target, seed, band_mv, at_ns, width_ns, target2, trk_ns, trk_n,
                  trk_gap_ns, code_end, events);
       end
@@ -491,6 +551,10 @@ module trim_sar_tb;
     $display("random_decisions = %0d", model.random_decisions);
     $display("tracking_events = %0d", trk_events_all);
     $display("tracking_aborts = %0d", trk_aborts_all);
+    if (frames_cases > 0) begin
+      $display("frames_cases = %0d", frames_cases);
+      $display("track_toggles = %0d", toggles_max);
+    end
     $display("failures = %0d", failures);
     $finish;
   end

@@ -25,6 +25,9 @@ def edge_ns(n):
 
 TRK_HIGH = 5000   # ns: TRK's high time in the bench (tests/trim_sar_tb.sv, TRK_HIGH)
 DONE_EDGE = 91    # DONE rises on rising edge 91 after the release
+RESTART = 50      # the master's edges after PD falls: the search's restart, and TRK's wait (R40)
+FRAMES = 110      # TRK edges of a frames case: 10 to settle, then the 100 counted
+FRAME_NS = 34000  # their spacing: an event (at most 30 cycles) and the synchroniser's 3
 
 
 def first_edge_after(t):
@@ -49,37 +52,50 @@ def search_code(target):
     return code
 
 
+def fast_k(k, target):
+    """The model's comparator at the combined code K = 8 code + fine with SRCH low (a tracking slot):
+    S0 (23 + target + 1/2) / (23 + code + 1/2 - (7 - fine)/8) * 8 us > 0.8 V, i.e. K < 8 target + 7
+    (tests/trim_model.sv)."""
+    return k < 8 * target + 7
+
+
 def track_expect(target, target2, trk_ns, n, gap, pd_at, pd_w):
-    """End code and event count of a track case, from the rules of trim_sar's header: an edge of
-    TRK is seen on the 3rd rising edge after it; there, in DONE and with the abort flag low (PD
-    high at the edge, or fallen after the edge three before), it starts an event: slot A at
-    min(c + 1, 31), 15 edges; if not fast, slot B at c, 15 more; fast at c keeps c, else
-    max(c - 1, 0). PD during an event ends it on the next abort edge with c."""
-    c = search_code(target)
+    """End code K (8 code + fine) and event count of a track case, from the rules of trim_sar's
+    header: the search leaves K = 8 c + 7; an edge of TRK is seen on the 3rd rising edge after it;
+    there, in DONE, with the abort flag low (PD high at the edge, or fallen after the edge three
+    before) and, after a PD in DONE, on the 50th edge after PD fell or later, it starts an event:
+    slot A at min(K + 1, 255), 15 edges; if not fast (SRCH low), slot B at max(K - 1, 0), 15 more;
+    not fast there: K - 1, else K. PD during an event ends it on the next abort edge with K."""
+    k = 8 * search_code(target) + 7
     pd_fall_edge = first_edge_after(pd_at + pd_w) - 1 if pd_w > 0 else -100
+    pd_in_done = pd_w > 0 and pd_at > edge_ns(DONE_EDGE)
 
-    def pd_high_at(k):
-        return pd_w > 0 and pd_at < edge_ns(k) < pd_at + pd_w
+    def pd_high_at(e):
+        return pd_w > 0 and pd_at < edge_ns(e) < pd_at + pd_w
 
-    def abort(k):
-        return pd_high_at(k) or 0 < k - pd_fall_edge <= 2
+    def abort(e):
+        return pd_high_at(e) or 0 < e - pd_fall_edge <= 2
+
+    def held(e):
+        return pd_in_done and edge_ns(e) > pd_at and e - pd_fall_edge < RESTART
 
     free_from, events = DONE_EDGE + 1, 0
     for i in range(n):
         k0 = first_edge_after(trk_ns + i * gap) + 2
-        if k0 < free_from or abort(k0):
+        if k0 < free_from or abort(k0) or held(k0):
             continue
         events += 1
-        up = min(c + 1, 31)
-        if fast(up, target2):
+        up = min(k + 1, 255)
+        if fast_k(up, target2):
             new, end = up, k0 + 15
         else:
-            new, end = (c if fast(c, target2) else max(c - 1, 0)), k0 + 30
-        aborted = [k for k in range(k0 + 1, end + 1) if abort(k)]
+            down = max(k - 1, 0)
+            new, end = (k if fast_k(down, target2) else down), k0 + 30
+        aborted = [e for e in range(k0 + 1, end + 1) if abort(e)]
         if aborted:
-            end, new = aborted[0], c
-        c, free_from = new, end + 1
-    return c, events
+            end, new = aborted[0], k
+        k, free_from = new, end + 1
+    return k, events
 
 
 def main():
@@ -149,32 +165,40 @@ def main():
     # times from trk_ns, trk_gap_ns apart (each high for 5 us); a PD pulse at at_ns for width_ns
     # when width_ns > 0. The expected end code and event count come from track_expect (the rules
     # written out here, apart from the bench's edge-by-edge reference).
+    # K* = 8 target2 + 7 is the tracking threshold in the combined code (fast_k): a target whose K*
+    # lies between K - 1 and K + 1 holds K; the search leaves K = 8 c + 7.
     tracks = [
         # name                    target target2  trk_ns  n    gap    pd_at  pd_w
-        ("trk_up",                 12.2,  13.2, 100600, 1,     0,     0,     0),
-        ("trk_down",               12.2,  11.2, 100600, 1,     0,     0,     0),
-        ("trk_held",               12.2,  12.4, 100600, 1,     0,     0,     0),
-        ("trk_held_low_edge",      12.2,  12.0, 100600, 1,     0,     0,     0),
-        ("trk_up_three_frames",     5.2,   8.3, 100600, 3, 40000,     0,     0),
-        ("trk_down_three_frames",  20.2,  16.8, 100600, 3, 40000,     0,     0),
-        ("trk_during_search",      12.2,  12.2,  30600, 1,     0,     0,     0),
-        ("trk_search_held_over",    7.2,   9.2,  60600, 1,     0,     0,     0),
-        ("trk_seen_on_done_edge",  14.2,  15.2,  87600, 1,     0,     0,     0),
-        ("trk_seen_after_done",    14.2,  15.2,  88600, 1,     0,     0,     0),
-        ("trk_under_pd",           12.2,  13.2, 100600, 1,     0, 99600,  3000),
-        ("trk_at_pd_fall",         12.2,  13.2, 100600, 1,     0, 97600,  4000),
-        ("trk_after_pd",           12.2,  13.2, 100600, 1,     0, 95600,  2000),
-        ("trk_pd_aborts_slot_a",   12.2,  13.2, 100600, 1,     0,108600,   500),
-        ("trk_pd_aborts_slot_b",   12.2,  11.2, 100600, 1,     0,125600,  3000),
-        ("trk_back_to_back",       12.2,  14.2, 100600, 2, 10000,     0,     0),
-        ("trk_back_to_back_late",  12.2,  10.2, 100600, 2, 30600,     0,     0),
-        ("trk_min_spacing",        12.2,  10.2, 100600, 2, 33000,     0,     0),
-        ("trk_top_held",           31.3,  35.0, 100600, 1,     0,     0,     0),
-        ("trk_top_down",           31.3,  29.6, 100600, 1,     0,     0,     0),
-        ("trk_top_up_from_30",     30.2,  31.3, 100600, 1,     0,     0,     0),
-        ("trk_bottom_held",        -1.0,  -3.0, 100600, 1,     0,     0,     0),
-        ("trk_bottom_up",          -1.0,   0.8, 100600, 1,     0,     0,     0),
-        ("trk_bottom_down_to_0",    1.2,  -0.7, 100600, 2, 40000,     0,     0),
+        ("trk_up",                 12.2,  12.2,   100600, 1,     0,     0,     0),   # K* 104.6: 103 -> 104
+        ("trk_down",               12.2,  11.7,   100600, 1,     0,     0,     0),   # K* 100.6: 103 -> 102
+        ("trk_held",               12.2,  11.95,  100600, 1,     0,     0,     0),   # K* 102.6: 103 held
+        ("trk_held_low_edge",      12.2,  11.87625, 100600, 1,   0,     0,     0),   # K* 102.01: held
+        ("trk_held_high_edge",     12.2,  12.12375, 100600, 1,   0,     0,     0),   # K* 103.99: held
+        ("trk_up_three_frames",     5.2,   5.45,  100600, 3, 40000,     0,     0),   # 47 -> 50
+        ("trk_down_three_frames",  20.2,  19.55,  100600, 3, 40000,     0,     0),   # 167 -> 164
+        ("trk_during_search",      12.2,  12.2,    30600, 1,     0,     0,     0),
+        ("trk_search_held_over",    7.2,   9.2,    60600, 1,     0,     0,     0),
+        ("trk_seen_on_done_edge",  14.2,  15.2,    87600, 1,     0,     0,     0),
+        ("trk_seen_after_done",    14.2,  15.2,    88600, 1,     0,     0,     0),
+        ("trk_under_pd",           12.2,  13.2,   100600, 1,     0, 99600,  3000),
+        ("trk_at_pd_fall",         12.2,  13.2,   100600, 1,     0, 97600,  4000),
+        ("trk_after_pd",           12.2,  13.2,   100600, 1,     0, 95600,  2000),   # 3 edges after: ignored
+        ("trk_pd_wait_49",         12.2,  13.2,   143600, 1,     0, 95600,  2000),   # edge 49 after PD: ignored
+        ("trk_pd_wait_50",         12.2,  13.2,   144600, 1,     0, 95600,  2000),   # edge 50 after PD: taken
+        ("trk_pd_short_wait",      12.2,  13.2,   142600, 1,     0, 96100,   300),   # a short pulse: 49, ignored
+        ("trk_pd_short_wait_50",   12.2,  13.2,   143600, 1,     0, 96100,   300),   # a short pulse: 50, taken
+        ("trk_pd_aborts_slot_a",   12.2,  13.2,   100600, 1,     0,108600,   500),
+        ("trk_pd_aborts_slot_b",   12.2,  11.2,   100600, 1,     0,125600,  3000),
+        ("trk_pd_abort_then_wait", 12.2,  11.2,   100600, 2, 40600,125600,  3000),   # the 2nd edge 49 after
+        ("trk_back_to_back",       12.2,  14.2,   100600, 2, 10000,     0,     0),
+        ("trk_back_to_back_late",  12.2,  10.2,   100600, 2, 30600,     0,     0),
+        ("trk_min_spacing",        12.2,  10.2,   100600, 2, 33000,     0,     0),
+        ("trk_top_held",           31.3,  35.0,   100600, 1,     0,     0,     0),   # 255 saturated
+        ("trk_top_down",           31.3,  29.6,   100600, 1,     0,     0,     0),
+        ("trk_top_up_from_30",     30.2,  31.3,   100600, 1,     0,     0,     0),
+        ("trk_bottom_held",        -1.0,  -3.0,   100600, 9, 40000,     0,     0),   # 7 -> 0, then held at 0
+        ("trk_bottom_up",          -1.0,   0.8,   100600, 1,     0,     0,     0),
+        ("trk_bottom_down",         1.2,  -0.7,   100600, 2, 40000,     0,     0),
     ]
     track_rows = []
     for name, t, t2, trk_ns, n, gap, pd_at, pd_w in tracks:
@@ -182,10 +206,30 @@ def main():
         add(name, "track", t, 0, 0.0, pd_at, pd_w)
         track_rows.append((t2, trk_ns, n, gap, code_end, events))
 
+    # Frames (R33): one TRK a frame (FRAME_NS apart, FRAMES of them) at a fixed temperature, the
+    # comparator's decision random within +-band_mv of VREF: the bench counts the code changes in the
+    # last 100 frames (track_toggles) and checks that K ends in its hold band. band: R33's +-0.3 mV
+    # (the comparator's noise) and +-0.8 mV (under half a fine step at the strobe at code 31,
+    # 0.8 V / 8 / 54.5 / 2 = 0.92 mV), each case with its own seed. Targets: each code boundary
+    # (c + 1/2: K* = 8 c + 11, where the search itself is undecided), each carry of the fine code
+    # (c + 1/8: K* = 8 (c + 1), between fine 111 of c and 000 of c + 1), and tenths of a fine step
+    # across one step at code 12 (K* from 107 to 108).
+    frames = []
+    for c in range(31):
+        frames.append((f"frm_code_t{c + 0.5:04.1f}", c + 0.5, 0.3))
+        frames.append((f"frm_carry_t{c + 0.125:06.3f}", c + 0.125, 0.3))
+    for j in range(11):
+        frames.append((f"frm_fine_t{12.5 + j / 80:07.4f}", 12.5 + j / 80, 0.3))
+    for tgt in (2.5, 12.5, 29.5, 12.125, 29.125):
+        frames.append((f"frm_wide_t{tgt:06.3f}", tgt, 0.8))
+    for i, (name, tgt, band) in enumerate(frames):
+        add(name, "frames", tgt, 7 + i, band, 0, 0)
+        track_rows.append((tgt, 100600, FRAMES, FRAME_NS, -1, -1))
+
     # No stimulus within 5 ns of a clock edge (the bench samples 1 ns after each edge).
     for i, (name, kind, t, seed, band, at, width) in enumerate(rows):
         evs = [at, at + width]
-        if kind == "track":
+        if kind in ("track", "frames"):
             t2, trk_ns, n, gap, _, _ = track_rows[i - len(rows) + len(track_rows)]
             evs = ([at, at + width] if width > 0 else []) + \
                 [trk_ns + k * gap + d for k in range(n) for d in (0, TRK_HIGH)]
@@ -202,15 +246,17 @@ def main():
         f.write("# target: the behavioural master's ideal code (tests/trim_model.sv); seed: $urandom seed of the\n")
         f.write("# comparator's random band of +-band_mv; at_ns, width_ns: the case's event from rst_n's release.\n")
         f.write("# A track case adds target2 (the target from DONE on), TRK's first rising edge, its number of\n")
-        f.write("# rising edges and their spacing, the expected end code and number of tracking events.\n")
-        f.write("# name                     kind      target  seed  band_mv    at_ns  width_ns"
-                "  target2   trk_ns trk_n trk_gap_ns code_end events\n")
+        f.write("# rising edges and their spacing, the expected end code K (8 code + fine) and number of tracking\n")
+        f.write("# events; a frames case the same fields, its target2 its target, -1 for the end code and events\n")
+        f.write("# (noisy: the bench checks the hold band and counts the code changes of the last 100 frames).\n")
+        f.write("# name                     kind         target  seed  band_mv    at_ns  width_ns"
+                "    target2   trk_ns trk_n trk_gap_ns code_end events\n")
         first_track = len(rows) - len(track_rows)
         for i, (name, kind, t, seed, band, at, width) in enumerate(rows):
-            line = f"{name:<26} {kind:<9} {t:6.2f} {seed:5d} {band:8.1f} {at:8.0f} {width:9.0f}"
-            if kind == "track":
+            line = f"{name:<26} {kind:<9} {t:9.5f} {seed:5d} {band:8.1f} {at:8.0f} {width:9.0f}"
+            if kind in ("track", "frames"):
                 t2, trk_ns, n, gap, code_end, events = track_rows[i - first_track]
-                line += f" {t2:8.2f} {trk_ns:8.0f} {n:5d} {gap:10.0f} {code_end:8d} {events:6d}"
+                line += f" {t2:9.5f} {trk_ns:8.0f} {n:5d} {gap:10.0f} {code_end:8d} {events:6d}"
             f.write(line + "\n")
     print(f"wrote {OUT}: {len(rows)} cases")
 

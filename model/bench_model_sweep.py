@@ -13,9 +13,13 @@ model alone (model/gwadder_model.py):
   drift_worst_pct    the same sweep with the code held: the model's search at the corner's own
                      temperature (the trim temperature), then that code at every temperature: the
                      verify slope error of largest magnitude (design-review R27)
-  tracked_worst_pct  from that held code, tracking events (gwadder_model.track) until the code
-                     holds, at every temperature: the verify slope error of largest magnitude;
-                     track_events_max, the most events that moved the code
+  tracked_worst_pct  from that held code (K = 8 code + 7), tracking events (gwadder_model.track: one
+                     fine step each, the hysteresis of rtl/trim_sar.sv) until the code holds, at
+                     every temperature: the slope error at the tracked K (SRCH low) of largest
+                     magnitude; track_events_max, the most events that moved the code
+  fine_step_max_pct  the largest step of I_m (every tap) from one step of the combined code K over
+                     all 256 values, at the corner's temperature (issue 16; the model's figure beside
+                     the transistor bench's track_step_pct)
   speed_ratio        the model's speed against the transistors': the wall time of the transistor
                      ladder run at 35 C (one ngspice run, its kit models loaded, 64 operating points:
                      the all-code curve from which the search follows) over the wall time of the model
@@ -62,8 +66,8 @@ def main():
     for s in sweep:
         p = gm.params_at(fits, s["temp"])
         s["drift_pct"] = gm.trimmed_err_pct(p, code_trim)
-        s["tracked_code"], s["events"] = gm.track(p, code_trim)
-        s["tracked_pct"] = gm.trimmed_err_pct(p, s["tracked_code"])
+        s["tracked_k"], s["events"] = gm.track(p, gm.k_of(code_trim))
+        s["tracked_pct"] = gm.err_pct_k(p, s["tracked_k"])
     reps = 50
     start = time.perf_counter()
     for _ in range(reps):
@@ -72,8 +76,9 @@ def main():
     (env.dir / "sweep.json").write_text(json.dumps({"fits": fits, "sweep": sweep}, indent=1))
     for s in sweep:
         print(f"# {s['temp']:2d} C: code {s['code']:2d}, trimmed {s['err_pct']:+.3f} %; held at code "
-              f"{code_trim} (trimmed at {env.temp:g} C) {s['drift_pct']:+.3f} %, tracked to code "
-              f"{s['tracked_code']:2d} in {s['events']} events {s['tracked_pct']:+.3f} %")
+              f"{code_trim} (trimmed at {env.temp:g} C) {s['drift_pct']:+.3f} %, tracked to K "
+              f"{s['tracked_k']:3d} (code {s['tracked_k'] >> 3}, fine {s['tracked_k'] & 7}) in "
+              f"{s['events']} events {s['tracked_pct']:+.3f} %")
     print(f"step_min_lsb = {min(steps):.5g}")
     print(f"step_max_lsb = {max(steps):.5g}")
     print(f"sweep_worst_pct = {worst['err_pct']:.5g}")
@@ -82,6 +87,7 @@ def main():
     print(f"drift_worst_pct = {max((s['drift_pct'] for s in sweep), key=abs):.5g}")
     print(f"tracked_worst_pct = {max((s['tracked_pct'] for s in sweep), key=abs):.5g}")
     print(f"track_events_max = {max(s['events'] for s in sweep)}")
+    print(f"fine_step_max_pct = {max(gm.fine_steps_pct(at_corner)):.4g}")
     print(f"speed_ratio = {seconds[gm.T_MID] / t_model:.4g}")
     print(f"ladder_resid_pct = {max(f['fit']['ladder_resid_pct'] for f in fits):.4g}")
     print(f"master_resid_pct = {max(f['fit']['master_resid_pct'] for f in fits):.4g}")

@@ -8,9 +8,10 @@ fails, or a figure that is missing, raises BlockError: the bench then exits non-
 
 The decks (their parameters feed model/gwadder_model.py, fitted by model/fit.py):
 
-  ladder   master and trim_res at DC: all 32 codes with SRCH low and high, at each temperature
-           asked (`option temp`: one deck repeats the block runs at 0, 35 and 70 C). Per point:
-           I_m (the trim resistor's current, XR0), V(VR), V(VCP).
+  ladder   master and trim_res at DC: all 32 codes with SRCH low and high (the fine code at 111, its
+           value through the search), then the fine code 0..7 at code 16, SRCH low, at each
+           temperature asked (`option temp`: one deck repeats the block runs at 0, 35 and 70 C).
+           Per point: I_m (the trim resistor's current, XR0), V(VR), V(VCP).
            Then the readouts: master, trim_res and the splitter as wired in top/gwadder.spice, SRCH
            low, at codes 0, 8, 16, 24 and 31: I_m, MP3's copy I_OUT (a 0 V source from IOUT to the
            splitter's IN) and each readout's current I_ro,k. The readouts sit inside the drawn
@@ -111,10 +112,14 @@ def ladder_deck(env, temps):
     (bit k of the code, 0 or VDD). IOUT drives a fixed 1.0 V (about V(IN)): I_m does not depend on
     MP3's load."""
     lines = [env.prologue("Gwadder model block run: master and trim_res at all 32 codes"),
-             "vdd vdd 0 {vdd}", "vpd pd 0 0", "vsrch srch 0 0", "vcode code 0 0", "vio iout 0 1.0"]
+             "vdd vdd 0 {vdd}", "vpd pd 0 0", "vsrch srch 0 0", "vcode code 0 0", "vio iout 0 1.0",
+             "vfine fine 0 7"]
     for b in range(4, -1, -1):
         lines.append(f"bb{b} b{b} 0 v = {{vdd}} * (floor(floor(v(code) + 0.5) / {2**b})"
                      f" - 2 * floor(floor(v(code) + 0.5) / {2**(b+1)}))")
+    for b in range(2, -1, -1):
+        lines.append(f"bf{b} f{b} 0 v = {{vdd}} * (floor(floor(v(fine) + 0.5) / {2**b})"
+                     f" - 2 * floor(floor(v(fine) + 0.5) / {2**(b+1)}))")
     lines += ["xmaster vdd 0 pd vr vn vk vpg vpg iout vcp master",
               "xtrim vr 0 b4 b3 b2 b1 b0 f2 f1 f0 srch vdd trim_res",
               ".nodeset v(vn)=0.45 v(vr)=0.09"]
@@ -127,7 +132,10 @@ def ladder_deck(env, temps):
     for temp in temps:
         ctl += [f"option temp={temp}",
                 f"dc vcode 0 31 1 vsrch 0 {env.vdd} {env.vdd}",
-                f"wrdata ladder_{temp:g}.txt " + " ".join(probes)]
+                f"wrdata ladder_{temp:g}.txt " + " ".join(probes),
+                "* the fine code (tracking's, issue 16) from 0 to 7 at code 16, SRCH low",
+                "alter vcode dc = 16", "dc vfine 0 7 1", "alter vcode dc = 0",
+                f"wrdata fine_{temp:g}.txt " + " ".join(probes)]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
@@ -142,6 +150,7 @@ def readout_deck(env, temps):
     lines = [env.prologue("Gwadder model block run: the splitter's readouts fed by the master"),
              "vdd vdd 0 {vdd}", "vpd pd 0 0", "vsrch srch 0 0"]
     lines += [f"vb{b} b{b} 0 0" for b in range(4, -1, -1)]
+    lines += [f"vf{b} f{b} 0 {{vdd}}" for b in range(2, -1, -1)]
     lines += ["xmaster vdd 0 pd vr vn vk vpg vpg iout vcp master",
               "xtrim vr 0 b4 b3 b2 b1 b0 f2 f1 f0 srch vdd trim_res",
               "* MP3's copy into the splitter, through an ammeter",
@@ -173,7 +182,8 @@ def readout_deck(env, temps):
 
 
 def run_ladder(env, temps, name="ladder"):
-    """Returns {temp: {"im": [2][32], "vr": .., "vcp": .. (index [srch][code]),
+    """Returns {temp: {"im": [2][32], "vr": .., "vcp": .. (index [srch][code]), "fine_im",
+    "fine_vr" ([8]: the fine code 0..7 at code 16, SRCH low),
     "ro_codes": [..], "ro_im": [..], "ro_iout": [..], "iro": [[12] per code]}} and the wall time
     of the two ngspice runs."""
     _, seconds = run_deck(env, name, ladder_deck(env, temps))
@@ -198,6 +208,15 @@ def run_ladder(env, temps, name="ladder"):
         # The kick-start does nothing at DC (architecture.md, Start-up): every point must run.
         if min(min(s) for s in d["im"]) < 5e-6:
             raise BlockError(f"{name}: I_m below 5 uA at {temp} C (zero-current state)")
+        path = env.dir / f"fine_{temp:g}.txt"
+        rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()] \
+            if path.exists() else []
+        if len(rows) != 8 or any(len(r) != 4 for r in rows):
+            raise BlockError(f"{name}: the fine sweep at {temp} C left points unmeasured ({path})")
+        d["fine_im"] = [abs(float(r[1])) for r in rows]
+        d["fine_vr"] = [float(r[2]) for r in rows]
+        if min(d["fine_im"]) < 5e-6:
+            raise BlockError(f"{name}: I_m below 5 uA in the fine sweep at {temp} C")
         d.update({"ro_codes": [], "ro_im": [], "ro_iout": [], "iro": []})
         data[float(temp)] = d
     for line in log.splitlines():
@@ -287,6 +306,46 @@ def _top_lines():
             if line.lower().startswith(".include"):
                 continue
             out.append(line)
+    return out
+
+
+def _subckt_body(text, name):
+    """The lines of .subckt NAME ... .ends NAME in TEXT."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".ends"])
+    return lines[start:end + 1]
+
+
+def top_trk_lines():
+    """As _top_lines, with benches/fixture.sp's xdut an instance of gwadder_trk, the IP with its fine
+    bits f2..f0 as ports (issue 16; top/gwadder.spice), for the benches that move the fine code. Checks
+    that gwadder and gwadder_trk are one IP: their bodies differ only in their names, the fine ports,
+    and trim_res's instance (fine bits tied to VDD in gwadder), and their comments."""
+    text = (ROOT / "top" / "gwadder.spice").read_text()
+
+    def body(name):
+        out = []
+        for line in _subckt_body(text, name):
+            if line.startswith("*"):
+                continue
+            out.append(line.replace("gwadder_trk", "gwadder").replace(" F2 F1 F0 ", " ")
+                       .replace("B0 VDD VDD VDD SRCH", "B0 SRCH"))
+        return out
+    if body("gwadder") != body("gwadder_trk"):
+        raise BlockError("top/gwadder.spice: gwadder and gwadder_trk differ beyond the fine bits")
+    out, found = [], 0
+    lines = _top_lines()
+    for i, line in enumerate(lines):
+        if line.startswith("xdut ") and " b0 cmp" in line:
+            line = line.replace(" b0 cmp", " b0 f2 f1 f0 cmp")
+            found += 1
+        elif line.startswith("+ ") and line.rstrip().endswith(" gwadder") and found == 1:
+            line = line.rstrip()[:-len(" gwadder")] + " gwadder_trk"
+            found += 1
+        out.append(line)
+    if found != 2:
+        raise BlockError("benches/fixture.sp: xdut's instance of gwadder not found")
     return out
 
 

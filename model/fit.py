@@ -2,7 +2,7 @@
 (model/blocks.py), at one corner and temperature; and the block runs in the order the fit needs them.
 
   ladder  R = V_R / I_m at all 32 codes, SRCH low and high -> R_0, D_16 .. D_1, D_h (linear least
-          squares); the 64 points (I_m, V_R) -> M and I_S of ln(M_eff) = v(i) - v(i/M) (Gauss-Newton
+          squares); the fine code 0..7 at code 16 -> the fine drops d_F2, d_F1, d_F0 (least squares); the 64 points (I_m, V_R) -> M and I_S of ln(M_eff) = v(i) - v(i/M) (Gauss-Newton
           on ln M and ln I_S); I_ro,3 / I_m at five codes -> a, b of r_ro,3 = a + b ln(I_m/10 uA).
   ramp    the ramp-cell run at the readout current and VCP of the model's first code (found with
           g_copy = 1, C_eff = 12.5 pF) -> g_copy = I_copy / I_ro, C_eff = I_copy / slope, V_ped.
@@ -35,7 +35,15 @@ def fit_ladder(d):
     a, r = np.array(rows), np.array(rhs)
     x = np.linalg.lstsq(a, r, rcond=None)[0]
     resid = 100.0 * np.max(np.abs(a @ x - r) / r)
-    return {"r0": float(x[0]), "d": [float(v) for v in x[1:6]], "d_half": float(x[6])}, float(resid)
+    # The fine segment (issue 16): R(16, fine) = R(16, 111) - sum over the fine bits that are low of
+    # their drop d_f (F2, F1, F0), least squares over the 8 points of the fine sweep.
+    rows_f = [[1.0] + [-(1.0 - ((f >> b) & 1)) for b in (2, 1, 0)] for f in range(8)]
+    rhs_f = [v / i for v, i in zip(d["fine_vr"], d["fine_im"])]
+    af, rf = np.array(rows_f), np.array(rhs_f)
+    xf = np.linalg.lstsq(af, rf, rcond=None)[0]
+    resid = max(resid, 100.0 * float(np.max(np.abs(af @ xf - rf) / rf)))
+    return {"r0": float(x[0]), "d": [float(v) for v in x[1:6]], "d_half": float(x[6]),
+            "d_fine": [float(v) for v in xf[1:4]]}, float(resid)
 
 
 def fit_master(d, temp):

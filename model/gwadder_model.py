@@ -34,7 +34,14 @@ D_h while SRCH is low:
     D_h = u/2 - (u || r_s)/2
 
 R_0, D_16 .. D_1 and D_h are taken from the block run's R = V_R / I_m at all 32 codes, SRCH low and
-high, by linear least squares; the fit's residual is printed by the benches. One D_w per segment
+high, by linear least squares; the fit's residual is printed by the benches. The fine segment
+(issue 16) takes d_f off R for each fine bit f (F2, F1, F0) that is low; fine = 111 (every bit high)
+is the 5-bit ladder, its value through the search:
+
+    R(code, srch, fine) = R(code, srch) - sum_f (1 - b_f(fine)) d_f,   d_f ~ D_1 / 2, D_1 / 4, D_1 / 8
+
+d_f come from a sweep of the fine code at code 16 (least squares). With the combined code
+K = 8 code + fine, one step of K is one eighth of a code step. One D_w per segment
 (not one u for all): a segment drawn a unit short shows as a short D_w, and so as a repeated code.
 The nominal LSB is the mean code step (R(31) - R(0)) / 31, about one unit u.
 
@@ -67,17 +74,19 @@ SRCH low. The model's trimmed error is slope(code, 0) / 0.1 V/us - 1. The compar
 (no offset, no kickback): the transistor loop's decisions can differ near a step's edge, so the model
 bench compares slopes at the loop's own code (design-review R1).
 
-Tracking (architecture.md, Operation 6; design-review R27; rtl/trim_sar.sv, TRK): the search leaves
-code c fast at c (V_ramp above VREF at the strobe, SRCH high) and not fast at c + 1. At a fixed code
-the slope follows I_m(c, T) = U_T ln(M_eff) / R(c, T), so it drifts with T (drift). A tracking event
-re-verifies with the search's own ramp, SRCH high:
+Tracking (architecture.md, Operation 6 and "At a sensor's scale"; design-review R27, R33;
+rtl/trim_sar.sv, TRK): the search leaves K = 8 c + 7. At a fixed code the slope follows
+I_m(c, T) = U_T ln(M_eff) / R(c, T), so it drifts with T (drift). A tracking event re-verifies one
+fine step either side of K, SRCH low (fast_k: V_ramp above VREF at the strobe):
 
-    fast(c + 1)          ->  c + 1      (slot A)
-    else not fast(c)     ->  c - 1      (slot B)
-    else                 ->  c kept
+    fast_k(K + 1)        ->  K + 1      (slot A)
+    else not fast_k(K - 1) -> K - 1     (slot B)
+    else                 ->  K kept
 
-one step per event, repeated until the code holds (tracked). The drift and the tracked slope are the
-verify slope (SRCH low) at the held and at the tracked code.
+one fine step per event, repeated until the code holds (tracked): the code moves up from K where
+K + 1 is still fast and down from K + 1 only where K is slow, a hysteresis of one fine step. The
+drift is the verify slope (SRCH low) at the held code; the tracked slope, the slope at the tracked K
+(SRCH low).
 
 Temperature: every parameter p is fitted at 0, 35 and 70 C and taken between them on the law of the
 kit's resistors, p(T) = p(35) (1 + a1 (T - 35) + a2 (T - 35)^2), through the three fits (exact for
@@ -118,12 +127,17 @@ def bits(code):
     return [(code >> (4 - i)) & 1 for i in range(5)]
 
 
-def ladder_r(p, code, srch):
-    """R(code, srch) = R_0 + sum_w b_w D_w + (1 - srch) D_h."""
+def ladder_r(p, code, srch, fine=7):
+    """R(code, srch, fine) = R_0 + sum_w b_w D_w + (1 - srch) D_h - sum_f (1 - b_f) d_f."""
     lad = p["ladder"]
     r = lad["r0"] + (1 - srch) * lad["d_half"]
     for b, d in zip(bits(code), lad["d"]):
         r += b * d
+    if fine != 7:
+        if "d_fine" not in lad:
+            raise ValueError("the parameters have no fine segment: fitted before issue 16 (make model)")
+        for k, d in zip((2, 1, 0), lad["d_fine"]):
+            r -= (1 - ((fine >> k) & 1)) * d
     return r
 
 
@@ -153,9 +167,9 @@ def master_current(p, r, temp_c):
     return np.exp(0.5 * (lo + hi))
 
 
-def im(p, code, srch):
-    """I_m(code, srch) at the parameters' temperature."""
-    return float(master_current(p, ladder_r(p, code, srch), p["temp"]))
+def im(p, code, srch, fine=7):
+    """I_m(code, srch, fine) at the parameters' temperature."""
+    return float(master_current(p, ladder_r(p, code, srch, fine), p["temp"]))
 
 
 def r_ro3(p, i_m):
@@ -163,16 +177,24 @@ def r_ro3(p, i_m):
     return p["readout"]["a"] + p["readout"]["b"] * math.log(i_m / 1e-5)
 
 
-def i_ro3(p, code, srch):
+def i_ro3(p, code, srch, fine=7):
     """Tap 3's readout current I_m r_ro,3(I_m)."""
-    i_m = im(p, code, srch)
+    i_m = im(p, code, srch, fine)
     return i_m * r_ro3(p, i_m)
 
 
-def slope(p, code, srch):
+def slope(p, code, srch, fine=7):
     """Ramp slope (V/s) = I_m r_ro,3(I_m) g_copy / C_eff."""
     ramp = p["ramp"]
-    return i_ro3(p, code, srch) * ramp["g_copy"] / ramp["c_eff"]
+    return i_ro3(p, code, srch, fine) * ramp["g_copy"] / ramp["c_eff"]
+
+
+K_MAX = 255
+
+
+def slope_k(p, k):
+    """The slope at the combined code K = 8 code + fine, SRCH low."""
+    return slope(p, k >> 3, 0, k & 7)
 
 
 def search(p):
@@ -190,23 +212,44 @@ def fast(p, code):
     return p["ramp"]["v_ped"] + slope(p, code, 1) * T_RAMP > VREF
 
 
-def track_event(p, code):
-    """One tracking event of rtl/trim_sar.sv at CODE: slot A at c + 1, then slot B at c."""
-    if fast(p, min(code + 1, 31)):
-        return min(code + 1, 31)
-    if not fast(p, code):
-        return max(code - 1, 0)
-    return code
+def fast_k(p, k):
+    """A tracking slot's decision at K, SRCH low: V_ramp above VREF at the strobe."""
+    return p["ramp"]["v_ped"] + slope_k(p, k) * T_RAMP > VREF
 
 
-def track(p, code, max_events=32):
-    """Tracking events from CODE until the code holds: (final code, events that moved it)."""
+def track_event(p, k):
+    """One tracking event of rtl/trim_sar.sv at K: slot A at K + 1, then slot B at K - 1."""
+    if fast_k(p, min(k + 1, K_MAX)):
+        return min(k + 1, K_MAX)
+    if not fast_k(p, max(k - 1, 0)):
+        return max(k - 1, 0)
+    return k
+
+
+def track(p, k, max_events=400):
+    """Tracking events from K until the code holds: (final K, events that moved it)."""
     for events in range(max_events):
-        nxt = track_event(p, code)
-        if nxt == code:
-            return code, events
-        code = nxt
-    raise ValueError(f"tracking does not settle from code {code} at {p['temp']} C")
+        nxt = track_event(p, k)
+        if nxt == k:
+            return k, events
+        k = nxt
+    raise ValueError(f"tracking does not settle from K = {k} at {p['temp']} C")
+
+
+def k_of(code):
+    """K as the search leaves it at CODE: 8 code + 7 (fine 111)."""
+    return 8 * code + 7
+
+
+def err_pct_k(p, k):
+    """The slope error at K (SRCH low), in %."""
+    return 100.0 * (slope_k(p, k) / SLOPE_TARGET - 1.0)
+
+
+def fine_steps_pct(p):
+    """Each step of K (0..255) as a change of I_m, in % (every tap copies I_m)."""
+    i = [im(p, k >> 3, 0, k & 7) for k in range(K_MAX + 1)]
+    return [100.0 * (i[k] / i[k + 1] - 1.0) for k in range(K_MAX)]
 
 
 def trimmed_err_pct(p, code):

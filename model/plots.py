@@ -106,7 +106,7 @@ def main():
         for t in temps:
             p = gm.params_at(f, t)
             held.append(gm.trimmed_err_pct(p, code))
-            tracked.append(gm.trimmed_err_pct(p, gm.track(p, code)[0]))
+            tracked.append(gm.err_pct_k(p, gm.track(p, gm.k_of(code))[0]))
         line, = ax.plot(temps, held, "--", lw=1, label=f"{LABEL[c]}, held (trim {CORNERS[c]:g} C)")
         ax.plot(temps, tracked, "o-", ms=3, color=line.get_color(), label=f"{LABEL[c]}, tracked")
         # the track bench's transistor runs on the same axes: held (x), tracked (star); the trimmed

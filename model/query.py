@@ -9,8 +9,8 @@ temperature or tap, or a missing fit, gives a one-line error and exit status 2.
 
 With TRIM_TEMP (make query ... TRIM_TEMP=27, the option --trim-temp): the drift of that tap from the
 trim temperature to TEMP with the code held (the model's search at TRIM_TEMP), as a current change
-and as the verify slope error, and where tracking events (rtl/trim_sar.sv's TRK) take the code and
-the slope at TEMP.
+and as the verify slope error, and where tracking events (rtl/trim_sar.sv's TRK: one step of the fine
+code each, with hysteresis) take the combined code K = 8 code + fine and the slope at TEMP.
 Usage: python3 model/query.py CORNER TEMP TAP [--trim-temp T] [--dir build/model]
 """
 import argparse
@@ -86,13 +86,14 @@ def main():
         c0 = gm.search(p0)
         i0 = gm.im(p0, c0, 0) * p0["taps"]["r"][tap - 1]
         i1 = gm.im(p, c0, 0) * p["taps"]["r"][tap - 1]
-        c2, events = gm.track(p, c0)
-        i2 = gm.im(p, c2, 0) * p["taps"]["r"][tap - 1]
+        k2, events = gm.track(p, gm.k_of(c0))
+        i2 = gm.im(p, k2 >> 3, 0, k2 & 7) * p["taps"]["r"][tap - 1]
         print(f"trimmed at {trim_temp:g} C (code {c0}, I_{tap} {i0 * 1e9:.4g} nA, slope "
               f"{gm.trimmed_err_pct(p0, c0):+.3f} %), held at {temp:g} C: I_{tap} {i1 * 1e9:.4g} nA, "
               f"drift {100 * (i1 / i0 - 1):+.3f} %, slope {gm.trimmed_err_pct(p, c0):+.3f} %; tracked: "
-              f"code {c2} after {events} events, I_{tap} {i2 * 1e9:.4g} nA "
-              f"({100 * (i2 / i0 - 1):+.3f} % from the trim), slope {gm.trimmed_err_pct(p, c2):+.3f} %")
+              f"K {k2} (code {k2 >> 3}, fine {k2 & 7}) after {events} events of one fine step, "
+              f"I_{tap} {i2 * 1e9:.4g} nA ({100 * (i2 / i0 - 1):+.3f} % from the trim), slope "
+              f"{gm.err_pct_k(p, k2):+.3f} %")
 
 
 if __name__ == "__main__":

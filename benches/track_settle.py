@@ -98,7 +98,8 @@ def settle_deck(env, k0):
         ctl += [f"let ik = abs(v.xload{k}.vns#branch)", f"echo \"settle_final_{k} $&ik\""]
     ctl += [f"tran 50n {tstop:.9g} 0 {TMAX:.3g}",
             "let im = abs(@r.xdut.xtrim.xr0.rbody[i]) * 1e6",
-            "echo \"settle_im0 $&im[0]\"",
+            "let im0 = im[0]",
+            "echo \"settle_im0 $&im0\"",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata settle_cols.txt {probes}",
             ".endc", ".end"]

@@ -86,12 +86,13 @@ set_false_path -from [get_ports pd]
 # is timed.
 set_false_path -from [get_ports trk]
 
-# Outputs: B4..B0 (code), RST, EN, SRCH, DONE are levels for the analog side, changed on CLK's
-# rising edge. Budget: at the pin within 10 ns of the edge, so that RST's release and CLKC's strobe
-# keep the 8 us ramp within 10 ns (0.125% of the slope); no hold need on the analog side.
+# Outputs: B4..B0 (code), F2..F0 (fine, tracking's fine code), RST, EN, SRCH, DONE are levels for the
+# analog side, changed on CLK's rising edge. Budget: at the pin within 10 ns of the edge, so that RST's
+# release and CLKC's strobe keep the 8 us ramp within 10 ns (0.125% of the slope); no hold need on the
+# analog side.
 set_output_delay -clock clk -max [expr {$clk_period - 10.0}] \
-    [get_ports {code[*] rst en srch done}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*] rst en srch done}]
+    [get_ports {code[*] fine[*] rst en srch done}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] fine[*] rst en srch done}]
 
 # 5% derate on cell and net delays, early and late (specification, The check).
 set_timing_derate -early 0.95

@@ -50,9 +50,11 @@ import blocks  # noqa: E402
 # Held temperatures per corner (the trim temperature is the corner's own).
 HELD = {"tt": (0.0, 70.0), "ss": (70.0,), "ff": (0.0,)}
 WALK_MAX = 8         # a walk of at most this many events runs whole in the transient, from K0
-WALK_MIN = 3         # otherwise the transient's walk starts at least this many events from K_dc
-SPARE = 2            # strobes beyond the expected walk (the transistors' end may differ from K_dc)
+WALK_MIN = 1         # otherwise the transient's walk starts at least this many events from K_dc
+SPARE = 1            # strobes beyond the expected walk (the transistors' end may differ from K_dc)
 SPACING_US = 34      # TRK strobes: an event starts 3 edges after TRK and is at most two 15-cycle slots
+UP_US = 19           # an event that steps the code up is one slot: 15 cycles and the synchroniser's 3
+UP_LAST = 2          # the last strobes of an upward walk (and the measuring one) keep SPACING_US
 STROBE_US = 92.3     # the first strobe, from the first slot's edge e0: 2.3 us after DONE's edge
 SLOT_US = 15
 BITS = (("b4", 7), ("b3", 6), ("b2", 5), ("b1", 4), ("b0", 3), ("f2", 2), ("f1", 1), ("f0", 0))
@@ -65,9 +67,18 @@ def timing(vdd):
     return trel, trel + 0.5e-6
 
 
-def strobe(e0, k):
-    """Time of TRK's k-th rising edge (k = 0, 1, ...), between two clock edges."""
-    return e0 + (STROBE_US + SPACING_US * k) * 1e-6
+def strobe_times(e0, n, up):
+    """Times of TRK's rising edges 0..n (n the measuring one), between two clock edges: every
+    SPACING_US; in an upward walk, whose events take one slot, every UP_US but for the last UP_LAST
+    gaps before the measuring strobe (where the walk may end with two-slot events). A strobe that
+    falls inside an event is ignored by the logic, not queued: the codes read before each strobe
+    show it."""
+    times, t = [], e0 + STROBE_US * 1e-6
+    for k in range(n + 1):
+        times.append(t)
+        gap = UP_US if (up and k < n - UP_LAST) else SPACING_US
+        t += gap * 1e-6
+    return times
 
 
 def dc_trim_code(env):
@@ -191,20 +202,21 @@ def dc_walk(env, held):
 
 
 def start_code(k0, k_dc):
-    """The forced search's code Cs and the strobes before the measuring event: the whole walk from
-    K0 where it is at most WALK_MAX events, else from the code nearest K_dc that leaves at least
-    WALK_MIN events in the walk's own direction."""
+    """The forced search's code Cs, the strobes before the measuring event, and whether the walk
+    goes up: the whole walk from K0 where it is at most WALK_MAX events, else from the code nearest
+    K_dc that leaves at least WALK_MIN events in the walk's own direction."""
+    up = k_dc > k0
     if abs(k_dc - k0) <= WALK_MAX:
-        return (k0 - 7) // 8, abs(k_dc - k0) + SPARE
-    if k_dc > k0:
+        return (k0 - 7) // 8, abs(k_dc - k0) + SPARE, up
+    if up:
         cs = (k_dc - WALK_MIN - 7) // 8
     else:
         cs = -((-(k_dc + WALK_MIN - 7)) // 8)
     cs = min(max(cs, 0), 31)
-    return cs, abs(k_dc - (8 * cs + 7)) + SPARE
+    return cs, abs(k_dc - (8 * cs + 7)) + SPARE, up
 
 
-def circuit(env, nmax):
+def circuit(env, runs):
     """cal.sp's circuit lines (its includes resolved, its .tran left out), xdut with its fine bits
     (gwadder_trk), and the bench's muxes."""
     lines = [env.prologue("Gwadder track bench: cal.sp's circuit, trimmed at one temperature, held at another")]
@@ -212,7 +224,9 @@ def circuit(env, nmax):
     body = (ROOT / "benches" / "cal.sp").read_text().splitlines()[1:]
     stop = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
     found = dict.fromkeys(("tready", "textra", "aadc", "adac", "tran"), 0)
-    textra = (SPACING_US * (nmax + 1) + 8) * 1e-6
+    trel, e0 = timing(env.vdd)
+    tmax_run = max(strobe_times(e0, n, up)[-1] for _, _, n, up in runs)
+    textra = tmax_run - e0 - 90e-6 + 44e-6
     for line in body[:stop]:
         if line.lower().startswith(".include"):
             continue
@@ -233,7 +247,6 @@ def circuit(env, nmax):
         lines.append(line.replace("$ROOT", str(ROOT)))
     if set(found.values()) != {1}:
         raise blocks.BlockError(f"benches/cal.sp: not found once: {found}")
-    trel, e0 = timing(env.vdd)
     vdd = env.vdd
     # The comparator mux. Slot i (B(4-i)'s trial) is decided on edge e0 + 15 (i + 1) us; window wi
     # is high from 0.3 us after the slot's first edge to 0.3 us after its decision edge. With fen high,
@@ -249,16 +262,19 @@ def circuit(env, nmax):
               f"vsw sw 0 pwl(0 0 {tsw:.9g} 0 {tsw + 1e-9:.9g} 1)",
               "bforce force 0 v = " + " + ".join(f"v(fb{4 - i}) * v(w{i})" for i in range(5)),
               "bmux cmpx 0 v = v(cmp) + v(fen) * (1 - v(sw)) * (v(force) - v(cmp))"]
-    # TRK: strobes 1 us wide every SPACING_US cycles from STROBE_US, passed until tend (a time between
-    # two strobes, set per run; TRK is low there, so the cut is no step).
-    pts = ["0 0"]
-    for k in range(nmax + 1):
-        ta = strobe(e0, k)
-        pts += [f"{ta:.9g} 0", f"{ta + 1e-9:.9g} {vdd:.6g}", f"{ta + 1e-6:.9g} {vdd:.6g}",
-                f"{ta + 1.001e-6:.9g} 0"]
-    lines += ["vtrkp trkp 0 pwl(" + " ".join(pts) + ")",
-              "vtend tend 0 0",
-              "btrk trk 0 v = v(trkp) * (1 - u(time - v(tend)))"]
+    # TRK: strobes 1 us wide at each run's times (strobe_times), from the run's own source (vsel_i
+    # high for run i), passed until tend (a time between two strobes, set per run; TRK is low there,
+    # so the cut is no step).
+    terms = []
+    for i, (_, _, n, up) in enumerate(runs):
+        pts = ["0 0"]
+        for ta in strobe_times(e0, n, up):
+            pts += [f"{ta:.9g} 0", f"{ta + 1e-9:.9g} {vdd:.6g}", f"{ta + 1e-6:.9g} {vdd:.6g}",
+                    f"{ta + 1.001e-6:.9g} 0"]
+        lines += [f"vtrkp{i} trkp{i} 0 pwl(" + " ".join(pts) + ")", f"vsel{i} sel{i} 0 0"]
+        terms.append(f"v(sel{i}) * v(trkp{i})")
+    lines += ["vtend tend 0 0",
+              "btrk trk 0 v = (" + " + ".join(terms) + ") * (1 - u(time - v(tend)))"]
     return lines, e0
 
 
@@ -291,12 +307,14 @@ def control(env, e0, runs):
     out = [".control",
            "save vdd done rst srch b4 b3 b2 b1 b0 f2 f1 f0 xdut.vramp @r.xdut.xtrim.xr0.rbody[i]",
            "alter vfen dc = 1"]
-    for held, cs, n in runs:
+    for i, (held, cs, n, up) in enumerate(runs):
         tag = f"{held:g}"
+        times = strobe_times(e0, n, up)
         for bit in range(4, -1, -1):
             out.append(f"alter vfb{bit} dc = {env.vdd * ((cs >> bit) & 1):.6g}")
-        tend = strobe(e0, n) + 16e-6
-        tstop = strobe(e0, n) + 36e-6
+        out += [f"alter vsel{j} dc = {1 if j == i else 0}" for j in range(len(runs))]
+        tend = times[n] + 16e-6
+        tstop = times[n] + 36e-6
         out += [f"alter vtend dc = {tend:.9g}", f"option temp={held:g}", f"tran 20n {tstop:.9g} 0 1u uic",
                 "let im = abs(@r.xdut.xtrim.xr0.rbody[i])",
                 "let im_ua = im[length(im) - 1] * 1e6",
@@ -306,9 +324,9 @@ def control(env, e0, runs):
                 f"echo \"trk_held{tag}_tdone $&tdone\"",
                 "let tc = tdone + 1u"] + code_lines(f"held{tag}_code", "tc", vh)
         for k in range(0, n + 1):
-            out += [f"let tc = {strobe(e0, k) - 0.5e-6:.9g}"] + code_lines(f"held{tag}_ev{k}", "tc", vh)
+            out += [f"let tc = {times[k] - 0.5e-6:.9g}"] + code_lines(f"held{tag}_ev{k}", "tc", vh)
         # The measuring event: slot A at K + 1, then slot B at K - 1 (the code holds through both).
-        out += ramp_lines(f"held{tag}_slota", vh, f"{strobe(e0, n):.9g}")
+        out += ramp_lines(f"held{tag}_slota", vh, f"{times[n]:.9g}")
         out += ramp_lines(f"held{tag}_slotb", vh, "trl + 1u")
         out += [f"let tc = {tstop - 1e-6:.9g}"] + code_lines(f"held{tag}_fcode", "tc", vh)
     out += [".endc", ".end"]
@@ -336,10 +354,9 @@ def main():
     k0 = 8 * c1 + 7
     runs = []
     for temp in held:
-        cs, n = start_code(k0, walk[temp]["k_dc"])
-        walk[temp].update({"cs": cs, "n": n})
-        runs.append((temp, cs, n))
-    lines, e0 = circuit(env, max(n for _, _, n in runs))
+        cs, n, up = start_code(k0, walk[temp]["k_dc"])
+        runs.append((temp, cs, n, up))
+    lines, e0 = circuit(env, runs)
     lines += control(env, e0, runs)
     log, seconds = blocks.run_deck(env, "track", "\n".join(lines) + "\n", timeout=3600)
     vals = {}
@@ -356,7 +373,8 @@ def main():
     print(f"# trimmed at {env.temp:g} C: code {c1} (the search in DC operating points), K0 = {k0}")
     print(f"code_trim = {c1}")
     drifts, tracked = [], []
-    for temp, cs, n in runs:
+    for temp, cs, n, up in runs:
+        times = strobe_times(e0, n, up)
         tag = f"{temp:g}"
         run = f"held{tag}"
         w = walk[temp]
@@ -385,11 +403,8 @@ def main():
             print(f"# held at {tag} C: the code moved in the measuring event ({codes[-1]} -> {kf}): "
                   f"not settled after {n} events; no tracked figure")
             continue
-        if codes[-1] != codes[-2]:
-            print(f"# held at {tag} C: the last walking event moved the code; no tracked figure")
-            continue
-        sa = slope_pct(f"{run} slot A", get(f"{run}_slota"), strobe(e0, n), strobe(e0, n) + 20e-6)
-        sb = slope_pct(f"{run} slot B", get(f"{run}_slotb"), strobe(e0, n) + 14e-6, strobe(e0, n) + 36e-6)
+        sa = slope_pct(f"{run} slot A", get(f"{run}_slota"), times[n], times[n] + 20e-6)
+        sb = slope_pct(f"{run} slot B", get(f"{run}_slotb"), times[n] + 14e-6, times[n] + 36e-6)
         sf = 0.5 * (sa + sb)
         moved = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
         print(f"# held at {tag} C: K {codes[-1]} (code {codes[-1] >> 3}, fine {codes[-1] & 7}) after "

@@ -21,9 +21,9 @@ capacitance only); the other cells from their schematics.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
-| PD | in | power-down, high = off; before DONE it aborts the trim search, which restarts 50 cycles after PD falls; after DONE it keeps the code and aborts a tracking event |
+| PD | in | power-down, high = off; before DONE it aborts the trim search, which restarts 50 cycles after PD falls; after DONE it keeps the code, aborts a tracking event, and TRK is ignored until 50 cycles after PD falls |
 | VREF | in | 0.8 V comparator reference (the system supplies it) |
-| CLKC, RST, EN, SRCH, B4..B0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code) |
+| CLKC, RST, EN, SRCH, B4..B0, F2..F0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code, fine code of tracking: 111 from reset through the search) |
 | CMP | out | comparator decision, to the trim logic |
 | VBP1..VBP3 | out | bias gates of taps 1-3 (5, 2.5, 1.25 uA): a column copies with a pfet_01v8_lvt W 40 x L 8, source on VDD (1:1 with the output device) |
 | VBP4..VBP6 | out | bias gates of taps 4-6 (625, 312, 156 nA): a column copies with a pfet_01v8_lvt W 10 x L 10, source on VDD (1:1) |
@@ -48,21 +48,30 @@ power-down every VBPk is pulled to VDD, so every column is off.
   against -0.40%: releasing RST_N 50 us after 1.62 V is enough; the rule need not wait for VDD's
   final value.
 - **Tracking (TRK)**: after DONE, each rising edge of `trim_sar`'s TRK input (a frame boundary from the
-  sensor's timing, asynchronous to CLK; TRK low for the search alone) re-verifies the slope at the kept
-  code c with the search's own slot and half-LSB offset (SRCH high) and moves the code by at most one
-  step: a ramp at c + 1 (15 cycles); still fast there: c + 1; else a ramp at c (15 more); no longer fast
-  there: c - 1; else c kept (saturating at 0 and 31). The event starts on the 3rd CLK rising edge after
-  TRK rises (two synchronising registers and an edge detector) and lasts 15 or 30 cycles; DONE stays
-  high throughout. TRK edges at least 33 us apart each start an event; an edge during an event, during
-  the search or while PD is high (or in the two cycles after PD falls) is ignored, not queued. PD during
-  an event aborts it and keeps c. **What the taps do**: a one-step change moves the master's current, so
-  every tap at once, by one LSB of the ladder, 1/(23.5 + c) of the current: 2.8% at tt's code 12 (4.3%
-  at code 0, 1.8% at code 31; the ladder's steps are 0.98-1.00 nominal LSB at three corners, model_sweep).
-  While the event's ramps run, B4..B0 and SRCH drive the ladder: the master's current sits about half
-  an LSB low (ramp at c + 1, SRCH high) and then half an LSB high (ramp at c) for 15 us each, and each
-  line follows with its own time constant; so place TRK's edge where the columns do not read (the frame's
-  blanking), not inside a row's conversion. One step per frame follows a drift of up to one LSB a frame;
-  at +0.25%/K (design-review R27) one LSB is about 11 K.
+  sensor's timing, asynchronous to CLK; TRK low for the search alone) re-verifies the slope one fine
+  step either side of the kept code and moves it by at most one fine step (issue 16; design-review
+  R33, R34). Tracking moves the combined code K = 8 code + fine (B4..B0 and F2..F0, 0 to 255): the
+  fine bits switch trim_res's fine segment, whose step is 1/8 of a code step, so one step moves every
+  tap by 1/(8 (23.5 + code)) of its current: 0.35% at tt's code 12, 0.49% at ss's code 2, 0.24% at ff's
+  code 29, 0.54% at most (K 0; `track_settle`, below). The search leaves fine at 111 (K = 8 code + 7),
+  where trim_res is the 5-bit ladder. An event: a ramp at K + 1 with SRCH low (15 cycles); still fast
+  there: K + 1; else a ramp at K - 1 (15 more); not fast there: K - 1; else K kept (saturating at 0
+  and 255). So the code moves up from K only where K + 1 is still fast, and back down from K + 1 only
+  where K is slow: the two decisions lie one fine step apart (hysteresis; 1.8 to 4 mV of the ramp at
+  the strobe, against the comparator's noise of about 0.3 mV), and a temperature that sits on a
+  boundary holds one code (logic bench: at most 0 code changes in 100 frames over 78 cases on every
+  code boundary, every fine carry and fine offsets across one step, row track_toggles). The event
+  starts on the 3rd CLK rising edge after TRK rises (two synchronising registers and an edge detector)
+  and lasts 15 or 30 cycles; DONE stays high throughout. TRK edges at least 33 us apart each start an
+  event; an edge during an event, during the search, while PD is high or within 50 cycles after PD
+  falls (the master's settling, as the search's restart; design-review R40) is ignored, not queued.
+  PD during an event aborts it and keeps K. **What the taps do**: while the event's ramps run, the code
+  and fine bits drive the ladder, so every tap sits one fine step low (ramp at K + 1) and then one
+  fine step high (ramp at K - 1) for 15 us each, and each line follows with its own time constant;
+  after an event that steps the code, the columns of taps 3, 6 and 12 are within 0.1% of their new
+  value 80, 160 and 460 us (tt) after the event's end, 505 us at most (tap 12 at ss; row
+  track_settle_us, aim 500 us): place TRK's edge in the frame's blanking. One step per frame follows
+  a drift of up to one fine step a frame (at +0.25%/K, design-review R27, about 1.4 K a frame at tt).
 - **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
   "In a sensor" for the figures at the product load (about 2 ms after 1.62 V, set by tap 12). Tap 3,
   which the calibration uses, reaches the ramp through its own copy of readout T3 and never through
@@ -503,7 +512,7 @@ Timing at the pins (`flow/trim_sar.sdc`), for the integration:
   clock, its edges on CLK's, with no glitch (the enable changes only while CLK is low at the gate).
 - **CMP**: taken on the CLK edge after CLKC's strobe; the comparator's decision must reach CMP between
   2 ns and 300 ns after the strobe.
-- **B4..B0, RST, EN, SRCH, DONE**: at their pins within 10 ns of CLK's rising edge, 50 fF each.
+- **B4..B0, F2..F0, RST, EN, SRCH, DONE**: at their pins within 10 ns of CLK's rising edge, 50 fF each.
 - **RST_N**: asserted at any time; **released synchronously**, 1 to 100 ns after a falling edge of
   CLK (as the cal bench does, half a period after a rising edge). trim_sar has no synchroniser on
   RST_N: a release near a rising edge can let some registers leave reset an edge before others.

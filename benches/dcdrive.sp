@@ -3,6 +3,8 @@
 * operating point on its running branch (the kick-start does nothing at DC: design-review R3).
 * vn_start and vr_start are parameters, so that one run can start from VN = 0 (R3's recorded run).
 * VREF carries the AC unit that .noise needs of its input source.
+* The fine bits of tracking (F2..F0, issue 16) are not driven here: the fixture's IP (gwadder) ties
+* them to 111, their power-up value; benches/track.py adds vf2..vf0 where it instantiates gwadder_trk.
 vvdd vdd 0 {vdd}
 vpd pd 0 0
 vref vref 0 0.8 ac 1

@@ -3,6 +3,8 @@
 * supply: RST high, code {code} (10000 = 16, the reset code, by default), EN, SRCH and CLKC low; VREF at
 * 0.8 V. PD is the bench's own. A run may set another code (--at code=N): pdrelease runs at the two
 * ends of the trim range too, which bound every code the search can reach.
+* The fine bits of tracking (F2..F0, issue 16) stay at 111, their power-up value, inside the
+* fixture's IP (gwadder, top/gwadder.spice).
 .param code=16
 vref vref 0 0.8
 vclkc clkc 0 0

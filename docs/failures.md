@@ -433,3 +433,37 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   (`benches/dcsearch.inc`), code 12 at tt as cal's, figures unchanged (drift -8.56 / +10.29%, tracked
   -0.13 / -0.65%), 808 CPU-s at tt against 941 s (`signoff sim signoff/gwadder.toml track --corner tt`).
 
+
+## Issue 16: tracking
+
+- **Tracking flickered on a code boundary** (design-review R33: 29 code changes in 60 frames at
+  12 <-> 13 with the comparator's ±0.3 mV of noise). Cause: the decision that moved the code up from c
+  (slot A at c + 1, SRCH high) and the one that moved it back down from c + 1 (slot B at c + 1) were
+  one comparison on one threshold, and each step was a whole LSB (2.7-4.0% of every tap). Fix: a fine
+  segment in trim_res (three sub-LSB bits F2..F0, shunts of three base units: one step is 1/8 of a
+  code step, 0.23-0.54% of every tap) that only tracking moves, and tracking slots one fine step
+  either side of the kept code with SRCH low (slot A at K + 1, slot B at K - 1): the two thresholds
+  lie one fine step apart (1.8-4 mV at the strobe). Logic bench (`signoff sim signoff/gwadder.toml
+  logic --corner tt --out build/trk/logic_sim`): 0 code changes in the last 100 of 110 frames over 78
+  cases (every code boundary, every fine carry, tenths of a step across one step, ±0.3 and ±0.8 mV);
+  with the planted fault fault_track_hyst (slot B at K: one threshold) 62.
+- **A TRK edge was taken three cycles after PD fell** (design-review R40, read). Cause: only the
+  abort flag's two-flop release gated TRK in DONE. Fix: PD in DONE or in an event sets a hold that
+  the master's 50 edges clear (the search's restart count); logic cases trk_after_pd,
+  trk_pd_wait_49 / _50, trk_pd_short_wait / _50 and trk_pd_abort_then_wait show the 49th edge
+  ignored and the 50th taken.
+- **The logic bench crashed Icarus 13 at start-up** (vvp segmentation fault, no figure). Cause: a
+  queue (`logic [7:0] k_frame[$]`) declared inside the automatic task run_case. Fix: a fixed array of
+  512 entries at module level, its fill count checked.
+- **The settling bench's first run printed nothing** (ngspice: "&im[0]: no such variable", run
+  build/trk/settle_tt). Cause: `$&vector[index]` is not expanded by echo. Fix: the element is taken
+  into its own vector first; signoff voided the run, no figure was printed.
+- **The track bench would need 20-70 TRK events a case with the fine step** (drift 9-18% at
+  0.23-0.49% a step; at about 1.1 CPU-s per us of the whole circuit, 2,000-3,000 CPU-s a corner).
+  Cause: one fine step per event. Fix: the walk is found in DC operating points at the held
+  temperature (tracking's decision at K is monotonic in K, so its boundary follows from a few points
+  near the K that the drift predicts), and the transistor loop with the product logic runs the
+  walk's last 1 to 8 events from the search code just short of the boundary, then the measuring
+  event. The first cut of that DC walk bisected over the whole range: 9 operating points a held
+  temperature, each ~7 s of gmin stepping with the output cells (about 190 CPU-s of DC at tt, run
+  build/trk/track_tt); the prediction from the drift needs 2-3.

@@ -229,38 +229,60 @@ clean-clone sign-off run of issue 12; `make plots`):
 
 At a fixed code the ramp slope (and every tap) follows I_m = U_T ln(M_eff) / R: +0.25 %/K at tt (the
 PTAT master against poly's +514 ppm/K; design-review R27). The power-up trim holds the slope only at
-the temperature where it ran; TRK events (Pins, Integration rules) re-verify it at the kept code and
-move the code by at most one step each, until it holds. Slope error of the verify ramp (SRCH low,
-0.1 V to 0.7 V, against 0.1 V/us), trimmed at the corner's temperature:
+the temperature where it ran; TRK events (Pins, Integration rules) re-verify it one fine step either
+side of the kept code and move the combined code K = 8 code + fine by at most one fine step each
+(1/8 of a code step; issue 16), with a hysteresis of one fine step, until it holds.
 
-| Corner, trim -> held | Code trimmed -> tracked | Drift, code held | Tracked | Model: drift / tracked |
-|---|---|---|---|---|
-| tt, 27 -> 0 C | 12 -> 9 (3 events) | -8.56% | -0.13% | -8.56% / -0.14% |
-| tt, 27 -> 70 C | 12 -> 16 (4 events) | +10.29% | -0.65% | +10.28% / -0.66% |
-| ss, 0 -> 70 C | 2 -> 7 (5 events) | +18.69% | -0.28% | +18.64% / -0.31% |
-| ff, 70 -> 0 C | 29 -> 20 (9 events) | -18.08% | -0.66% | -17.68% / -0.63% |
+**Fine segment** (`cells/trim_res.spice`): each fine bit shunts one unit of the base string by a string
+of 2^k - 1 units and 2^(4-k) unit switches (k = 1, 2, 3 for F2, F1, F0), so it takes exactly (u - r)/2^k
+off R (u the unit, r the coarse switches' R_on per unit of weight; R_on enters at second order), and
+fine 111, the search's value, leaves the 5-bit ladder as it was. The ladder at DC over all 256 K
+(bench `track_settle`): every step of K is 0.90-1.02 of an eighth of a code step, the mean of each
+fine weight 0.999-1.008; the largest step of I_m is 0.539 / 0.543 / 0.531% at tt / ss / ff, at K 0
+(code 0, fine 0), 0.50% from code 2 on.
 
-Transistor figures: bench `track` (`benches/track.py`; `signoff sim signoff/gwadder.toml track
---corner tt,ss,ff -j 3`, issue 12; row slope_tracked, limit ±3%, worst -0.66% at ff, met at tt, ss and ff). The bench takes
-the trimmed code at the corner's temperature from the search in DC operating points
-(`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the cal bench's run,
-rows slope_trimmed and cal_cycles), then, in one ngspice session at the held temperature with the
-whole circuit and trim_sar in d_cosim, forces the logic's comparator input until DONE so that the product
-logic's own search lands on the trimmed code (drift: its verify ramp), hands CMP back to the
-comparator and strobes TRK every 34 cycles; the tracked slope is read on slot B of one more event,
-at the settled code, with the bench holding SRCH low. Model figures: `model_sweep` at the same corners
-(issue 12), the model's own search at the trim temperature, then the code held (drift) and the
-tracking rule (gwadder_model.track) until it holds. Over 0-70 C in 5 C steps the model's worst
-figures are drift +10.28% (tt), +18.64% (ss), -17.68% (ff) and tracked +1.35% (tt), -1.61% (ss),
-+1.02% (ff), the same as a re-trim at each temperature (`model_sweep.drift_worst_pct`,
-`tracked_worst_pct`; up to 9 events, at ff from 70 to 0 C).
+**One event at the product load** (bench `track_settle`, `signoff sim signoff/gwadder.toml
+track_settle --corner tt|ss|ff --out build/trk/settle_*`, issue 16; rows track_step_pct, limit 1%, and
+track_settle_us, limit 1,000 us): the whole top at the corner's trimmed code, an event that steps K
+down (slot A at K + 1, slot B at K - 1, 15 us each, then K - 1), the measured column of each line:
 
-- A step is 1.8-4% of the slope (code 29 to code 2), so a held code leaves ±3% after 7-17 K.
-- Each event runs one ramp (the code moves up: 15 cycles) or two (30 cycles); the taps move with the
-  trial codes during an event (Pins, TRK). Strobe TRK no more often than every 33 cycles (an earlier edge is ignored), and often enough that
-  the die moves less than about 7 K between events.
+| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 3 within 0.1% | Tap 6 | Tap 12 |
+|---|---|---|---|---|---|
+| tt (12, 103) | +0.348 / +0.347 / +0.349% | 0.539% (K 0) | 79 us | 160 us | 462 us |
+| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 79 us | 163 us | 505 us |
+| ff (29, 239) | +0.234 / +0.234 / +0.235% | 0.531% (K 0) | 75 us | 143 us | 403 us |
+
+Times from the event's end; the project's aims (0.5% a step, 500 us) are missed at K 0-15 (0.50-0.54%,
+codes below ss's trim) and on tap 12 at ss (505 us).
+
+**Trimmed at one temperature, tracked at another** (bench `track`): slope error against 0.1 V/us,
+trimmed at the corner's temperature:
+
+TRACK_TABLE
+
+The bench (`benches/track.py`) takes the trim code C1 at the corner's temperature from the search in
+DC operating points (`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the
+cal bench's run, rows slope_trimmed and cal_cycles), K0 = 8 C1 + 7. A walk of one fine step an event
+over a drift of 9-18% is 20-70 events, too long a transient for CI (about 1.1 CPU-s per us of the
+whole circuit), so the walk is found in DC operating points at the held temperature (tracking's
+decision at K is monotonic in K: its boundary from a few points near the K that the drift predicts),
+and the transistor loop with the product logic in d_cosim runs the walk's last events: the logic's
+comparator input is forced until DONE so that its own search lands on the code just short of the
+DC walk's end (or on C1 where the whole walk is at most 8 events), then the comparator decides, TRK
+strobes (every 34 cycles; every 19 in an upward walk's one-slot events, but for the last two gaps),
+and the code must hold through a last, measuring event, whose two ramps at K + 1 and K - 1 give the
+slope at K as their mean. Drift: the DC operating point's slope at K0 at the held temperature. Model
+figures: `model_sweep` at the same corners (issue 16), the model's own search at the trim temperature,
+then the code held (drift) and the tracking rule (gwadder_model.track, one fine step an event with the
+hysteresis) until it holds; over 0-70 C in 5 C steps MODEL_SWEEP.
+
+- A fine step is 0.23-0.54% of the slope (code 31 to code 0), so one event a frame follows a drift of
+  up to about 1 K a frame; a held code leaves ±3% after 7-17 K.
+- Each event runs one ramp (the code moves up: 15 cycles) or two (30 cycles); the taps move by one
+  fine step with the trial codes during an event (Pins, TRK). Strobe TRK no more often than every 33
+  cycles (an earlier edge is ignored).
 - `make query CORNER=tt TEMP=70 TAP=12 TRIM_TEMP=27` prints a tap's drift from the trim temperature
-  with the code held, and the tracked code and slope (after `make model`).
+  with the code held, and the tracked K and slope (after `make model`).
 
 ![model: slope over temperature, held and tracked](img/model_track.png)
 

@@ -509,22 +509,24 @@ routed design on two cores, then OpenSTA on it, one Liberty corner a session, wi
 parasitics and a 5% derate (early 0.95, late 1.05). The corners are the kit's slowest and fastest
 views around 0-70 C: ss_n40C_1v60 (at 1.60 V the cells are slower cold than hot) and ff_n40C_1v95
 (the shortest register clock-to-Q, the main part of a hold path). Figures of the **flow run** with
-the tracking mode (issue 12; `signoff sim signoff/gwadder.toml flow --corner tt`, wall time 149 s on
-two cores at nice 10):
+the fine code of tracking (issue 16; `signoff sim signoff/gwadder.toml flow --corner tt --out
+build/trk/flow`, 115 s of wall time, 154 CPU-s, on two cores):
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
 | Routing DRC and antenna violations | 0 (DRC 0, antenna 0) | | 0 |
-| Worst setup-type slack (setup, recovery, data checks, outputs) | 5.809 ns (code[4] at its pin, 10 ns budget) | 8.655 ns | >= 0 |
-| Worst hold-type slack (hold, removal, data checks, outputs) | 0.606 ns (TRK's synchroniser, trk_q[0] to trk_q[1]) | 0.112 ns (the same pair) | >= 0 |
-| CLKC's gate: enable against clk at the gate, setup / hold | 498.6 / 0.86 ns | 499.5 / 0.20 ns | >= 0 |
+| Worst setup-type slack (setup, recovery, data checks, outputs) | 5.841 ns | 8.665 ns | >= 0 |
+| Worst hold-type slack (hold, removal, data checks, outputs) | 0.596 ns | 0.109 ns | >= 0 |
+| CLKC's gate: enable against clk at the gate, setup / hold (issue 12's run) | 498.6 / 0.86 ns | 499.5 / 0.20 ns | >= 0 |
 
-The figures before the tracking mode (setup 6.397 / 8.826 ns, hold 0.327 / 0.184 ns; the other two
+Issue 12's run, before the fine code: setup 5.809 / 8.655 ns, hold 0.606 / 0.112 ns (TRK's synchroniser,
+trk_q[0] to trk_q[1]). The figures before the tracking mode (setup 6.397 / 8.826 ns, hold 0.327 / 0.184 ns; the other two
 views, ss_100C_1v60 and ff_100C_1v95, bounded nothing tighter then) were on 29 registers.
 
-Block: 90 x 90 um die, 70 x 70 um core; 39 registers after synthesis (TRK's three and the kept code's
-five added, and a third state bit), 2,290 um^2 of cells from synthesis; 215 other cells in the
-routed block (buffers included); 16 pins. OpenSTA's
+Block: 90 x 90 um die, 70 x 70 um core; 45 registers after synthesis in the run of issue 16 (39 in
+issue 12's: TRK's three and the kept code's five added, and a third state bit; issue 16 adds the three
+fine bits, three more of the kept code and the hold after PD), 2,848 um^2 of cells from synthesis
+(2,290 in issue 12's); 19 pins (16 before the fine bits). OpenSTA's
 check_setup lists PD and TRK as inputs with no delay and trk_q[0]'s D as unconstrained: both are false
 paths by design (below).
 

@@ -33,6 +33,7 @@ import gwadder_model as gm  # noqa: E402
 
 MODEL = Path("build/model")
 TRACK = Path("build/signoff/gwadder/spec/track")  # the track bench's runs (transistors), if present
+# (a --track DIR after --sweep DIR names another folder of the same layout, DIR/CORNER/command.log)
 OUT = Path("docs/img")
 CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
 LABEL = {"tt": "tt 1.8 V", "ss": "ss 1.62 V", "ff": "ff 1.98 V"}
@@ -80,8 +81,12 @@ def save(fig, ax, name, title, _save=save):
 def main():
     global SWEEP, ONLY, SOURCE
     args = sys.argv[1:]
+    global TRACK
     if args[:1] == ["--sweep"]:
-        SWEEP, SOURCE, ONLY = Path(args[1]), "model_sweep", set(args[2:])
+        SWEEP, SOURCE, args = Path(args[1]), "model_sweep", args[2:]
+        if args[:1] == ["--track"]:
+            TRACK, args = Path(args[1]), args[2:]
+        ONLY = set(args)
     OUT.mkdir(parents=True, exist_ok=True)
     sets = {c: fits(c) for c in CORNERS}
 
@@ -115,9 +120,9 @@ def main():
         if log.exists():
             got = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.M))
             for key, value in got.items():
-                m = re.match(r"(drift|tracked)_pct_(\d+)$", key)
+                m = re.match(r"(drift|drift_dc|tracked)_pct_(\d+)$", key)
                 if m:
-                    ax.plot([float(m[2])], [float(value)], "x" if m[1] == "drift" else "*", ms=7,
+                    ax.plot([float(m[2])], [float(value)], "*" if m[1] == "tracked" else "x", ms=7,
                             color=line.get_color())
     if TRACK.exists():
         ax.plot([], [], "x", color="k", label="track bench: held")

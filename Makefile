@@ -169,7 +169,7 @@ clean:
 logic:
 	$(SIGNOFF) sim signoff/gwadder.toml logic logic_reset --corner tt --out build/logic; rc=$$?; \
 	echo "--- make logic: the logic bench and the reset test (build/logic/spec/*/tt/command.log):"; \
-	grep -hE '^(FAIL|UNKNOWN|case |cases|random_decisions|failures|scenarios|scenarios_without_done|unknowns)( |=)' \
+	grep -hE '^(FAIL|UNKNOWN|case |cases|random_decisions|frames_cases|track_toggles|failures|scenarios|scenarios_without_done|unknowns)( |=)' \
 	  build/logic/spec/logic/tt/command.log build/logic/spec/logic_reset/tt/command.log; exit $$rc
 
 # The trim logic through the stock OpenROAD flow (flow/run.sh: ORFS in the run folder on two cores,

@@ -258,7 +258,18 @@ codes below ss's trim) and on tap 12 at ss (505 us).
 **Trimmed at one temperature, tracked at another** (bench `track`): slope error against 0.1 V/us,
 trimmed at the corner's temperature:
 
-TRACK_TABLE
+| Corner, trim -> held | Trim code, K0 | DC walk's end (events from K0) | Transistor loop: start -> tracked K (events) | Drift, code held (DC) | Tracked | Model: K, drift / tracked |
+|---|---|---|---|---|---|---|
+| tt, 27 -> 0 C | 12, 103 | 79 (-24) | 87 -> 79 (8) | -8.55% | -0.12% | 79, -8.56% / -0.14% |
+| tt, 27 -> 70 C | 12, 103 | 132 (+29) | 127 -> 133 (6) | +10.29% | -0.02% | 132, +10.28% / +0.28% |
+| ss, 0 -> 70 C | 2, 23 | 62 (+39) | 55 -> 62 (7) | +18.71% | +0.12% | 62, +18.64% / +0.09% |
+| ff, 70 -> 0 C | 29, 239 | 165 (-74) | 167 -> 165 (2) | -17.76% | -0.07% | 165, -17.68% / -0.06% |
+
+Transistor figures: bench `track` (`signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
+build/trk/track_*`, issue 16; row slope_tracked, limit ±3%, aim ±1.5%, worst -0.12% at tt, met at tt,
+ss and ff; issue 12's coarse tracking read -0.66% at worst). At tt, 70 C the loop ends one fine step
+above the DC walk (the comparator decides "fast" a little early: its kickback and offset), within the
+hold band.
 
 The bench (`benches/track.py`) takes the trim code C1 at the corner's temperature from the search in
 DC operating points (`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the
@@ -274,7 +285,7 @@ and the code must hold through a last, measuring event, whose two ramps at K + 1
 slope at K as their mean. Drift: the DC operating point's slope at K0 at the held temperature. Model
 figures: `model_sweep` at the same corners (issue 16), the model's own search at the trim temperature,
 then the code held (drift) and the tracking rule (gwadder_model.track, one fine step an event with the
-hysteresis) until it holds; over 0-70 C in 5 C steps MODEL_SWEEP.
+hysteresis) until it holds; over 0-70 C in 5 C steps the model's worst figures are drift +10.28% (tt), +18.64% (ss), -17.68% (ff) and tracked +0.32% (tt), -0.36% (ss), -0.22% (ff), within one fine step of the target, against +1.35 / -1.61 / +1.02% with issue 12's one-LSB steps (`model_sweep.drift_worst_pct`, `tracked_worst_pct`; up to 29 / 39 / 74 events, `track_events_max`; `signoff sim signoff/gwadder.toml model_sweep --corner tt|ss|ff --out build/trk/model_sweep_*`).
 
 - A fine step is 0.23-0.54% of the slope (code 31 to code 0), so one event a frame follows a drift of
   up to about 1 K a frame; a held code leaves ±3% after 7-17 K.

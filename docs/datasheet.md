@@ -555,8 +555,8 @@ Timing at the pins (`flow/trim_sar.sdc`), for the integration:
   from PD is timed.
 - **TRK**: asynchronous at any time (a false path): two registers synchronise it and a third detects
   its rise on CLK. Keep it high and low for at least 2 us each (two CLK periods, so each level is
-  sampled), and its rising edges at least 33 us apart to start an event each (above, Integration
-  rules).
+  sampled), and its rising edges at least 33 us apart to start an event each, and from the 50th CLK
+  rising edge after PD falls on (above, Integration rules).
 
 ![routed trim_sar](img/flow_routed.png)
 

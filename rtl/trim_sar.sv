@@ -21,9 +21,9 @@
 // release); PD high at a rising edge aborts as well (PD held through rst_n's release, as at a
 // power-up with PD high, when rst_n has held the flag clear). While aborted the outputs sit at
 // their reset values; the search restarts from 10000 on the 50th rising edge after PD falls (the
-// master needs 50 us). After DONE the code is kept and PD changes nothing, but it aborts a
-// tracking event (below). rst_n low: code 10000, fine 111, RST high, EN low, SRCH low, CLKC low,
-// DONE low.
+// master needs 50 us). After DONE the code is kept; PD aborts a tracking event and holds off TRK
+// until the 50th rising edge after it falls (below). rst_n low: code 10000, fine 111, RST high, EN
+// low, SRCH low, CLKC low, DONE low.
 //
 // CLKC is the clock gated by an enable registered on the falling edge (glitch-free), so the
 // comparator fires exactly on the 8th rising edge of the ramp.

@@ -32,6 +32,10 @@ points and the transistor loop runs its end:
          and K - 1 (0.1 V to 0.7 V) give the slope at K as their mean (the slope is 1/R, linear in K
          to (1/8 step / R)^2 ~ 3e-5): tracked_pct_T.
 
+  settle at the trim temperature and code C1, one tracking event at the product load and the ladder's
+         256 values of K at DC (benches/track_settle.py, whose docstring has the figures:
+         track_step_pct, track_settle_us and theirs), between the DC session and the held runs.
+
 Cases (the corner's temperature is the trim temperature): tt trimmed at 27 C, held at 0 and 70 C; ss
 trimmed at 0 C, held at 70 C; ff trimmed at 70 C, held at 0 C. Prints code_trim, and per held
 temperature T: k_dc_T, drift_dc_pct_T, k_start_T, code_tracked_T (the tracked K), tracked_pct_T,
@@ -352,6 +356,10 @@ def main():
     held = HELD[env.corner]
     c1, walk = dc_walk(env, held)
     k0 = 8 * c1 + 7
+    # One tracking event at the product load, at the trim temperature and code (benches/track_settle.py:
+    # track_step_pct, track_settle_us), before the held runs.
+    import track_settle  # noqa: E402  (it imports this module)
+    track_settle.run(env, c1)
     runs = []
     for temp in held:
         cs, n, up = start_code(k0, walk[temp]["k_dc"])

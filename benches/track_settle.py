@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Command bench `track_settle` (issue 16; design-review R33, R34; architecture.md, "At a sensor's
-scale"): what one tracking event does to the columns, with the product load.
+"""The settling deck of the track bench (issue 16; design-review R33, R34; architecture.md, "At a
+sensor's scale"): what one tracking event does to the columns, with the product load. benches/track.py
+runs it (run()) at the trim code of its own DC session, so the two share one DC search; alone, under
+signoff as a command bench, main() finds the code first.
 
   step   the trim code C from the search in DC operating points at the corner (benches/dcsearch.inc,
-         as benches/track.py finds it), so K0 = 8 C + 7 (fine 111, as the search leaves it). The
+         the track bench's DC session), so K0 = 8 C + 7 (fine 111, as the search leaves it). The
          whole top as benches/fixture.sp wires it (every line with its thousand columns and 2 pF,
          every current output into its remote group), with xdut the IP with its fine bits as ports
          (top/gwadder.spice, gwadder_trk; model/blocks.py, top_trk_lines). Its operating point at
@@ -122,8 +124,8 @@ def ladder_k_deck(env):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    env = blocks.Env()
+def run(env, code):
+    """The ladder run and the event at the product load at trim code CODE; prints the figures."""
     _, t_lad = blocks.run_deck(env, "ladder_k", ladder_k_deck(env))
     rows = [line.split() for line in (env.dir / "ladder_k.txt").read_text().splitlines() if line.strip()]
     im = [abs(float(r[1])) for r in rows if len(r) == 2]
@@ -133,7 +135,6 @@ def main():
     if min(steps) <= 0:
         raise blocks.BlockError(f"ladder_k: a step of K does not lower I_m (K {steps.index(min(steps))})")
     worst_k = max(range(255), key=lambda k: steps[k])
-    code = track.dc_trim_code(env)
     k0 = 8 * code + 7
     deck, tend = settle_deck(env, k0)
     log, seconds = blocks.run_deck(env, "settle", deck, timeout=3600)
@@ -177,6 +178,13 @@ def main():
     print(f"track_step_pct = {max(step_top, steps[worst_k]):.4g}")
     print(f"track_settle_us = {max(settle.values()):.4g}")
     print(f"# ladder run {t_lad:.0f} s, settle run {seconds:.0f} s wall")
+
+
+def main():
+    """Alone (python3 benches/track_settle.py under signoff): the trim code from the DC search first.
+    The track bench runs run() itself with the code of its own DC session."""
+    env = blocks.Env()
+    run(env, track.dc_trim_code(env))
 
 
 if __name__ == "__main__":

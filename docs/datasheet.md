@@ -53,7 +53,7 @@ power-down every VBPk is pulled to VDD, so every column is off.
   R33, R34). Tracking moves the combined code K = 8 code + fine (B4..B0 and F2..F0, 0 to 255): the
   fine bits switch trim_res's fine segment, whose step is 1/8 of a code step, so one step moves every
   tap by 1/(8 (23.5 + code)) of its current: 0.35% at tt's code 12, 0.49% at ss's code 2, 0.24% at ff's
-  code 29, 0.54% at most (K 0; `track_settle`, below). The search leaves fine at 111 (K = 8 code + 7),
+  code 29, 0.54% at most (K 0; Tracking, below). The search leaves fine at 111 (K = 8 code + 7),
   where trim_res is the 5-bit ladder. An event: a ramp at K + 1 with SRCH low (15 cycles); still fast
   there: K + 1; else a ramp at K - 1 (15 more); not fast there: K - 1; else K kept (saturating at 0
   and 255). So the code moves up from K only where K + 1 is still fast, and back down from K + 1 only
@@ -237,13 +237,14 @@ side of the kept code and move the combined code K = 8 code + fine by at most on
 of 2^k - 1 units and 2^(4-k) unit switches (k = 1, 2, 3 for F2, F1, F0), so it takes exactly (u - r)/2^k
 off R (u the unit, r the coarse switches' R_on per unit of weight; R_on enters at second order), and
 fine 111, the search's value, leaves the 5-bit ladder as it was. The ladder at DC over all 256 K
-(bench `track_settle`): every step of K is 0.90-1.02 of an eighth of a code step, the mean of each
+(the track bench's settling deck, `benches/track_settle.py`): every step of K is 0.90-1.02 of an eighth of a code step, the mean of each
 fine weight 0.999-1.008; the largest step of I_m is 0.539 / 0.543 / 0.531% at tt / ss / ff, at K 0
 (code 0, fine 0), 0.50% from code 2 on.
 
-**One event at the product load** (bench `track_settle`, `signoff sim signoff/gwadder.toml
-track_settle --corner tt|ss|ff --out build/trk/settle_*`, issue 16; rows track_step_pct, limit 1%, and
-track_settle_us, limit 1,000 us): the whole top at the corner's trimmed code, an event that steps K
+**One event at the product load** (the track bench's settling deck, `benches/track_settle.py`, at the
+trim code of the bench's DC session; `signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
+build/trk/track3_*`, issue 16; rows track_step_pct, limit 1%, and track_settle_us, limit 1,000 us;
+the same deck alone as a command bench gave the same figures, runs build/trk/settle_*): the whole top at the corner's trimmed code, an event that steps K
 down (slot A at K + 1, slot B at K - 1, 15 us each, then K - 1), the measured column of each line:
 
 | Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 3 within 0.1% | Tap 6 | Tap 12 |

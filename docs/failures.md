@@ -467,13 +467,14 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   event. The first cut of that DC walk bisected over the whole range: 9 operating points a held
   temperature, each ~7 s of gmin stepping with the output cells (about 190 CPU-s of DC at tt, run
   build/trk/track_tt); the prediction from the drift needs 2-3.
-- **The track bench and the settling bench together miss their CPU aim at tt** (about 900 CPU-s a
+- **The track bench and the settling bench together missed their CPU aim at tt** (about 900 CPU-s a
   corner): track 867 CPU-s (DC session and two transients: 87 -> 79 at 0 C in 8 two-slot events, 127
   -> 133 at 70 C in 6 one-slot events, each after a forced search of 91 cycles) and track_settle 101
-  CPU-s, 968 in all (runs build/trk/track_tt2, build/trk/settle_tt); ss 457 + 98, ff 299 + 64. Cause:
-  a forced search per held temperature and a walk of 1 to 8 events from the nearest search code
-  (K = 8 code + 7: the granularity of a code), a down walk's events two slots each. Not fixed: the
-  cases stay whole; a shorter walk would start at the DC walk's end and show only the hold.
+  CPU-s as a bench of its own, 968 in all (runs build/trk/track_tt2, build/trk/settle_tt). Cause: each
+  bench ran the same DC search of the whole top at the trim temperature (7 operating points, ~55 CPU-s
+  of gmin stepping with the output cells). Fix: the track bench runs the settling deck at the code of
+  its own DC session (benches/track_settle.py, run()), and the rows read the track bench: 868 CPU-s at
+  tt, 434 at ss, 347 at ff, the figures unchanged (runs build/trk/track3_tt, _ss, _ff).
 - **The transistor loop ended one fine step beyond the DC walk** at tt, 70 C (K 133 against 132, run
   build/trk/track_tt2): not a failure of the row (-0.02%), but it used the one spare strobe. Cause:
   the comparator's kickback and offset make the loop decide "fast" about 1 mV early, one fine step at

@@ -267,7 +267,7 @@ trimmed at the corner's temperature:
 | ff, 70 -> 0 C | 29, 239 | 165 (-74) | 167 -> 165 (2) | -17.76% | -0.07% | 165, -17.68% / -0.06% |
 
 Transistor figures: bench `track` (`signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
-build/trk/track_*`, issue 16; row slope_tracked, limit ±3%, aim ±1.5%, worst -0.12% at tt, met at tt,
+build/trk/track3_*`, issue 16; row slope_tracked, limit ±3%, aim ±1.5%, worst -0.12% at tt, met at tt,
 ss and ff; issue 12's coarse tracking read -0.66% at worst). At tt, 70 C the loop ends one fine step
 above the DC walk (the comparator decides "fast" a little early: its kickback and offset), within the
 hold band.

@@ -21,9 +21,9 @@ capacitance only); the other cells from their schematics.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V |
-| PD | in | power-down, high = off; before DONE it aborts the trim search, which restarts 50 cycles after PD falls; after DONE it keeps the code and aborts a tracking event |
+| PD | in | power-down, high = off; before DONE it aborts the trim search, which restarts 50 cycles after PD falls; after DONE it keeps the code, aborts a tracking event, and TRK is ignored until 50 cycles after PD falls |
 | VREF | in | 0.8 V comparator reference (the system supplies it) |
-| CLKC, RST, EN, SRCH, B4..B0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code) |
+| CLKC, RST, EN, SRCH, B4..B0, F2..F0 | in | from the trim logic `rtl/trim_sar.sv` (strobe, ramp reset, ramp enable, half-LSB search offset, code, fine code of tracking: 111 from reset through the search) |
 | CMP | out | comparator decision, to the trim logic |
 | VBP1..VBP3 | out | bias gates of taps 1-3 (5, 2.5, 1.25 uA): a column copies with a pfet_01v8_lvt W 40 x L 8, source on VDD (1:1 with the output device) |
 | VBP4..VBP6 | out | bias gates of taps 4-6 (625, 312, 156 nA): a column copies with a pfet_01v8_lvt W 10 x L 10, source on VDD (1:1) |
@@ -48,21 +48,30 @@ power-down every VBPk is pulled to VDD, so every column is off.
   against -0.40%: releasing RST_N 50 us after 1.62 V is enough; the rule need not wait for VDD's
   final value.
 - **Tracking (TRK)**: after DONE, each rising edge of `trim_sar`'s TRK input (a frame boundary from the
-  sensor's timing, asynchronous to CLK; TRK low for the search alone) re-verifies the slope at the kept
-  code c with the search's own slot and half-LSB offset (SRCH high) and moves the code by at most one
-  step: a ramp at c + 1 (15 cycles); still fast there: c + 1; else a ramp at c (15 more); no longer fast
-  there: c - 1; else c kept (saturating at 0 and 31). The event starts on the 3rd CLK rising edge after
-  TRK rises (two synchronising registers and an edge detector) and lasts 15 or 30 cycles; DONE stays
-  high throughout. TRK edges at least 33 us apart each start an event; an edge during an event, during
-  the search or while PD is high (or in the two cycles after PD falls) is ignored, not queued. PD during
-  an event aborts it and keeps c. **What the taps do**: a one-step change moves the master's current, so
-  every tap at once, by one LSB of the ladder, 1/(23.5 + c) of the current: 2.8% at tt's code 12 (4.3%
-  at code 0, 1.8% at code 31; the ladder's steps are 0.98-1.00 nominal LSB at three corners, model_sweep).
-  While the event's ramps run, B4..B0 and SRCH drive the ladder: the master's current sits about half
-  an LSB low (ramp at c + 1, SRCH high) and then half an LSB high (ramp at c) for 15 us each, and each
-  line follows with its own time constant; so place TRK's edge where the columns do not read (the frame's
-  blanking), not inside a row's conversion. One step per frame follows a drift of up to one LSB a frame;
-  at +0.25%/K (design-review R27) one LSB is about 11 K.
+  sensor's timing, asynchronous to CLK; TRK low for the search alone) re-verifies the slope one fine
+  step either side of the kept code and moves it by at most one fine step (issue 16; design-review
+  R33, R34). Tracking moves the combined code K = 8 code + fine (B4..B0 and F2..F0, 0 to 255): the
+  fine bits switch trim_res's fine segment, whose step is 1/8 of a code step, so one step moves every
+  tap by 1/(8 (23.5 + code)) of its current: 0.35% at tt's code 12, 0.49% at ss's code 2, 0.24% at ff's
+  code 29, 0.54% at most (K 0; Tracking, below). The search leaves fine at 111 (K = 8 code + 7),
+  where trim_res is the 5-bit ladder. An event: a ramp at K + 1 with SRCH low (15 cycles); still fast
+  there: K + 1; else a ramp at K - 1 (15 more); not fast there: K - 1; else K kept (saturating at 0
+  and 255). So the code moves up from K only where K + 1 is still fast, and back down from K + 1 only
+  where K is slow: the two decisions lie one fine step apart (hysteresis; 1.8 to 4 mV of the ramp at
+  the strobe, against the comparator's noise of about 0.3 mV), and a temperature that sits on a
+  boundary holds one code (logic bench: at most 0 code changes in 100 frames over 78 cases on every
+  code boundary, every fine carry and fine offsets across one step, row track_toggles). The event
+  starts on the 3rd CLK rising edge after TRK rises (two synchronising registers and an edge detector)
+  and lasts 15 or 30 cycles; DONE stays high throughout. TRK edges at least 33 us apart each start an
+  event; an edge during an event, during the search, while PD is high or within 50 cycles after PD
+  falls (the master's settling, as the search's restart; design-review R40) is ignored, not queued.
+  PD during an event aborts it and keeps K. **What the taps do**: while the event's ramps run, the code
+  and fine bits drive the ladder, so every tap sits one fine step low (ramp at K + 1) and then one
+  fine step high (ramp at K - 1) for 15 us each, and each line follows with its own time constant;
+  after an event that steps the code, the columns of taps 3, 6 and 12 are within 0.1% of their new
+  value 80, 160 and 460 us (tt) after the event's end, 505 us at most (tap 12 at ss; row
+  track_settle_us, aim 500 us): place TRK's edge in the frame's blanking. One step per frame follows
+  a drift of up to one fine step a frame (at +0.25%/K, design-review R27, about 1.4 K a frame at tt).
 - **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
   "In a sensor" for the figures at the product load (about 2 ms after 1.62 V, set by tap 12). Tap 3,
   which the calibration uses, reaches the ramp through its own copy of readout T3 and never through
@@ -311,38 +320,72 @@ pdrelease_tt6, printed as rreadypdsK_us and rreadypdpK_us; remote_ready_pd_us is
 
 At a fixed code the ramp slope (and every tap) follows I_m = U_T ln(M_eff) / R: +0.25 %/K at tt (the
 PTAT master against poly's +514 ppm/K; design-review R27). The power-up trim holds the slope only at
-the temperature where it ran; TRK events (Pins, Integration rules) re-verify it at the kept code and
-move the code by at most one step each, until it holds. Slope error of the verify ramp (SRCH low,
-0.1 V to 0.7 V, against 0.1 V/us), trimmed at the corner's temperature:
+the temperature where it ran; TRK events (Pins, Integration rules) re-verify it one fine step either
+side of the kept code and move the combined code K = 8 code + fine by at most one fine step each
+(1/8 of a code step; issue 16), with a hysteresis of one fine step, until it holds.
 
-| Corner, trim -> held | Code trimmed -> tracked | Drift, code held | Tracked | Model: drift / tracked |
-|---|---|---|---|---|
-| tt, 27 -> 0 C | 12 -> 9 (3 events) | -8.56% | -0.13% | -8.56% / -0.14% |
-| tt, 27 -> 70 C | 12 -> 16 (4 events) | +10.29% | -0.65% | +10.28% / -0.66% |
-| ss, 0 -> 70 C | 2 -> 7 (5 events) | +18.69% | -0.28% | +18.64% / -0.31% |
-| ff, 70 -> 0 C | 29 -> 20 (9 events) | -18.08% | -0.66% | -17.68% / -0.63% |
+**Fine segment** (`cells/trim_res.spice`): each fine bit shunts one unit of the base string by a string
+of 2^k - 1 units and 2^(4-k) unit switches (k = 1, 2, 3 for F2, F1, F0), so it takes exactly (u - r)/2^k
+off R (u the unit, r the coarse switches' R_on per unit of weight; R_on enters at second order), and
+fine 111, the search's value, leaves the 5-bit ladder as it was. The ladder at DC over all 256 K
+(the track bench's settling deck, `benches/track_settle.py`): every step of K is 0.90-1.02 of an eighth of a code step, the mean of each
+fine weight 0.999-1.008; the largest step of I_m is 0.539 / 0.543 / 0.531% at tt / ss / ff, at K 0
+(code 0, fine 0), 0.50% from code 2 on.
 
-Transistor figures: bench `track` (`benches/track.py`; `signoff sim signoff/gwadder.toml track
---corner tt,ss,ff -j 3`, issue 12; row slope_tracked, limit ±3%, worst -0.66% at ff, met at tt, ss and ff). The bench takes
-the trimmed code at the corner's temperature from the search in DC operating points
-(`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the cal bench's run,
-rows slope_trimmed and cal_cycles), then, in one ngspice session at the held temperature with the
-whole circuit and trim_sar in d_cosim, forces the logic's comparator input until DONE so that the product
-logic's own search lands on the trimmed code (drift: its verify ramp), hands CMP back to the
-comparator and strobes TRK every 34 cycles; the tracked slope is read on slot B of one more event,
-at the settled code, with the bench holding SRCH low. Model figures: `model_sweep` at the same corners
-(issue 12), the model's own search at the trim temperature, then the code held (drift) and the
-tracking rule (gwadder_model.track) until it holds. Over 0-70 C in 5 C steps the model's worst
-figures are drift +10.28% (tt), +18.64% (ss), -17.68% (ff) and tracked +1.35% (tt), -1.61% (ss),
-+1.02% (ff), the same as a re-trim at each temperature (`model_sweep.drift_worst_pct`,
-`tracked_worst_pct`; up to 9 events, at ff from 70 to 0 C).
+**One event at the product load** (the track bench's settling deck, `benches/track_settle.py`, at the
+trim code of the bench's DC session; `signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
+build/trk/track3_*`, issue 16; rows track_step_pct, limit 1%, and track_settle_us, limit 1,000 us;
+the same deck alone as a command bench gave the same figures, runs build/trk/settle_*): the whole top at the corner's trimmed code, an event that steps K
+down (slot A at K + 1, slot B at K - 1, 15 us each, then K - 1), the measured column of each line:
 
-- A step is 1.8-4% of the slope (code 29 to code 2), so a held code leaves ±3% after 7-17 K.
-- Each event runs one ramp (the code moves up: 15 cycles) or two (30 cycles); the taps move with the
-  trial codes during an event (Pins, TRK). Strobe TRK no more often than every 33 cycles (an earlier edge is ignored), and often enough that
-  the die moves less than about 7 K between events.
+| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 3 within 0.1% | Tap 6 | Tap 12 |
+|---|---|---|---|---|---|
+| tt (12, 103) | +0.348 / +0.347 / +0.349% | 0.539% (K 0) | 79 us | 160 us | 462 us |
+| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 79 us | 163 us | 505 us |
+| ff (29, 239) | +0.234 / +0.234 / +0.235% | 0.531% (K 0) | 75 us | 143 us | 403 us |
+
+Times from the event's end; the project's aims (0.5% a step, 500 us) are missed at K 0-15 (0.50-0.54%,
+codes below ss's trim) and on tap 12 at ss (505 us).
+
+**Trimmed at one temperature, tracked at another** (bench `track`): slope error against 0.1 V/us,
+trimmed at the corner's temperature:
+
+| Corner, trim -> held | Trim code, K0 | DC walk's end (events from K0) | Transistor loop: start -> tracked K (events) | Drift, code held (DC) | Tracked | Model: K, drift / tracked |
+|---|---|---|---|---|---|---|
+| tt, 27 -> 0 C | 12, 103 | 79 (-24) | 87 -> 79 (8) | -8.55% | -0.12% | 79, -8.56% / -0.14% |
+| tt, 27 -> 70 C | 12, 103 | 132 (+29) | 127 -> 133 (6) | +10.29% | -0.02% | 132, +10.28% / +0.28% |
+| ss, 0 -> 70 C | 2, 23 | 62 (+39) | 55 -> 62 (7) | +18.71% | +0.12% | 62, +18.64% / +0.09% |
+| ff, 70 -> 0 C | 29, 239 | 165 (-74) | 167 -> 165 (2) | -17.76% | -0.07% | 165, -17.68% / -0.06% |
+
+Transistor figures: bench `track` (`signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
+build/trk/track3_*`, issue 16; row slope_tracked, limit ±3%, aim ±1.5%, worst -0.12% at tt, met at tt,
+ss and ff; issue 12's coarse tracking read -0.66% at worst). At tt, 70 C the loop ends one fine step
+above the DC walk (the comparator decides "fast" a little early: its kickback and offset), within the
+hold band.
+
+The bench (`benches/track.py`) takes the trim code C1 at the corner's temperature from the search in
+DC operating points (`benches/dcsearch.inc`; the transistor loop's own trim at that temperature is the
+cal bench's run, rows slope_trimmed and cal_cycles), K0 = 8 C1 + 7. A walk of one fine step an event
+over a drift of 9-18% is 20-70 events, too long a transient for CI (about 1.1 CPU-s per us of the
+whole circuit), so the walk is found in DC operating points at the held temperature (tracking's
+decision at K is monotonic in K: its boundary from a few points near the K that the drift predicts),
+and the transistor loop with the product logic in d_cosim runs the walk's last events: the logic's
+comparator input is forced until DONE so that its own search lands on the code just short of the
+DC walk's end (or on C1 where the whole walk is at most 8 events), then the comparator decides, TRK
+strobes (every 34 cycles; every 19 in an upward walk's one-slot events, but for the last two gaps),
+and the code must hold through a last, measuring event, whose two ramps at K + 1 and K - 1 give the
+slope at K as their mean. Drift: the DC operating point's slope at K0 at the held temperature. Model
+figures: `model_sweep` at the same corners (issue 16), the model's own search at the trim temperature,
+then the code held (drift) and the tracking rule (gwadder_model.track, one fine step an event with the
+hysteresis) until it holds; over 0-70 C in 5 C steps the model's worst figures are drift +10.28% (tt), +18.64% (ss), -17.68% (ff) and tracked +0.32% (tt), -0.36% (ss), -0.22% (ff), within one fine step of the target, against +1.35 / -1.61 / +1.02% with issue 12's one-LSB steps (`model_sweep.drift_worst_pct`, `tracked_worst_pct`; up to 29 / 39 / 74 events, `track_events_max`; `signoff sim signoff/gwadder.toml model_sweep --corner tt|ss|ff --out build/trk/model_sweep_*`).
+
+- A fine step is 0.23-0.54% of the slope (code 31 to code 0), so one event a frame follows a drift of
+  up to about 1 K a frame; a held code leaves ±3% after 7-17 K.
+- Each event runs one ramp (the code moves up: 15 cycles) or two (30 cycles); the taps move by one
+  fine step with the trial codes during an event (Pins, TRK). Strobe TRK no more often than every 33
+  cycles (an earlier edge is ignored).
 - `make query CORNER=tt TEMP=70 TAP=12 TRIM_TEMP=27` prints a tap's drift from the trim temperature
-  with the code held, and the tracked code and slope (after `make model`).
+  with the code held, and the tracked K and slope (after `make model`).
 
 ![model: slope over temperature, held and tracked](img/model_track.png)
 
@@ -583,22 +626,24 @@ routed design on two cores, then OpenSTA on it, one Liberty corner a session, wi
 parasitics and a 5% derate (early 0.95, late 1.05). The corners are the kit's slowest and fastest
 views around 0-70 C: ss_n40C_1v60 (at 1.60 V the cells are slower cold than hot) and ff_n40C_1v95
 (the shortest register clock-to-Q, the main part of a hold path). Figures of the **flow run** with
-the tracking mode (issue 12; `signoff sim signoff/gwadder.toml flow --corner tt`, wall time 149 s on
-two cores at nice 10):
+the fine code of tracking (issue 16; `signoff sim signoff/gwadder.toml flow --corner tt --out
+build/trk/flow`, 115 s of wall time, 154 CPU-s, on two cores):
 
 | Figure | ss_n40C_1v60 | ff_n40C_1v95 | Limit |
 |---|---|---|---|
 | Routing DRC and antenna violations | 0 (DRC 0, antenna 0) | | 0 |
-| Worst setup-type slack (setup, recovery, data checks, outputs) | 5.809 ns (code[4] at its pin, 10 ns budget) | 8.655 ns | >= 0 |
-| Worst hold-type slack (hold, removal, data checks, outputs) | 0.606 ns (TRK's synchroniser, trk_q[0] to trk_q[1]) | 0.112 ns (the same pair) | >= 0 |
-| CLKC's gate: enable against clk at the gate, setup / hold | 498.6 / 0.86 ns | 499.5 / 0.20 ns | >= 0 |
+| Worst setup-type slack (setup, recovery, data checks, outputs) | 5.841 ns | 8.665 ns | >= 0 |
+| Worst hold-type slack (hold, removal, data checks, outputs) | 0.596 ns | 0.109 ns | >= 0 |
+| CLKC's gate: enable against clk at the gate, setup / hold (issue 12's run) | 498.6 / 0.86 ns | 499.5 / 0.20 ns | >= 0 |
 
-The figures before the tracking mode (setup 6.397 / 8.826 ns, hold 0.327 / 0.184 ns; the other two
+Issue 12's run, before the fine code: setup 5.809 / 8.655 ns, hold 0.606 / 0.112 ns (TRK's synchroniser,
+trk_q[0] to trk_q[1]). The figures before the tracking mode (setup 6.397 / 8.826 ns, hold 0.327 / 0.184 ns; the other two
 views, ss_100C_1v60 and ff_100C_1v95, bounded nothing tighter then) were on 29 registers.
 
-Block: 90 x 90 um die, 70 x 70 um core; 39 registers after synthesis (TRK's three and the kept code's
-five added, and a third state bit), 2,290 um^2 of cells from synthesis; 215 other cells in the
-routed block (buffers included); 16 pins. OpenSTA's
+Block: 90 x 90 um die, 70 x 70 um core; 45 registers after synthesis in the run of issue 16 (39 in
+issue 12's: TRK's three and the kept code's five added, and a third state bit; issue 16 adds the three
+fine bits, three more of the kept code and the hold after PD), 2,848 um^2 of cells from synthesis
+(2,290 in issue 12's); 19 pins (16 before the fine bits). OpenSTA's
 check_setup lists PD and TRK as inputs with no delay and trk_q[0]'s D as unconstrained: both are false
 paths by design (below).
 
@@ -608,7 +653,7 @@ Timing at the pins (`flow/trim_sar.sdc`), for the integration:
   clock, its edges on CLK's, with no glitch (the enable changes only while CLK is low at the gate).
 - **CMP**: taken on the CLK edge after CLKC's strobe; the comparator's decision must reach CMP between
   2 ns and 300 ns after the strobe.
-- **B4..B0, RST, EN, SRCH, DONE**: at their pins within 10 ns of CLK's rising edge, 50 fF each.
+- **B4..B0, F2..F0, RST, EN, SRCH, DONE**: at their pins within 10 ns of CLK's rising edge, 50 fF each.
 - **RST_N**: asserted at any time; **released synchronously**, 1 to 100 ns after a falling edge of
   CLK (as the cal bench does, half a period after a rising edge). trim_sar has no synchroniser on
   RST_N: a release near a rising edge can let some registers leave reset an edge before others.
@@ -616,8 +661,8 @@ Timing at the pins (`flow/trim_sar.sdc`), for the integration:
   from PD is timed.
 - **TRK**: asynchronous at any time (a false path): two registers synchronise it and a third detects
   its rise on CLK. Keep it high and low for at least 2 us each (two CLK periods, so each level is
-  sampled), and its rising edges at least 33 us apart to start an event each (above, Integration
-  rules).
+  sampled), and its rising edges at least 33 us apart to start an event each, and from the 50th CLK
+  rising edge after PD falls on (above, Integration rules).
 
 ![routed trim_sar](img/flow_routed.png)
 

@@ -70,9 +70,8 @@ vtrel treln 0 {trel}
 vtw twn 0 {max(t0 + tready, trel + textra + 101u)}
 
 * The trim logic: rtl/trim_cosim.v built by scripts/build_cosim.sh. TRK (the tracking strobe) held
-* low: the search alone, as at power-up. The fine code f2..f0 (tracking's, issue 16) stays 111 from
-* reset through the search; the IP of benches/fixture.sp (gwadder) has its fine bits tied to 111, so
-* f2..f0 drive nothing here (benches/track.py wires them to gwadder_trk).
+* low: the search alone, as at power-up. The fine code f2..f0 (tracking's, issue 16) goes to the IP's
+* F2..F0 as the product's logic drives it: 111 from reset through the search.
 vtrk trk 0 0
 aadc [clka rstna pd cmp trk] [dclk drstn dpd dcmp dtrk] adcb
 .model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2})

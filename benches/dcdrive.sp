@@ -3,8 +3,8 @@
 * operating point on its running branch (the kick-start does nothing at DC: design-review R3).
 * vn_start and vr_start are parameters, so that one run can start from VN = 0 (R3's recorded run).
 * VREF carries the AC unit that .noise needs of its input source.
-* The fine bits of tracking (F2..F0, issue 16) are not driven here: the fixture's IP (gwadder) ties
-* them to 111, their power-up value; benches/track.py adds vf2..vf0 where it instantiates gwadder_trk.
+* The fine bits of tracking (F2..F0, issue 16) at 111, their power-up value and their value through
+* the search (benches/track.py alters them to walk the fine code).
 vvdd vdd 0 {vdd}
 vpd pd 0 0
 vref vref 0 0.8 ac 1
@@ -17,6 +17,9 @@ vb3 b3 0 0
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
+vf2 f2 0 {vdd}
+vf1 f1 0 {vdd}
+vf0 f0 0 {vdd}
 
 .param vn_start=0.45
 .param vr_start=0.09

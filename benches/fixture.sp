@@ -1,13 +1,13 @@
 * Gwadder bench fixture: the whole generator as xdut, every tap loaded by the product load.
 * Included by the benches of the top (cal, taps, noise, psr, startup, pdrelease, limitcycle, pdown).
-* A bench that includes it drives: vdd (the IP's supply), pd, vref, clkc, rst, en, srch, b4..b0,
+* A bench that includes it drives: vdd (the IP's supply), pd, vref, clkc, rst, en, srch, b4..b0, f2..f0,
 * and reads cmp, vbp1..vbp12, vcp, vn, vr; the current outputs is1..is12 and ip1..ip6 each feed a remote
 * group's own diode (benches/loads.sp, xrs1..xrs12 and xrp1..xrp6). The columns draw from the column rail VDDL, not from vdd,
 * so the IP's supply current is the current of the bench's vdd source alone.
 .include ../top/gwadder.spice
 .include loads.sp
 
-xdut vdd 0 pd vref clkc rst en srch b4 b3 b2 b1 b0 cmp
+xdut vdd 0 pd vref clkc rst en srch b4 b3 b2 b1 b0 f2 f1 f0 cmp
 + vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 vbp9 vbp10 vbp11 vbp12 vcp vn vr
 + is1 is2 is3 is4 is5 is6 is7 is8 is9 is10 is11 is12 ip1 ip2 ip3 ip4 ip5 ip6 gwadder
 

@@ -3,8 +3,8 @@
 * supply: RST high, code {code} (10000 = 16, the reset code, by default), EN, SRCH and CLKC low; VREF at
 * 0.8 V. PD is the bench's own. A run may set another code (--at code=N): pdrelease runs at the two
 * ends of the trim range too, which bound every code the search can reach.
-* The fine bits of tracking (F2..F0, issue 16) stay at 111, their power-up value, inside the
-* fixture's IP (gwadder, top/gwadder.spice).
+* The fine bits of tracking (F2..F0, issue 16) at 111, their value from reset and through the search,
+* following the supply as the logic's outputs would.
 .param code=16
 vref vref 0 0.8
 vclkc clkc 0 0
@@ -16,3 +16,6 @@ eb3 b3 0 vdd 0 {floor(code / 8) - 2 * floor(code / 16)}
 eb2 b2 0 vdd 0 {floor(code / 4) - 2 * floor(code / 8)}
 eb1 b1 0 vdd 0 {floor(code / 2) - 2 * floor(code / 4)}
 eb0 b0 0 vdd 0 {code - 2 * floor(code / 2)}
+ef2 f2 0 vdd 0 1
+ef1 f1 0 vdd 0 1
+ef0 f0 0 vdd 0 1

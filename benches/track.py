@@ -3,7 +3,7 @@
 Temperature, At a sensor's scale): the IP trimmed at one temperature and run at another, with the
 transistors and the trim logic in the loop (benches/cal.sp's circuit: every cell through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, trim_sar in d_cosim, xdut the IP with its fine bits as ports,
-top/gwadder.spice's gwadder_trk). Tracking moves the combined code K = 8 code + fine by one fine step
+top/gwadder.spice). Tracking moves the combined code K = 8 code + fine by one fine step
 (1/8 of a code step) an event, with hysteresis (rtl/trim_sar.sv): following a drift of 9-18% takes
 20-70 events, 15 or 30 us each, too long a transient for CI. So the walk is found in DC operating
 points and the transistor loop runs its end:
@@ -139,9 +139,8 @@ def dc_walk(env, held):
     operating point there and then one a step at a time towards the boundary (a few points, against
     nine for a bisection: each costs ~7 s of gmin stepping with the output cells)."""
     lines = [env.prologue("Gwadder track bench: the trim code (DC search) and tracking's walk in DC")]
-    lines += blocks.top_trk_lines()
+    lines += blocks._top_lines()
     lines += (ROOT / "benches" / "dcdrive.sp").read_text().splitlines()
-    lines += [f"vf{b} f{b} 0 {{vdd}}" for b in (2, 1, 0)]
     lines += [".control", f"option temp={env.temp:g}"]
     lines += (ROOT / "benches" / "dcsearch.inc").read_text().splitlines()
     lines += ["echo \"trk_dc $code\"",
@@ -222,9 +221,9 @@ def start_code(k0, k_dc):
 
 def circuit(env, runs):
     """cal.sp's circuit lines (its includes resolved, its .tran left out), xdut with its fine bits
-    (gwadder_trk), and the bench's muxes."""
+    (F2..F0 from the logic), and the bench's muxes."""
     lines = [env.prologue("Gwadder track bench: cal.sp's circuit, trimmed at one temperature, held at another")]
-    lines += blocks.top_trk_lines()
+    lines += blocks._top_lines()
     body = (ROOT / "benches" / "cal.sp").read_text().splitlines()[1:]
     stop = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
     found = dict.fromkeys(("tready", "textra", "aadc", "adac", "tran"), 0)

@@ -8,7 +8,7 @@ signoff as a command bench, main() finds the code first.
          the track bench's DC session), so K0 = 8 C + 7 (fine 111, as the search leaves it). The
          whole top as benches/fixture.sp wires it (every line with its thousand columns and 2 pF,
          every current output into its remote group), with xdut the IP with its fine bits as ports
-         (top/gwadder.spice, gwadder_trk; model/blocks.py, top_trk_lines). Its operating point at
+         (top/gwadder.spice, F2..F0 after B0). Its operating point at
          the event's end code K0 - 1 gives each measured column's new current; the transient starts
          from the operating point at K0 and runs one tracking event as rtl/trim_sar.sv drives the
          bits, the event that steps the code down (two slots): from TSTART, slot A at K0 + 1 (15 us,
@@ -80,7 +80,7 @@ def settle_deck(env, k0):
     vdd = env.vdd
     k_seq = [(0.0, k0), (TSTART, min(k0 + 1, 255)), (TSTART + SLOT, max(k0 - 1, 0))]
     lines = [env.prologue("Gwadder track_settle bench: one tracking event (a fine step down) at the product load")]
-    lines += blocks.top_trk_lines()
+    lines += blocks._top_lines()
     lines += [f"vvdd vdd 0 {vdd:.6g}", "vpd pd 0 0", "vref vref 0 0.8", "vclkc clkc 0 0", "vsrch srch 0 0"]
     # RST: high in DONE, low from edge +6 to the decision edge +15 of each slot; EN high in the event.
     lines.append(level_pwl("vrst", "rst", [(0.0, 1), (TSTART + RST_HIGH, 0), (TSTART + SLOT, 1),

@@ -309,46 +309,6 @@ def _top_lines():
     return out
 
 
-def _subckt_body(text, name):
-    """The lines of .subckt NAME ... .ends NAME in TEXT."""
-    lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
-    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".ends"])
-    return lines[start:end + 1]
-
-
-def top_trk_lines():
-    """As _top_lines, with benches/fixture.sp's xdut an instance of gwadder_trk, the IP with its fine
-    bits f2..f0 as ports (issue 16; top/gwadder.spice), for the benches that move the fine code. Checks
-    that gwadder and gwadder_trk are one IP: their bodies differ only in their names, the fine ports,
-    and trim_res's instance (fine bits tied to VDD in gwadder), and their comments."""
-    text = (ROOT / "top" / "gwadder.spice").read_text()
-
-    def body(name):
-        out = []
-        for line in _subckt_body(text, name):
-            if line.startswith("*"):
-                continue
-            out.append(line.replace("gwadder_trk", "gwadder").replace(" F2 F1 F0 ", " ")
-                       .replace("B0 VDD VDD VDD SRCH", "B0 SRCH"))
-        return out
-    if body("gwadder") != body("gwadder_trk"):
-        raise BlockError("top/gwadder.spice: gwadder and gwadder_trk differ beyond the fine bits")
-    out, found = [], 0
-    lines = _top_lines()
-    for i, line in enumerate(lines):
-        if line.startswith("xdut ") and " b0 cmp" in line:
-            line = line.replace(" b0 cmp", " b0 f2 f1 f0 cmp")
-            found += 1
-        elif line.startswith("+ ") and line.rstrip().endswith(" gwadder") and found == 1:
-            line = line.rstrip()[:-len(" gwadder")] + " gwadder_trk"
-            found += 1
-        out.append(line)
-    if found != 2:
-        raise BlockError("benches/fixture.sp: xdut's instance of gwadder not found")
-    return out
-
-
 def noise_deck(env, temp, code, taps):
     lines = [env.prologue("Gwadder model block run: tap noise at one code")]
     lines += _top_lines()

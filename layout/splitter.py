@@ -23,14 +23,18 @@ What is drawn (architecture.md, "Logic, model, layout"; design-review R19, R28-R
   15), and a poly gate strap (VG) under every row with a met1 line on it.
 - Each row's sources and drains rise in met1 strips to met2 tracks above the row, one a net present;
   the tracks, IN's tap lines and VG's straps run left (met2) to one vertical met3 bus a net.
-- The 13 readout groups (R29) in four rows under the array, each group the readout A (diode), its
-  copies B (the output cell's, drain Ck) and for tap 3 the ramp's copy C (drain CR), interleaved in
-  common centroid on one diffusion, with a dummy finger at each end (gate, source, drain on VSS,
-  dropped by LVS as shorted). Taps 1-6 and TT: RO_NF_SMALL fingers a unit, the units as A B B A
-  (tap 3: A B C C B A), VSS strips at the ends. Taps 7-12: RO_NF_LARGE fingers a unit, A in the
-  centre of its eight B units. Sources on VSS strips to a p-tap strip under each row; each group's
-  gates joined by a poly bar above its diffusion; Tk's tracks run left to the buses, the copies'
-  drains (C1..C12, CR) right to their port pads.
+- The 13 readout groups (R29) in six rows under the array (RO_ROWS, from the array down: T7 T1 / T8 T2
+  / T9 T3 / T10 T4 / T11 T5 / TT T12 T6), each row's group of taps 7-12 on the array's vertical centre
+  line. Each group is the readout A (diode) and its copies interleaved on one diffusion, reading the
+  same both ways (every device's centroid at the group's centre), with a dummy finger at each end
+  (gate, source, drain on VSS, dropped by LVS as shorted): B the output cell's copy (drain Ck), C the
+  ramp's copy (CR, tap 3), S the sink output's copy (CSk), P the source output's copy (CPk, taps 1-6).
+  Taps 1, 2, 4, 5, 6: RO_NF_SMALL fingers a unit, P S A B B A S P; tap 3: P S C A B B A C S P; TT: A A.
+  Taps 7-12: RO_NF_LARGE fingers a unit, S S S S B B B B A B B B B S S S S (A in the centre of the
+  output cell's eight B units, the sink output's eight S units outside them: IS7-IS12 deliver 8 I_k,
+  issue 16). Sources on VSS strips to a p-tap strip under each row; each group's gates joined by a
+  poly bar above its diffusion; Tk's tracks run left to the buses, the copies' drains (C1..C12, CR,
+  CS1..CS12, CP1..CP6) right to their port pads.
 - A p-tap ring on VSS around the IN well, between it and the VDD guard ring, strapped to the met4
   cover (R30); a met4 cover on VSS over the whole core inside the guard ring; the kit's metal
   fill-blocking layers (the klayout layer table's cmm1..cmm5 waffleDrop, Magic's FILLOBSM1..5: 62/24,

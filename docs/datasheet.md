@@ -465,9 +465,13 @@ TT: the termination) are each drawn as two halves of two fingers on a point-mirr
 J's half beside T6's and T12's beside TT's: J's halves at (-75.3, -50.4) and (+75.3, +50.4) um from
 the centre (90.6 um out), T12's at (+75.3, -50.4) and (-75.3, +50.4) um, T6 and TT 97.9 um out. Each
 readout is drawn with its copies on one diffusion in common centroid, with a dummy finger on VSS at
-each end (R29): taps 1-6 as A B B A (tap 3 A B C C B A with the ramp's copy), taps 7-12 with the
-readout in the centre of the output cell's eight copy units; four rows under the array, each centred
-on it (T7 T1 T8 / T9 T2 T10 / T11 T6 T12 / T4 T3 T5 TT). A p-tap ring on VSS around the IN well
+each end (R29), in six rows under the array (from the array down: T7 T1 / T8 T2 / T9 T3 / T10 T4 /
+T11 T5 / TT T12 T6), each row's group of taps 7-12 on the array's vertical centre line. With A the
+readout, B the output cell's copy, C the ramp's, S the sink output's and P the source output's: taps
+1, 2, 4, 5, 6 as P S A B B A S P, tap 3 as P S C A B B A C S P, TT as A A, and taps 7-12 as
+S S S S B B B B A B B B B S S S S (the output cell's eight copy units beside the readout, the sink
+output's eight outside them: IS7-IS12 deliver 8 I_k into a receiver of eight units, issue 16); every
+group reads the same both ways, so each device's centroid is the group's centre. A p-tap ring on VSS around the IN well
 strapped to the met4 cover on VSS, the kit's metal fill-blocking layers over array and readouts (the
 diffusion and poly fill blocks are not drawn: Magic's extraction lost the devices under them,
 docs/failures.md), windows in the cover over every port, an n-well guard ring on VDD apart from the

@@ -65,7 +65,7 @@ clean-clone sign-off run is the README's.
 | ID | Finding | Shown by | State |
 |---|---|---|---|
 | R28 | tap 12's two single units 40 um apart and the small groups at the centre: a 1 mV bowl moved tap 12 by about 1.2% | `layout/splitter.py` mixes both levels in every row; every group of two or more units on point-mirror pairs placed so that its mean x^2 and y^2 equal its level's; the four single units (J, T6, T12, TT) each as two mirrored halves 90-98 um out, so every centroid is the centre (the script asserts counts and centroids). The core's `gradient` bench (`layout/gradient.py`, from the GDS): worst tap 0.000 %/(mV/mm) in x and y, bowl 0.127 %/mV (tap 7, ss), tap 12 -0.030 %/mV, against 0.016 / 0.106 / 1.24 on issue 10's core (core run) | closed |
-| R29 | the readouts could not be matched to their copies, which sat in cells not drawn | the copies (output cells' XMC, ramp's XRC) moved into `cells/splitter.spice` (XCk, XCR; drain ports C1..C12, CR); each readout drawn with its copies on one diffusion in common centroid (A B B A, A B C C B A, the readout in the centre of eight copy units on taps 7-12) with end dummies; lvs matches (core run). The copy/readout pair adds nothing to a linear gradient and -0.10 to -0.13 %/mV to the bowl on taps 7-12 (core run). tap12_sigma: see the note below the table | closed |
+| R29 | the readouts could not be matched to their copies, which sat in cells not drawn | the copies (output cells' XMC, ramp's XRC) moved into `cells/splitter.spice` (XCk, XCR; drain ports C1..C12, CR); each readout drawn with its copies on one diffusion in common centroid with end dummies; lvs matches (core run). As drawn since issue 16 (`layout/splitter.py`, RO_GROUPS and RO_ROWS; the current outputs' copies S and P added in issue 12, taps 7-12's eight sink units in issue 16): six rows under the array (T7 T1 / T8 T2 / T9 T3 / T10 T4 / T11 T5 / TT T12 T6), P S A B B A S P on taps 1, 2, 4, 5, 6, P S C A B B A C S P on tap 3, S S S S B B B B A B B B B S S S S on taps 7-12 (A the readout, B the output cell's copy, C the ramp's, S the sink output's, P the source output's). The copy/readout pair adds nothing to a linear gradient and -0.10 to -0.13 %/mV to the bowl on taps 7-12 (core run). tap12_sigma: see the note below the table | closed |
 | R30 | no substrate ring around the IN well | a p-tap ring on VSS between the IN well and the VDD guard ring, strapped to the met4 cover; metal fill-block layers over array and readouts; windows in the cover over every port; drc and lvs pass (core run); the datasheet states the substrate coupling (the ring, and what no bench can show: the extraction ties the substrate to VSS). The diffusion and poly fill blocks are not drawn (Magic's extraction lost the devices under them: docs/failures.md) | closed, the diffusion and poly fill blocks open |
 | R31 | the sign-off could not see placement | core.toml's rows grad_x, grad_y (at most 0.05 %/(mV/mm)) and grad_bowl (at most 0.2 %/mV) on the `gradient` bench, met at tt, ss, ff; planted fault fault_layout_place (the place of T12's half drawn at its row's end, lvs still matches) caught by grad_bowl (0.54 %/mV at ss; grad_x 0.065 on it) (core run) | closed |
 | The output cells drawn (issue 11, part 3) | the output cells were schematics | `layout/outcells.py` draws outcell, outcell_mid and outcell_low from one table of sizes, each with its bypass MIM; drc, lvs, pex pass; row copy_err (a column's copy of each drawn cell alone) 1.21 / 0.52 / 1.90% at tt / ss / ff (cells run); every gwadder bench simulates the extracted core and output cells, reading them through ports and named nets only (`benches/readers.sp`, `benches/twins.sp`) | closed |

@@ -37,7 +37,8 @@ XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 as=0.725 ad=0.725 ps=5.58
 XMB G P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XMD G G S VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=1.875 l=6 as=0.5437 ad=0.5437 ps=4.33 pd=4.33
-* Power-down: XPG nfet_01v8 W 0.5 x L 1 pulls G to VSS (a switch on a node of ~0.1 pF; not lvt: off, it
-* leaks little against I_k/4).
+* Power-down: XPG nfet_01v8 W 0.5 x L 1 pulls G to VSS (a switch on a node of ~0.1 pF; not lvt: off at
+* V_DS 0.7 V it leaks 0.75 pA at tt 27 C, 3.1 pA at ff 70 C (a one-device deck, issue 16), 2% of the
+* replica's I_k/16 on tap 12, 0.15 nA, and nothing of the copy's current: it moves G alone).
 XPG G PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends curout

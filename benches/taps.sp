@@ -9,7 +9,9 @@
 * measured column receives (a column reference device of benches/loads.sp, drain at vcol = VDD/2, one
 * of ncol on the line), and nextstage_worst_pct, its worst (row tap_nextstage, design-review R12, R14);
 * headroom_mv (worst Vds - max(Vdsat, 4 U_T) of the signal path, R2, R14: benches/headroom.inc), im_ua
-* and code; colcggK, the measured column's gate capacitance (fF, BSIM cgg at its operating point).
+* and code; colcggK, the measured column's gate capacitance (fF, BSIM cgg at its operating point);
+* boostleakK_pct and boost_leak_pct, the boost's off-state current into readout node Tk against I_k
+* (cells/boost.spice; row boost_leak).
 * Then, at the same code (design-review R26; nominal runs only, not mismatch samples):
 *   railk_pct_per_mv   the measured column's change per mV of column rail below the IP's VDD: an
 *                      operating point at dvcol + 1 mV against the one above (dvcol = 0 by default);
@@ -78,6 +80,22 @@ if im > 5e-6
   end
   echo "worst_err_pct = $&worst"
   echo "nextstage_worst_pct = $&nworst"
+  * The boost's off state (cells/boost.spice; design-review R36): at this operating point its window is
+  * over, and what its pair still passes into readout node Tk is the leak of the diode XDk (drain on Tk)
+  * and of the source's switch XSPk (drain on Tk), each counted by magnitude, so that neither hides the
+  * other. boostleakK_pct against I_m / 2^k; boost_leak_pct, the worst (row boost_leak).
+  let bworst = -1
+  set bpct = "_pct"
+  foreach tap 7 8 9 10 11 12
+    let bld = abs(@m.xdut.xboost.xd{$tap}.msky130_fd_pr__nfet_01v8[id])
+    let bls = abs(@m.xdut.xboost.xsp{$tap}.msky130_fd_pr__pfet_01v8[id])
+    let bl = 100 * (bld + bls) / (im / 2^$tap)
+    echo boostleak$tap$bpct = $&bl
+    if bl > bworst
+      let bworst = bl
+    end
+  end
+  echo "boost_leak_pct = $&bworst"
   .include headroom.inc
   echo "headroom_mv = $&headroom_mv"
   * This operating point's plot, for its column currents after the next ones. Each op makes a new

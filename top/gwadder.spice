@@ -1,4 +1,4 @@
-* Gwadder top level: wires the six leaf cells of architecture.md, and holds no device of its own.
+* Gwadder top level: wires the leaf cells of architecture.md, and holds no device of its own.
 * Benches .include this file; signoff supplies each leaf (schematic or extracted) in its place.
 .include ../cells/master.spice
 .include ../cells/trim_res.spice
@@ -10,6 +10,7 @@
 .include ../cells/cursrc.spice
 .include ../cells/ramp.spice
 .include ../cells/comparator.spice
+.include ../cells/boost.spice
 
 * VN and VR are test and compensation pins, open in use (Delbrueck 2.1 brings V_n out likewise).
 .subckt gwadder VDD VSS PD VREF CLKC RST EN SRCH B4 B3 B2 B1 B0 CMP
@@ -26,6 +27,10 @@ xtrim VR VSS B4 B3 B2 B1 B0 SRCH VDD trim_res
 xsplit VDD VSS iout VSS t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 cr
 + cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cp1 cp2 cp3 cp4 cp5 cp6 splitter
+* Boost (design-review R36): a start-up window after power-up and after PD's release in which each
+* level-2 readout node t7..t12 gets a diode and a matched source referenced to t6/t7, so it charges at
+* several times its own current; off in operation (cells/boost.spice).
+xboost VDD VSS PD vpg t6 t7 t8 t9 t10 t11 t12 boost
 * Output cells (design-review R14, R23-R25): a column copies each tap's output device, whose type and
 * size follow the tap current: outcell (pfet_01v8_lvt W 40 x L 8, 1:1) on taps 1-3, outcell_mid
 * (pfet_01v8_lvt W 10 x L 10, 1:1) on taps 4-6, outcell_low (8 units of pfet_01v8 W 12.5 x L 4 at 8 I_k;

@@ -59,7 +59,7 @@ xcp12_5 c12 t12 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=6
 xcp12_6 c12 t12 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xcp12_7 c12 t12 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xcp12_8 c12 t12 0 0 sky130_fd_pr__nfet_01v8 w=30 l=6 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xout12 vdd 0 pd t12 c12 vbp12 outcell_low
+xout12 vdd 0 pd t12 c12 vbp12 0 outcell_low
 xcol12 n12 vbp12 vdd colref_low
 vm12 n12 cd 0
 cl12 vbp12 vdd 2p

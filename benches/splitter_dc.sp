@@ -43,12 +43,12 @@ xout3 vdd 0 0 t3 c3 vbp3 outcell
 xout4 vdd 0 0 t4 c4 vbp4 outcell_mid
 xout5 vdd 0 0 t5 c5 vbp5 outcell_mid
 xout6 vdd 0 0 t6 c6 vbp6 outcell_mid
-xout7 vdd 0 0 t7 c7 vbp7 outcell_low
-xout8 vdd 0 0 t8 c8 vbp8 outcell_low
-xout9 vdd 0 0 t9 c9 vbp9 outcell_low
-xout10 vdd 0 0 t10 c10 vbp10 outcell_low
-xout11 vdd 0 0 t11 c11 vbp11 outcell_low
-xout12 vdd 0 0 t12 c12 vbp12 outcell_low
+xout7 vdd 0 0 t7 c7 vbp7 0 outcell_low
+xout8 vdd 0 0 t8 c8 vbp8 0 outcell_low
+xout9 vdd 0 0 t9 c9 vbp9 0 outcell_low
+xout10 vdd 0 0 t10 c10 vbp10 0 outcell_low
+xout11 vdd 0 0 t11 c11 vbp11 0 outcell_low
+xout12 vdd 0 0 t12 c12 vbp12 0 outcell_low
 
 * Next stages on a separate supply, drains at VDD/2.
 vddl vddl 0 {vdd}

@@ -81,15 +81,23 @@ if im > 5e-6
   echo "worst_err_pct = $&worst"
   echo "nextstage_worst_pct = $&nworst"
   * The boost's off state (cells/boost.spice; design-review R36): at this operating point its window is
-  * over, and what its pair still passes into readout node Tk is the leak of the diode XDk (drain on Tk)
-  * and of the source's switch XSPk (drain on Tk), each counted by magnitude, so that neither hides the
-  * other. boostleakK_pct against I_m / 2^k; boost_leak_pct, the worst (row boost_leak).
+  * over, and what it still passes into readout node Tk is the leak of its two switches on Tk, XSDk (the
+  * diode's) and XSNk (the source's): each one's channel current and its drain junction's (the
+  * terminal on Tk), and on taps 8-12 the junctions of the charge dummy XCk (both terminals on Tk),
+  * each counted by magnitude, so that none hides another. boostleakK_pct against I_m / 2^k;
+  * boost_leak_pct, the worst (row boost_leak).
   let bworst = -1
   set bpct = "_pct"
   foreach tap 7 8 9 10 11 12
-    let bld = abs(@m.xdut.xboost.xd{$tap}.msky130_fd_pr__nfet_01v8[id])
-    let bls = abs(@m.xdut.xboost.xsp{$tap}.msky130_fd_pr__pfet_01v8[id])
-    let bl = 100 * (bld + bls) / (im / 2^$tap)
+    let bld = abs(@m.xdut.xboost.xsd{$tap}.msky130_fd_pr__nfet_01v8[id])
+    let bldj = abs(@m.xdut.xboost.xsd{$tap}.msky130_fd_pr__nfet_01v8[ibd])
+    let bls = abs(@m.xdut.xboost.xsn{$tap}.msky130_fd_pr__nfet_01v8[id])
+    let blsj = abs(@m.xdut.xboost.xsn{$tap}.msky130_fd_pr__nfet_01v8[ibd])
+    let blc = 0
+    if $tap > 7
+      let blc = abs(@m.xdut.xboost.xc{$tap}.msky130_fd_pr__nfet_01v8[ibd]) + abs(@m.xdut.xboost.xc{$tap}.msky130_fd_pr__nfet_01v8[ibs])
+    end
+    let bl = 100 * (bld + bldj + bls + blsj + blc) / (im / 2^$tap)
     echo boostleak$tap$bpct = $&bl
     if bl > bworst
       let bworst = bl

@@ -38,7 +38,7 @@
 * of W 6.25 a unit read -14% at the column). XN two fingers of W 10 (the bin of W 20); every other
 * device one finger. AS, AD, PS, PD are the drawn strips' (0.29 um long, W x 0.29 um a strip), per
 * unit for XMO.
-.subckt outcell_low VDD VSS PD T C OUT
+.subckt outcell_low VDD VSS PD T C OUT AE
 * The readout's copy (XMC in the notes above) is drawn in the splitter core beside its readout (design-review
 * R29, cells/splitter.spice XCk): its drain arrives on port C, the cascode's source.
 * XMK, cascode: nfet_01v8 W 10 x L 1, weak inversion at 8 I_k (20-625 nA), V_dsat < 0.1 V; small, so
@@ -57,22 +57,56 @@ XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMB G P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMD G G S VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=6 as=2.175 ad=2.175 ps=15.58 pd=15.58
-* Slew aid: XS one unit of XMO (I_k at the final V_SG) against XN, a readout unit at W 20 (2/3 I_k):
-* the dead band is n U_T ln 1.5 ~ 15 mV, far outside the pair's mismatch (sigma ~2% of current), so
-* the aid can never hold a line away from its final value. XYI/XYN (W 0.5 x L 1, a logic level only) invert Y into YB, which drives the
-* nfet pull-down XPD: an nfet from VSS keeps its drive however far the line has come (a pfet from OUT
-* lost its drive as OUT fell: docs/failures.md). XPD nfet_01v8 W 0.5 x
-* L 20, ~0.4 uA: slews the line by 0.8 V in ~0.3 ms, and weak enough that Y, charged by I_k (2.4-78
-* nA), turns it off a few mV past the dead band (with L 8 and a 20 fF gate on Y, which started the aid
-* during the supply ramp, it overshot by tens of mV and fired again as T rose).
+* Slew aid (issue 16, design-review R36): XS, one unit of XMO (gate OUT), sources I_S, the current a
+* column takes at the line's V_SG, into Y; from Y the cascode XNK (gate G, the replica's cascode bias:
+* W 1.25 x L 1, XMK's current density at I_k) holds node NX at about V(T), the readout's V_DS, so the
+* sense devices below it read T as the readout does (without it, XN's drain at Y moved its current by
+* ~10%/V, and Y follows VDD: the threshold spread 0.96-1.03 I_k over the corners, docs/failures.md).
+* Below NX one of two sense devices (gate T) sinks the threshold current I_N:
+*   XN   nfet W 20 x L 6 (two fingers of W 10), 2/3 I_k, in operation (AEB high, switch XSN);
+*   XNW  nfet W 29.7 x L 6 (two fingers of W 14.85, the readout's W 15 fingers), 0.99 I_k, during the
+*        boost's start-up window (AE high, switch XSW; cells/boost.spice).
+* While I_N exceeds I_S, the difference flows in the pfet diode XD on Y and is mirrored 8x by XM into
+* node E, where XB2 takes 8 x I_k/8 = I_k and the nfet diode XE the rest, which XPD mirrors 32x onto
+* OUT: the pull-down is 256 times the missing current (0.6 uA at tap 12 from a line at VDD, 20 uA for
+* microseconds at tap 7) and falls to zero as the line's current reaches the threshold, with no
+* comparator to turn off late (the inverter and fixed 0.4 uA pull-down it replaces drove tap 12's line
+* to +58%, and to +340% once T12 came up early: docs/failures.md, issue 16). A standing bias keeps the
+* loop's inner poles from collapsing near the threshold: during the window XB1 (gate T) adds I_k/8 to
+* XD's current, and XB2 (gate T, 8 units of XB1) takes it back at E, so Y and E always carry a current
+* of order I_k and follow the line (without it the aid went on pulling for ~20 us past the threshold
+* and took tap 12's line 4% above it, docs/failures.md). The threshold is then I_N, as long as XM/XD
+* and XB2/XB1 hold their ratio of 8: each pair is drawn from one finger shape (W 0.5 x L 1 pfets,
+* W 2.5 x L 4 nfets), and a 5% error of either moves the threshold by 0.6% of I_k.
+* In the window the aid takes the line to 0.99 of its final current and follows T as it rises; the
+* diode finishes the last 1% (its own time constant, C n U_T / 8 I_k), and never from above, where only
+* the diode could bring it back. After the window the threshold is 2/3 I_k (XB1 off with XNW), a dead
+* band of n U_T ln 1.5 ~ 15 mV far outside the pair's mismatch (sigma ~2.5% of current), so in
+* operation Y sits near VDD (XS in triode), XD and XM carry nothing, and XB2 holds E at VSS, so XPD is
+* off with V_GS = 0.
+* XD pfet W 0.5 x L 1, XM 8 units of it (m = 8); XE nfet W 0.5 x L 1, XPD W 8 x L 0.5 (32x in W/L, half
+* the gate of W 16 x L 1 on E; its gain need not be exact). XB1 nfet W 2.5 x L 4 (W/L 1/8 of the readout's W 30 x L 6), XB2 8 units of
+* it; on T they add 9 x 10 um^2 of gate, half a readout unit. XSN, XSW nfet W 1 x L 0.5, switches in the
+* sources (V_DS of millivolts at nA). AEB = NOT(AE): XAI pfet W 1 x L 0.5, XAN nfet W 0.5 x L 0.5, a
+* logic level.
 XS Y OUT VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.625 ad=3.625 ps=25.58 pd=25.58
-XN Y T VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=6 as=5.8 ad=2.9 ps=41.16 pd=20.58
-XYI YB Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XYN YB Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XPD OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XNK Y G NX VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
+XN NX T SN VSS sky130_fd_pr__nfet_01v8 w=20 l=6 as=5.8 ad=2.9 ps=41.16 pd=20.58
+XSN SN AEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNW NX T SW VSS sky130_fd_pr__nfet_01v8 w=29.4 l=6 as=8.526 ad=4.263 ps=59.96 pd=29.98
+XB1 NX T SW VSS sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XSW SW AE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAI AEB AE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAN AEB AE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XD Y Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XM E Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=8 mult=8 as=0.0906 ad=0.0725 ps=0.9875 pd=0.79
+XB2 E T VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 mult=8 as=0.906 ad=0.725 ps=6.612 pd=5.29
+XE E E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XPD OUT E VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * Power-down: inverter XIP/XIN makes PDB (pfet_01v8 W 1 x L 0.5, nfet W 0.5 x L 0.5: a logic level
 * only; not lvt, so it leaks little); XPU (pfet_01v8 W 1 x L 1: OUT to VDD in microseconds, and
-* at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD; W 0.5 x L 1, a switch on a node of a few tens of fF).
+* at V_SG = 0 in operation it leaks < 1 pA at ff, 70 C, < 0.01% of 8 I_12) and XPY (Y to VDD, so XD,
+* XM and XPD are off; W 0.5 x L 1, a switch on a node of a few tens of fF).
 XIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XPU OUT PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -86,9 +86,16 @@ SIZES = {
         ("XMD",  "n",  0.5,   1,   1, 1, "G",   "G",   "S"),
         ("XR2",  "n",  7.5,   6,   1, 1, "S",   "S",   "VSS"),
         ("XMC2", "n",  7.5,   6,   1, 1, "P",   "T",   "VSS"),
-        ("XN",   "n",  20,    6,   2, 1, "Y",   "T",   "VSS"),
-        ("XYN",  "n",  0.5,   1,   1, 1, "YB",  "Y",   "VSS"),
-        ("XPD",  "n",  0.5,   20,  1, 1, "OUT", "YB",  "VSS"),
+        ("XNK",  "n",  1.25,  1,   1, 1, "Y",   "G",   "NX"),
+        ("XN",   "n",  20,    6,   2, 1, "NX",  "T",   "SN"),
+        ("XSN",  "n",  1,     0.5, 1, 1, "SN",  "AEB", "VSS"),
+        ("XNW",  "n",  29.4,  6,   2, 1, "NX",  "T",   "SW"),
+        ("XSW",  "n",  1,     0.5, 1, 1, "SW",  "AE",  "VSS"),
+        ("XAN",  "n",  0.5,   0.5, 1, 1, "AEB", "AE",  "VSS"),
+        ("XB1",  "n",  5,     4,   1, 1, "NX",  "T",   "SW"),
+        ("XB2",  "n",  5,     4,   1, 8, "E",   "T",   "VSS"),
+        ("XE",   "n",  0.5,   1,   1, 1, "E",   "E",   "VSS"),
+        ("XPD",  "n",  8,     0.5, 1, 1, "OUT", "E",   "VSS"),
         ("XIN",  "n",  0.5,   0.5, 1, 1, "PDB", "PD",  "VSS"),
         ("XMO",  "p",  12.5,  4,   1, 8, "OUT", "OUT", "VDD"),
         ("XPU",  "p",  1,     1,   1, 1, "OUT", "PDB", "VDD"),
@@ -96,8 +103,10 @@ SIZES = {
         ("XMP1", "p",  2,     1,   1, 1, "P",   "P",   "VDD"),
         ("XS",   "p",  12.5,  4,   1, 1, "Y",   "OUT", "VDD"),
         ("XPY",  "p",  0.5,   1,   1, 1, "Y",   "PDB", "VDD"),
-        ("XYI",  "p",  0.5,   1,   1, 1, "YB",  "Y",   "VDD"),
+        ("XD",   "p",  0.5,   1,   1, 1, "Y",   "Y",   "VDD"),
+        ("XM",   "p",  0.5,   1,   1, 8, "E",   "Y",   "VDD"),
         ("XIP",  "p",  1,     0.5, 1, 1, "PDB", "PD",  "VDD"),
+        ("XAI",  "p",  1,     0.5, 1, 1, "AEB", "AE",  "VDD"),
     ]},
 }
 # The kit's W bins (um) of each device type, from its tt model files (lmin/lmax/wmin/wmax).
@@ -106,8 +115,10 @@ BINS = {"n": [0.36, 0.39, 0.42, 0.52, 0.54, 0.55, 0.58, 0.6, 0.61, 0.64, 0.65, 0
         "pl": [0.42, 0.55, 1, 3, 5, 7, 100],
         "nl": [0.42, 0.55, 0.64, 0.84, 1, 1.65, 3, 3.01, 5, 5.05, 7, 100]}
 # Channel tracks from the nfet row up: nets the nfets reach low, the pfets' high.
-TRACKS = ["C", "S", "T", "G", "P", "OUT", "Y", "YB", "PDB", "PD"]
-PORTS = ["PD", "T", "C", "OUT"]  # labelled on their tracks; VDD and VSS on their rails
+# A cell draws the tracks of the nets its devices use, in this order (outcell and outcell_mid have no
+# SN, SW, NX, E, AEB or AE; outcell_low no YB since issue 16).
+TRACKS = ["C", "S", "T", "SN", "SW", "NX", "G", "P", "E", "OUT", "Y", "YB", "PDB", "PD", "AEB", "AE"]
+PORTS = ["PD", "T", "C", "OUT", "AE"]  # labelled on their tracks; VDD and VSS on their rails
 
 # --- Rules (um x 1000) and the numbers derived from them ---
 SD = 290          # source/drain strip: licon 170 + 2 x 55 to the gates (licon.11), 60 enclosure at the ends (licon.5c)
@@ -327,8 +338,10 @@ def draw(name, spec, mim_beside):
     wp = max(nm(d[2] / d[4]) for d in prow)
     # absolute y: VSS rail at 0..500, nfet diffusions from 1900, channel, pfet diffusions, VDD rail
     yn = -RAIL[0]
-    track_y = {net: yn + wn + CH_GAP + TRACK_PITCH * k for k, net in enumerate(TRACKS)}
-    yp = track_y[TRACKS[-1]] + CH_GAP + wp
+    used = {net for d in devs for net in d[6:9]}
+    tracks = [net for net in TRACKS if net in used]
+    track_y = {net: yn + wn + CH_GAP + TRACK_PITCH * k for k, net in enumerate(tracks)}
+    yp = track_y[tracks[-1]] + CH_GAP + wp
     n_row, p_row = Row(c, yn, 1), Row(c, yp, -1)
     nv = {net: y - yn for net, y in track_y.items()}
     pv = {net: yp - y for net, y in track_y.items()}

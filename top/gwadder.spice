@@ -29,8 +29,9 @@ xsplit VDD VSS iout VSS t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
 + cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cp1 cp2 cp3 cp4 cp5 cp6 splitter
 * Boost (design-review R36): a start-up window after power-up and after PD's release in which each
 * level-2 readout node t7..t12 gets a diode and a matched source referenced to t6/t7, so it charges at
-* several times its own current; off in operation (cells/boost.spice).
-xboost VDD VSS PD vpg t6 t7 t8 t9 t10 t11 t12 boost
+* several times its own current; off in operation (cells/boost.spice). Its second, longer window ae
+* sets the aids of outcell_low to hand over at the final current (cells/outcell_low.spice).
+xboost VDD VSS PD vpg t6 t7 t8 t9 t10 t11 t12 ae boost
 * Output cells (design-review R14, R23-R25): a column copies each tap's output device, whose type and
 * size follow the tap current: outcell (pfet_01v8_lvt W 40 x L 8, 1:1) on taps 1-3, outcell_mid
 * (pfet_01v8_lvt W 10 x L 10, 1:1) on taps 4-6, outcell_low (8 units of pfet_01v8 W 12.5 x L 4 at 8 I_k;
@@ -41,12 +42,12 @@ xout3 VDD VSS PD t3 c3 VBP3 outcell
 xout4 VDD VSS PD t4 c4 VBP4 outcell_mid
 xout5 VDD VSS PD t5 c5 VBP5 outcell_mid
 xout6 VDD VSS PD t6 c6 VBP6 outcell_mid
-xout7 VDD VSS PD t7 c7 VBP7 outcell_low
-xout8 VDD VSS PD t8 c8 VBP8 outcell_low
-xout9 VDD VSS PD t9 c9 VBP9 outcell_low
-xout10 VDD VSS PD t10 c10 VBP10 outcell_low
-xout11 VDD VSS PD t11 c11 VBP11 outcell_low
-xout12 VDD VSS PD t12 c12 VBP12 outcell_low
+xout7 VDD VSS PD t7 c7 VBP7 ae outcell_low
+xout8 VDD VSS PD t8 c8 VBP8 ae outcell_low
+xout9 VDD VSS PD t9 c9 VBP9 ae outcell_low
+xout10 VDD VSS PD t10 c10 VBP10 ae outcell_low
+xout11 VDD VSS PD t11 c11 VBP11 ae outcell_low
+xout12 VDD VSS PD t12 c12 VBP12 ae outcell_low
 * Current outputs (issue 12; design-review R26): ISk sinks I_m/2^k from a remote group's own pfet diode
 * (curout, every tap), IPk sources it into a remote group's own nfet diode (cursrc, taps 1-6). Each
 * copies its readout through its own unit in the core. An unused output may be left open. PD turns

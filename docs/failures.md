@@ -418,3 +418,82 @@ drain following the supply) before the benches' own fixture (`benches/loads.sp`)
   each held temperature costs a forced search (91 cycles) and up to 30 cycles per event. Fix (not
   made): fewer events per case (the counts in `HELD` keep one spare at tt, two at ss and none at ff, where event 10 only confirms code 20), or a shorter slot in a
   bench-only build; the cases and the circuit stay as the brief sets them.
+
+## Issue 16: taps ready
+
+Runs named here are development runs of the whole top at tt, 10 us supply ramp, product load (the deck
+of `signoff sim signoff/gwadder.toml startup --corner tt --at tramp=10u`, with the boost added and the
+readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the output cells extracted.
+
+- **What limits tap 12, measured** (before any change): T12 reached its final 0.2824 V within 1 mV only
+  after ~900 us; the slew aid fired at ~400 us on a T12 still rising and drove the line to +58% at
+  500 us and -3.8% at 900 us; from there the line's own time constant finishes. From the lines' tails
+  (line voltage against its final value, 100 us apart): tap 11 2.07 -> 1.31 -> 0.74 -> 0.41 mV, tau
+  ~175 us; tap 12 1.49 -> 1.14 -> 0.85 -> 0.62 -> 0.45 mV, tau ~350 us (C n U_T / 8 I_12 with ~100 pF of
+  line). From the aid's hand-over at 2/3 of the current (its dead band) the diode alone needs ~3.9 tau
+  (1.4 ms) to reach 1%; within 1 ms the hand-over must be within ~5%, closer than the aid's sense pair
+  (XS against XN, sigma ~2.5% of current) may safely go in operation.
+- **Boost, first cut: a chain of references** (v1): each node Tk got a diode and a source referenced to
+  T(k-1) (a unit on T(k-1) through a 2:1 mirror, diode W 16 x L 2). T12 no faster (tap 12 ready 1232
+  against 1388 us), taps 9-11 slower (tap 10 602 against 402 us). Cause: each stage's source waited for
+  the stage above, and the W 16 x L 2 diode carried ~1.6 I_12 at T12's final voltage, not the 8 I_12
+  intended (the window, 190 us, closed before T12 was up). Fix: every level-2 reference on T7 (up
+  within 30 us), tap 7's on T6, the diode 20 units of W 4 x L 2.
+- **A time-gated proportional aid** (schematic trial of outcell_low, not kept): the aid's inverter and
+  pull-down replaced by a pfet diode on Y mirrored 8x into an nfet diode mirrored 32x onto OUT (drive
+  K (I_XN - I_XS), no overshoot by construction), XN at the readout's W 30 (hand-over at the final
+  current) and the aid enabled only during the boost's window. The aid never acted on taps 11 and 12:
+  the window closed at ~290 us, before T12 was up, and the gated aid then left the line to the 8 I_k
+  copy alone (tap 11's line at 0.5 of its 0.79 V of V_SG after 1.2 ms). Cause: a proportional drive
+  that starts from I_XN is weak until T is up (0.6 uA at tap 12 only at the end), and a gate by time
+  couples two timings. Not kept: the drawn aid stays as it was.
+- **The boost landed the nodes above their final voltages** (v3, 20-unit diode): T12 +5.1 mV, T11
+  +5.3, T10 +4.7, T9 +4.4, T7 +2.6 mV at 200 us (+13% of current); the lines followed and the aid
+  overshot to +360% on tap 12: taps_ready 1342 us, taps 10 and 11 slower than without the boost. Cause:
+  the reference units' drains sit near 1.2 V and the diode's at V(Tk) (drain-induced barrier lowering at
+  L 2), and the mirror's output works at V_SD ~1.5 V against its diode's V_SG. Fix: the diode 24 units
+  (21 on tap 7): T12 then landed 1.4 mV below its final voltage at 200 us (from ~900 us without the
+  boost), T11 1.8 mV, T9 2.5 mV below.
+- **The window's end pulled T7 down by 10 mV** (v4): EN's fall coupled through the diode switches'
+  gate-drain overlap (24 x W 4 x L 0.5) into the diode's source, which then drew current from T7; tap 7
+  ready at 348 us (115 us before). Fix: the switches W 1 x L 0.5 a unit (a quarter of the overlap).
+- **Taps ready not met with the boost** (v4): tap 12 ready 1325 us at tt against 1388 us without it,
+  though T12 is within 1.4 mV of its final voltage at 200 us. Cause: the aid's overshoot, not the
+  readout node: with T12 up early the aid drives the line to +340% of its current at 200 us (Y, charged
+  by nA, turns the 0.4 uA pull-down off tens of microseconds late), and the diode brings the line back
+  with its 350 us time constant. Fix (not made in this issue): an aid that hands over at the final
+  current without overshoot and without an offset, which the dead-band comparator cannot do; the line
+  itself must settle faster than C n U_T / 8 I_k, e.g. an exact servo during start-up (XMO's drain
+  separated from OUT, the current difference at the drain amplified onto the line, the diode
+  reconnected at the window's end), which changes the drawn output cell.
+- **A proportional aid whose threshold moved with the supply** (v5, the aid of `cells/outcell_low.spice`
+  as a 256x current mirror of the missing current, threshold 0.9 I_k during the boost's window; run
+  `signoff sim signoff/gwadder.toml startup --corner tt,ss --at tramp=10u`): taps_ready 921 us at tt
+  and 1191 us at ss (tap 12). In a DC bench of the cell alone the threshold read 0.967 / 1.001 /
+  1.033 I_k at ss / tt / ff, and the line was held 3.7% above its final current at ff. Cause: the sense
+  device XN had its drain on Y, which follows VDD (1.0 / 1.25 / 1.54 V), and at L 6 its current moves
+  ~10%/V with the drain (drain-induced barrier lowering). Fix: a cascode XNK from the replica's gate G
+  holds the sense devices' drain at about V(T), the readout's own V_DS, and the window's sense device
+  XNW is drawn in the readout's finger width (W 15 class): 0.991 / 0.993 / 0.994 I_k at ss / tt / ff.
+- **The window's slow end pulled T12 3 mV down** (v5): EN fell over tens of microseconds as VW
+  ramped through the NOR gate, and for part of it the diode's switch still conducted while the
+  source's had opened. Fix: two inverters after the gate, a fast edge. With the fast edge T11 and
+  T12 still fell 2.2-3 mV (development run v6 at tt): the switches' channel charge and the diode's
+  drain falling from V(Tk) to VSS through its gate-drain overlap (~14 fC on ~6 pF). Fix: a dummy on
+  each of T8-T12 (nfet, drain and source on Tk, gate ENB): at W 1 x L 1.5 half the step was left, at
+  W 0.5 x L 9 T12 rose 1 mV, at W 0.5 x L 6 (kept) a few tenths of a mV either way. With 24 diode
+  units the nodes landed 1.5-1.8 mV low; 23 units land them within ~0.2 mV.
+- **The aid went on pulling past its threshold** (v6-v8): tap 12's line reached +4% (v6, mirrors XD
+  W 0.5 x L 4 to XM W 1 x L 0.5 16x, XE W 0.5 x L 8 to XPD W 4 x L 4 16x), and +8% with a stronger
+  first mirror. Cause: near the threshold the aid's current, and with it the conductance of its inner
+  nodes Y and E, falls to zero, so their poles slow down just where the line must stop (the charge on
+  E's 20 um^2 of gate alone, mirrored onto the line, is a few mV of V_SG). Shrinking the gates alone
+  left the aid too weak (a gain of ~85: L 0.5 pfets mirror an L 2 diode at 20x, not the 64x of their
+  W/L; tap 12's line still 0.2 V high at 0.8 ms). Fix: a standing bias, I_k/4 added to XD during the
+  window (XB1) and taken back at E by eight units of it (XB2), the mirrors drawn from one finger shape
+  so the ratio holds, and XPD W 8 x L 0.5 (a gain of 140-210): tap 12's line still rises ~5% past the
+  threshold at tt (E is starved as the aid's current ends) and comes back with the diode's time
+  constant; taps_ready 619 us at tt, tap 12 477 us (below).
+- **boost_leak 0.108% at ff** (taps bench at ff, the diode's switch XSDk W 0.5 x L 1; 0.111% at L 2 with
+  the dummy's junctions added): cause, the switch's channel leak at V_GS = 0 and V_DS = V(Tk), 1.1 pA of
+  the 2.4 pA at tap 12. Fix: L 4; 0.078% at ff.

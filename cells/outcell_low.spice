@@ -64,31 +64,33 @@ XR2 S S VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=6 as=2.175 ad=2.175 ps=15.58 pd=
 * ~10%/V, and Y follows VDD: the threshold spread 0.96-1.03 I_k over the corners, docs/failures.md).
 * Below NX one of two sense devices (gate T) sinks the threshold current I_N:
 *   XN   nfet W 20 x L 6 (two fingers of W 10), 2/3 I_k, in operation (AEB high, switch XSN);
-*   XNW  nfet W 29.7 x L 6 (two fingers of W 14.85, the readout's W 15 fingers), 0.99 I_k, during the
+*   XNW  nfet W 29.4 x L 6 (two fingers of W 14.7, the readout's W 15 fingers), 0.98 I_k, during the
 *        boost's start-up window (AE high, switch XSW; cells/boost.spice).
 * While I_N exceeds I_S, the difference flows in the pfet diode XD on Y and is mirrored 8x by XM into
-* node E, where XB2 takes 8 x I_k/8 = I_k and the nfet diode XE the rest, which XPD mirrors 32x onto
-* OUT: the pull-down is 256 times the missing current (0.6 uA at tap 12 from a line at VDD, 20 uA for
-* microseconds at tap 7) and falls to zero as the line's current reaches the threshold, with no
-* comparator to turn off late (the inverter and fixed 0.4 uA pull-down it replaces drove tap 12's line
-* to +58%, and to +340% once T12 came up early: docs/failures.md, issue 16). A standing bias keeps the
-* loop's inner poles from collapsing near the threshold: during the window XB1 (gate T) adds I_k/8 to
-* XD's current, and XB2 (gate T, 8 units of XB1) takes it back at E, so Y and E always carry a current
-* of order I_k and follow the line (without it the aid went on pulling for ~20 us past the threshold
-* and took tap 12's line 4% above it, docs/failures.md). The threshold is then I_N, as long as XM/XD
-* and XB2/XB1 hold their ratio of 8: each pair is drawn from one finger shape (W 0.5 x L 1 pfets,
-* W 2.5 x L 4 nfets), and a 5% error of either moves the threshold by 0.6% of I_k.
-* In the window the aid takes the line to 0.99 of its final current and follows T as it rises; the
-* diode finishes the last 1% (its own time constant, C n U_T / 8 I_k), and never from above, where only
-* the diode could bring it back. After the window the threshold is 2/3 I_k (XB1 off with XNW), a dead
-* band of n U_T ln 1.5 ~ 15 mV far outside the pair's mismatch (sigma ~2.5% of current), so in
+* node E, where XB2 takes 8 x I_k/4 = 2 I_k and the nfet diode XE the rest, which XPD mirrors onto OUT:
+* the pull-down is 140-210 times the missing current (DC bench of the cell at ss / tt / ff; 0.4 uA at
+* tap 12 from a line at VDD, ~15 uA for microseconds at tap 7) and falls to zero as the line's current
+* reaches the threshold, with no comparator to turn off late (the inverter and fixed 0.4 uA pull-down it
+* replaces drove tap 12's line to +58%, and to +340% once T12 came up early: docs/failures.md, issue
+* 16). A standing bias keeps the loop's inner poles from collapsing near the threshold: during the
+* window XB1 (gate T) adds I_k/4 to XD's current, and XB2 (gate T, 8 units of XB1) takes it back at E,
+* so Y and E always carry a current of order I_k and follow the line (without it the aid went on pulling
+* for ~20 us past the threshold and took tap 12's line 4% above it, docs/failures.md). The threshold is
+* then I_N, as long as XM/XD and XB2/XB1 hold their ratio of 8: each pair is drawn from one finger shape
+* (W 0.5 x L 1 pfets, W 5 x L 4 nfets), and a 5% error of either moves the threshold by 1.2% of I_k. XNW
+* is set so that the threshold reads 0.985-0.993 I_k at ss / tt / ff (DC bench of the cell, taps 7 and
+* 12). The bias keeps Y's pole but not E's from collapsing: near the threshold E carries only the aid's
+* own current, and tap 12's line still goes ~5% past the threshold at tt before the diode brings it
+* back. In the window the aid takes the line to ~0.99 of its final current and follows T as it rises;
+* the diode finishes the last 1% and brings back what the aid overshot, with its own time constant
+* (C n U_T / 8 I_k). After the window the threshold is 2/3 I_k (XB1 off with XNW), a
+* dead band of n U_T ln 1.5 ~ 15 mV far outside the pair's mismatch (sigma ~2.5% of current), so in
 * operation Y sits near VDD (XS in triode), XD and XM carry nothing, and XB2 holds E at VSS, so XPD is
-* off with V_GS = 0.
-* XD pfet W 0.5 x L 1, XM 8 units of it (m = 8); XE nfet W 0.5 x L 1, XPD W 8 x L 0.5 (32x in W/L, half
-* the gate of W 16 x L 1 on E; its gain need not be exact). XB1 nfet W 2.5 x L 4 (W/L 1/8 of the readout's W 30 x L 6), XB2 8 units of
-* it; on T they add 9 x 10 um^2 of gate, half a readout unit. XSN, XSW nfet W 1 x L 0.5, switches in the
-* sources (V_DS of millivolts at nA). AEB = NOT(AE): XAI pfet W 1 x L 0.5, XAN nfet W 0.5 x L 0.5, a
-* logic level.
+* off with V_GS = 0. XD pfet W 0.5 x L 1, XM 8 units of it (m = 8); XE nfet W 0.5 x L 1, XPD W 8 x L 0.5
+* (32x in W/L, half the gate of W 16 x L 1 on E; its gain need not be exact). XB1 nfet W 5 x L 4 (W/L
+* 1/4 of the readout's W 30 x L 6), XB2 8 units of it; on T they add 9 x 20 um^2 of gate, one readout
+* unit. XSN, XSW nfet W 1 x L 0.5, switches in the sources (V_DS of millivolts at nA). AEB = NOT(AE):
+* XAI pfet W 1 x L 0.5, XAN nfet W 0.5 x L 0.5, a logic level.
 XS Y OUT VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=4 as=3.625 ad=3.625 ps=25.58 pd=25.58
 XNK Y G NX VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
 XN NX T SN VSS sky130_fd_pr__nfet_01v8 w=20 l=6 as=5.8 ad=2.9 ps=41.16 pd=20.58

@@ -28,10 +28,11 @@ xsplit VDD VSS iout VSS t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
 + c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 cr
 + cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cp1 cp2 cp3 cp4 cp5 cp6 splitter
 * Boost (design-review R36): a start-up window after power-up and after PD's release in which each
-* level-2 readout node t7..t12 gets a diode and a matched source referenced to t6/t7, so it charges at
-* several times its own current; off in operation (cells/boost.spice). Its second, longer window ae
+* level-2 readout node t7..t12 gets a diode and a matched source referenced to t6/t7 (t1 biases the
+* references' cascodes), so it charges at several times its own current; off in operation
+* (cells/boost.spice). Its second, longer window ae
 * sets the aids of outcell_low to hand over at the final current (cells/outcell_low.spice).
-xboost VDD VSS PD vpg t6 t7 t8 t9 t10 t11 t12 ae boost
+xboost VDD VSS PD vpg t1 t6 t7 t8 t9 t10 t11 t12 ae boost
 * Output cells (design-review R14, R23-R25): a column copies each tap's output device, whose type and
 * size follow the tap current: outcell (pfet_01v8_lvt W 40 x L 8, 1:1) on taps 1-3, outcell_mid
 * (pfet_01v8_lvt W 10 x L 10, 1:1) on taps 4-6, outcell_low (8 units of pfet_01v8 W 12.5 x L 4 at 8 I_k;

@@ -497,3 +497,10 @@ readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the outpu
 - **boost_leak 0.108% at ff** (taps bench at ff, the diode's switch XSDk W 0.5 x L 1; 0.111% at L 2 with
   the dummy's junctions added): cause, the switch's channel leak at V_GS = 0 and V_DS = V(Tk), 1.1 pA of
   the 2.4 pA at tap 12. Fix: L 4; 0.078% at ff.
+- **The boost landed T12 1.9 mV low at ss and 0.2 mV low at tt** (23 diode units; runs
+  `signoff sim signoff/gwadder.toml startup --corner tt,ss --at tramp=10u` and their development decks
+  with the nodes saved): taps_ready 619 us at tt but 1197 us at ss, tap 12 still 4% low when the aid's
+  window closed. Cause: the reference units' drains sat near 1.2 V and the diode's at V(Tk), and their
+  drain-induced barrier lowering at L 2 differs with the corner. Fix: a cascode on each reference (gate
+  on T1) holds its drain near the diode's V_DS; the landing then read 4.5 mV low with 20 units at tt and
+  ss alike, and 18 units land T8-T12 within ~0.5 mV: ss 669 us (tap 11), tt 618 us (tap 6).

@@ -9,10 +9,12 @@
 * only where it ended flat (within 0.1% of its final current over the last third of the run after the
 * release, ttail), running (at least half of I_m / 2^k), and where it was already within 1% of that
 * final current when PD rose, so the pulse starts from taps in use and they come back to the same
-* currents. tp2 = 3 ms lies past the ~2 ms that tap 12 takes after power-up at the product load (row
-* taps_ready; at tp2 = 1.2 ms tap 12 was still 2.6% (tt) from its final current when PD rose and
-* nothing was printed); the run goes on trun = 5 ms after the release (the aim is ready within 1 ms;
-* the flat tail is the last 1.67 ms; with 4 ms tap 12 still moved 0.105% over it at ss). The rows at
+* currents. tp2 = 2 ms lies past the taps' readiness after power-up at the product load (row
+* taps_ready, at most ~0.7 ms after 1.62 V with the boost, issue 16) and past the end of the output
+* cells' aid window AE (cells/boost.spice, ~1 ms at tt, ~1.4 ms at ss), so PD rises on taps in use
+* (before the boost tp2 was 3 ms: tap 12 took ~2 ms, and at tp2 = 1.2 ms it was still 2.6% from its
+* final current); the run goes on trun = 5 ms after the release (the flat tail is the last 1.67 ms; with
+* 4 ms tap 12 still moved 0.105% over it at ss before the boost). The rows at
 * codes 0 and 31 judge the master alone, on short runs (tp2 = 200 us, trun = 80 us), where
 * taps_ready_pd_us is not printed.
 .include fixture.sp
@@ -20,7 +22,7 @@
 .param tramp=10u
 * Running before the pulses; the 1 us pulse at tp1, the 20 us pulse at tp2.
 .param tp1=100u
-.param tp2=3m
+.param tp2=2m
 .param trun=5m
 .param tstop={tp2 + 20u + trun}
 .param ttail={trun / 3}

@@ -66,7 +66,7 @@ XB1P ENB EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 p
 XB1N ENB EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XB2P EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XB2N EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* AE = NOR(VW2, PD), the aids' window (port AE, to outcell_low's AE on taps 7-12), on a second timer:
+* AE, the aids' window (port AE, to outcell_low's AE on taps 7-12), runs on a second timer:
 * XTW2A/B (two units of XTW in series, half its current; the kit's lvt pfet has no model at L 32) charge
 * XCW2 (as XCW) and XTR2 resets it in power-down, so VW2 ramps at half VW's rate. Two pfets W 2 x L 0.5
 * in series against an nfet W 0.5 x L 2 on VW2: AE falls as VW2 passes ~1 V, ~1 ms after the master
@@ -79,10 +79,18 @@ XTW2A W2 VPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.122 ad=0.122 p
 XTW2B VW2 VPG W2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCW2 VW2 VSS sky130_fd_pr__cap_mim_m3_1 w=68 l=68
 XTR2 VW2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* AE0 = NOR(VW2, PD), buffered by two inverters (XC1, XC2, as XB1, XB2) into AE: a fast edge, so that
+* in outcell_low the window's sense device and the operating one never conduct together (with AE0
+* itself, falling over ~100 us on the slower VW2, both did, the threshold rose to ~1.6 I_k, and taps
+* 7-9 were driven far past their current at the window's end, docs/failures.md).
 XA1P B VW2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XA2P AE PD B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XA1N AE VW2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XA2N AE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XA2P AE0 PD B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XA1N AE0 VW2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XA2N AE0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XC1P AEB0 AE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC1N AEB0 AE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XC2P AE AEB0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XC2N AE AEB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * --- one pair a tap ---
 * XRk: reference units, nfet_01v8 W 4 x L 2 (the boost's unit: 9x the readout's current per gate area at
 * L 2 against L 6, so the 18.5 units of XDk add ~0.8 readout units of gate to Tk, not 8). XSRk: nfet

@@ -504,3 +504,31 @@ readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the outpu
   drain-induced barrier lowering at L 2 differs with the corner. Fix: a cascode on each reference (gate
   on T1) holds its drain near the diode's V_DS; the landing then read 4.5 mV low with 20 units at tt and
   ss alike, and 18 units land T8-T12 within ~0.5 mV: ss 669 us (tap 11), tt 618 us (tap 6).
+- **The 1 ms supply ramp closed the aid's window too early** (v11, AE on the boost's timer VW at
+  ~1 V; run `signoff sim signoff/gwadder.toml startup --corner tt,ss,ff -j 2`): taps_ready 1203 us at
+  tt and 1525 us at ff with tramp = 1 ms (tap 12), 593 / 658 / 554 us with the 10 us ramp. Cause:
+  with the slow ramp the master starts ~0.45 ms into it and T12 comes up only near its end; AE fell
+  ~0.5 ms after the master's start with tap 12's line still 30% short. Fix: AE on a second timer at
+  half the rate (two timer units in series on a capacitor of its own), ~1 ms at tt.
+- **The slower window's end drove taps 7-9 past their current** (v12, AE straight from its NOR gate
+  on the slower timer; same run): taps 7-9 ready only at 1.0-1.6 ms, as AE fell. Cause: AE fell over
+  ~100 us, and in outcell_low the window's sense device (switched by AE) and the operating one
+  (switched by AE's inverse) conducted together, a threshold of ~1.6 I_k. Fix: two inverters after
+  the gate, as for EN.
+- **Every low tap at the small load waited for the aid's window to end** (v13, the same run): with one
+  column and 2 pF, taps 7-12 were ready only at ~1,000 us at tt and ~1,500 us at ss, as AE fell (at the
+  product load the lines' own capacitance hid it). Cause: the sense devices were switched in their
+  sources; each switching moved their sources under ~1,500 um^2 of gate on T, and the coupled charge
+  stepped T (and every line follows T). Tried: the switches in the drains, the sense devices' sources
+  on VSS (v14, run `signoff sim signoff/gwadder.toml startup --corner tt,ss,ff -j 2`): worse, taps
+  7-12 ready only at 1.0-2.4 ms at every load, since at AE's fall the operating sense device's drain,
+  discharged to VSS during the window, shared its charge with the cascode's source NX and fired the
+  aid. Not kept (v13 stands).
+- **A handover that switches only the window's extra width was no better** (v15: XN always on, a
+  W 9.6 device and the bias switched in their drain; the same run): taps 7-12 ready at 1.0-1.9 ms at
+  tt and ss, product and small load alike. Cause, read from the figures only (no waveform run): the
+  window's drain node, discharged while off, still shares its charge with NX at the window's start,
+  and its drain overlap steps T at the end. Not kept (v13 stands). taps_ready (ff, 10 us ramp, 1051
+  us) and taps_ready_small (tt 1042 us, ss 1512 us) stay on signoff/pending after these attempts; a
+  handover without a switched node on the sense side (e.g. the window's threshold made by the aid's
+  own XS side, or the aid's gain faded instead of its threshold moved) is the next step.

@@ -64,7 +64,8 @@ power-down every VBPk is pulled to VDD, so every column is off.
   blanking), not inside a row's conversion. One step per frame follows a drift of up to one LSB a frame;
   at +0.25%/K (design-review R27) one LSB is about 11 K.
 - **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
-  "In a sensor" for the figures at the product load (about 2 ms after 1.62 V, set by tap 12). Tap 3,
+  "In a sensor" for the figures (0.34-0.66 ms after 1.62 V at the product load at tt and ss, up to
+  1.05 ms at ff and 1.5 ms with one column on a line: issue 16's runs). Tap 3,
   which the calibration uses, reaches the ramp through its own copy of readout T3 and never through
   its line.
 - **Bias lines shielded by VDD**: each VBPk is bypassed to VDD inside its output cell (2, 5 and 10 pF
@@ -138,22 +139,37 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
   at 0.4 V tap 6 reads 5.22% at ff. Under mismatch the column's own device adds to this (200-sample
   mc run of issue 10: 109 of 200 samples exceeded 5% at the range's ends; the mismatch samples of
   `benches/taps.sp` no longer run the compliance points).
-- **Taps ready** (every column copy within 1% of its final current, product load, rows taps_ready,
-  taps_ready_small, taps_ready_pd; aim 1 ms, not met: signoff/pending), on the drawn core and output
-  cells (sign-off run of issue 11; issue 10's corners run, the output cells then schematics, in brackets):
+- **Taps ready** (every column copy within 1% of its final current, rows taps_ready,
+  taps_ready_small, taps_ready_pd; limit 1 ms, aim 0.5 ms), with the boost and the proportional aid of
+  issue 16 (design-review R36), drawn core and output cells, boost schematic (run `signoff sim
+  signoff/gwadder.toml startup --corner tt,ss,ff -j 2` and `signoff sim signoff/gwadder.toml
+  pdrelease --corner tt,ss,ff -j 2` of issue 16; issue 12's sign-off run, before the boost, in brackets):
 
   | Case | tt | ss | ff |
   |---|---|---|---|
-  | from VDD = 1.62 V, 10 us ramp | 905 us (1996) | 1993 us (1596) | 1228 us (1441) |
-  | from VDD = 1.62 V, 1 ms ramp | 566 us (481) | 1674 us (1482) | 1028 us (1003) |
-  | from 1.62 V, 10 us ramp, one column and 2 pF | 967 us (968) | 1245 us (1248) | 685 us (683) |
-  | from the release of a 20 us PD pulse | 1550 us (1512) | 1884 us (1834) | 1238 us (1207) |
+  | from VDD = 1.62 V, 10 us ramp, product load | 618 us, tap 6 (1388) | 661 us, tap 6 (1951) | **1051 us**, tap 12 (1363) |
+  | from VDD = 1.62 V, 1 ms ramp, product load | 536 us, tap 12 (1084) | 341 us, tap 12 (1645) | 403 us, tap 6 (1080) |
+  | from 1.62 V, 10 us ramp, one column and 2 pF | **1042 us**, tap 11 (1027) | **1512 us**, tap 11 (1476) | 778 us, tap 12 (756) |
+  | from the release of a 20 us PD pulse, product load | 618 us, tap 6 (1550) | 652 us (1884) | **1072 us**, tap 12 (1238) |
 
-  Tap 12 is the last in every case; every other tap is ready within about 1.1 ms. Its readout node
-  (the readout, the 8 units of its copy and the aid's sense devices, ~5.4 pF) rises at 2.44 nA in
-  ~0.9 ms, then the line settles with its own time constant (`docs/failures.md`, issue 10). Until
-  then a column's current is not its bias: during the slew aid's action a low tap's column briefly
-  carries several times its final current (tap 12 up to 4-7.5 times after a PD release).
+  Bold: over the 1 ms limit (signoff/pending). How the low taps come up:
+  - **Boost** (`cells/boost.spice`, schematic): during a window timed from the master's start (EN,
+    ~0.36 ms at tt) each readout node T7..T12 gets a diode of ~8 I_k and a matched source referenced
+    to T7 (T6 for tap 7), so it charges at several times its own current and lands within about 1 mV
+    of its final voltage (T12 in ~0.25 ms instead of ~0.9 ms). EN ends on a fast edge and charge
+    dummies take back the switches' charge. Off-state leak into each node at most 0.078% of I_k at
+    ff, 70 C (row boost_leak, taps bench).
+  - **Aid** (`cells/outcell_low.spice`): during a second, longer window (AE, ~1 ms at tt) the aid
+    pulls each line towards 0.975-0.996 of the current its readout node sets (a mirror of the missing
+    current, gain 140-210), so the line follows T as it rises; after AE its threshold is 2/3 I_k, idle
+    in operation. Tap 12's line still goes a few % past the threshold at tt and the diode brings it
+    back.
+  - **What is left**: at AE's end the aid's sense devices are switched and the step on T delays taps
+    7-12 to the window's end where the line does not hide it (one column; ff with the 10 us ramp);
+    tap 6 (outcell_mid, no boost, the earlier dead-band aid) is the last tap at tt and ss, ~0.6 ms
+    (docs/failures.md, issue 16).
+  Until a tap is ready a column's current is not its bias: the aid can take a low tap's column a few %
+  past its current for a few hundred microseconds.
 - **Power-down**: the IP draws 8.5 / 2.1 / 53 nA at 70 C (tt / ss / ff, row pd_current, corners run);
   the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
   (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
@@ -187,9 +203,9 @@ copies in the core are drawn and signed off with it).
 - **Unused outputs** may be left open: an open sink's cascode and copy collapse (its copy's drain falls
   to under 0.03 mV), an open source's output pair goes to triode at VDD; the readouts and every tap stay
   (the taps' readers and columns move by under 3e-5% with every output open against every output in use).
-  Taps ready (every column within 1% at power-up) is slower with the outputs in use: 1388 us at tt
-  with the product load, 1027 us with one column (tap 12; 905 and 967 us without them; pending), as the
-  sink's copy loads readout node T12.
+  Taps ready (every column within 1% at power-up) was slower with the outputs in use: 1388 us at tt
+  with the product load, 1027 us with one column (tap 12; 905 and 967 us without them), as the sink's
+  copy loads readout node T12; the boost of issue 16 charges T7..T12 past that ("In a sensor").
   The taps' own rows are met with every output in use (the fixture loads each with its remote diode):
   tap_ratio 0.89 / 1.24 / 1.88%, tap_nextstage 2.02 / 1.47 / 3.72%, tap_compliance 2.87 / 1.88 / 4.72%, tap_headroom 172 / 44 / 69 mV (tt / ss / ff, the same run): the same figures as before the outputs were added.
 - **Supply**: each sink's replicas draw I_k/8 from VDD (1.2 uA for the twelve), each source I_k for its
@@ -276,8 +292,8 @@ then schematics), kept for the two benches that no row runs.
 | Tap 3 current noise, 10 Hz-100 kHz, product load (limit 0.25%, stretch 0.1%) | 0.017% | 0.018% | 0.015% | sign-off run, noise |
 | Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 3.6 %/V | 6.2 %/V | 2.5 %/V | corners run, psr |
 | Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.47 / 0 us | 0 / 0 us | sign-off run, startup |
-| Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.3 / 2.7 / 3.8 us | 6.6 / 5.8 / 7.0 us | 2.4 / 1.8 / 3.0 us | sign-off run, pdrelease |
-| Taps ready at the product load, 10 us / 1 ms ramp; after PD (aim 1 ms) | 0.90 / 0.57; 1.55 ms | 1.99 / 1.67; 1.88 ms | 1.23 / 1.03; 1.24 ms | sign-off run, startup, pdrelease |
+| Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.7 / 3.8 us | 6.6 / 5.8 / 7.0 us | 2.5 / 1.8 / 3.0 us | issue 16's pdrelease run (code 16), sign-off run (0, 31) |
+| Taps ready at the product load, 10 us / 1 ms ramp; after PD (limit 1 ms) | 0.62 / 0.54; 0.62 ms | 0.66 / 0.34; 0.65 ms | 1.05 / 0.40; 1.07 ms | issue 16's startup and pdrelease runs |
 | Power-down current at 70 C (stretch 100 nA) | 8.5 nA | 2.0 nA | 53 nA | sign-off run, pdown |
 | Master current I_m at code 10000 | 8.86 uA | 7.20 uA | 11.53 uA | sign-off run, startup |
 | Comparator decision point from VREF, nominal devices | -0.32 mV | +0.53 mV | -2.13 mV | corners run, comp |
@@ -400,9 +416,10 @@ lvs match, on the extracted cells:
 |---|---|---|---|
 | outcell (1-3) | 54.4 x 95.8 um | 5,211 um^2 | 533 fF |
 | outcell_mid (4-6) | 59.9 x 84.2 um | 5,041 um^2 | 466 fF |
-| outcell_low (7-12) | 71.1 x 109.4 um | 7,780 um^2 | 768 fF |
+| outcell_low (7-12) | 189.0 x 72.8 um | 13,766 um^2 | 999 fF |
 
-The twelve cells take 77,400 um^2, the bypass capacitors 55% of it. A column's copy of each drawn cell
+The twelve cells take 113,400 um^2, the bypass capacitors 36% of it (outcell_low grew with issue 16's
+aid, whose MIM now sits beside its rows; its port AE, the boost's aid window, is labelled on its track). A column's copy of each drawn cell
 alone (`benches/outcell_copy.sp`: an ideal readout fed with I_k, the copy beside it, one column
 reference device at VDD/2 and 2 pF on the line), current against I_k, extracted (schematic):
 
@@ -410,7 +427,7 @@ reference device at VDD/2 and 2 pF on the line), current against I_k, extracted 
 |---|---|---|---|
 | 3 (outcell, 1.25 uA) | +0.90% (+0.90%) | +0.34% (+0.34%) | +1.46% (+1.46%) |
 | 6 (outcell_mid, 156 nA) | +1.21% (+1.21%) | +0.52% (+0.53%) | +1.90% (+1.89%) |
-| 12 (outcell_low, 2.44 nA) | +0.01% (+0.01%) | -0.13% (-0.13%) | +0.19% (+0.19%) |
+| 12 (outcell_low, 2.44 nA) | +0.02% (not rerun) | -0.13% (not rerun) | +0.27% (not rerun) |
 
 Row copy_err (the worst of the three, at most 3%) is met at tt, ss and ff. Over the column's drain
 voltage (`make outcells-plot`):

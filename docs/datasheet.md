@@ -170,7 +170,8 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
     (docs/failures.md, issue 16).
   Until a tap is ready a column's current is not its bias: the aid can take a low tap's column a few %
   past its current for a few hundred microseconds.
-- **Power-down**: the IP draws 8.5 / 2.1 / 53 nA at 70 C (tt / ss / ff, row pd_current, corners run);
+- **Power-down**: the IP draws 10.4 / 2.8 / 62 nA at 70 C (tt / ss / ff, row pd_current, issue 16's run
+  `signoff sim signoff/gwadder.toml pdown --corner tt,ss,ff -j 2`, with the boost; 8.5 / 2.1 / 53 nA before);
   the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
   (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
 - **Supply current** after calibration, read 1 ms after 1.62 V with taps 1-6 within 5% (taps 7-12, under 1 uA
@@ -294,7 +295,7 @@ then schematics), kept for the two benches that no row runs.
 | Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.47 / 0 us | 0 / 0 us | sign-off run, startup |
 | Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.7 / 3.8 us | 6.6 / 5.8 / 7.0 us | 2.5 / 1.8 / 3.0 us | issue 16's pdrelease run (code 16), sign-off run (0, 31) |
 | Taps ready at the product load, 10 us / 1 ms ramp; after PD (limit 1 ms) | 0.62 / 0.54; 0.62 ms | 0.66 / 0.34; 0.65 ms | 1.05 / 0.40; 1.07 ms | issue 16's startup and pdrelease runs |
-| Power-down current at 70 C (stretch 100 nA) | 8.5 nA | 2.0 nA | 53 nA | sign-off run, pdown |
+| Power-down current at 70 C (stretch 100 nA) | 10.4 nA | 2.8 nA | 62 nA | issue 16's pdown run |
 | Master current I_m at code 10000 | 8.86 uA | 7.20 uA | 11.53 uA | sign-off run, startup |
 | Comparator decision point from VREF, nominal devices | -0.32 mV | +0.53 mV | -2.13 mV | corners run, comp |
 

@@ -532,3 +532,17 @@ readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the outpu
   us) and taps_ready_small (tt 1042 us, ss 1512 us) stay on signoff/pending after these attempts; a
   handover without a switched node on the sense side (e.g. the window's threshold made by the aid's
   own XS side, or the aid's gain faded instead of its threshold moved) is the next step.
+- Runs of the kept design (v13) for the other rows: `signoff sim signoff/gwadder.toml taps --corner
+  tt,ss,ff --samples 0 -j 2` (tap_ratio 0.89 / 1.88% worst ff, tap_nextstage 3.72%, tap_compliance
+  4.72%, tap_headroom 44 mV at ss, boost_leak 0.049 / 0.051 / 0.078% at tt / ss / ff: met) and
+  `... pdown --corner tt,ss,ff -j 2` (pd_current 10.4 / 2.8 / 62 nA at 70 C: met). Not rerun with the
+  boost: tap12_sigma (30 mismatch samples), noise, psr, cal (supply_current), remote, limitcycle.
+- **CPU of startup and pdrelease**: on this machine (shared with three other runs) the pre-boost
+  startup took 85 CPU-s a variant at tt (run of afdb9bf, tramp = 10 us, product and small load); with
+  the boost 94-136 s a variant (9 variants 1,117 CPU-s, `-j 2`). Development runs show where it goes:
+  a 0.8-0.9 ms run costs 70-95 s of the ~100 s of the 5 ms run, so the stop time is worth ~5 s a
+  millisecond; a trun of 2.5 ms left tap 12's tail unflat (taps_ready unprinted at tt), and a 2 us
+  maximum step (1 us breakpoints over the master's window) cost more (144 CPU-s) and moved readyK by
+  up to 90 us. Kept: startup as it was; pdrelease's 20 us pulse at 2 ms instead of
+  3 ms (9 variants 649 CPU-s). The goal of half is not met: the cost is the first millisecond's
+  solution, not the tails.

@@ -7,16 +7,20 @@
 * it with I_k alone: T12 (2.44 nA at tt) took about 0.9 ms to rise, the last of every tap.
 *
 * How it works. For each tap k = 7..12 a DC-neutral pair is added to node Tk during a start-up window:
-*   XDk   a diode on Tk (gate on Tk, drain on Tk through its switch XSDk) of 18 units of nfet_01v8
-*         W 4 x L 2 and, on taps 8-12, a half unit XDHk (W 2 x L 2), which at Tk's final voltage
-*         carries M I_k with M ~ 8 (its gm adds to the readout's),
+*   XDk   a diode on Tk (gate on Tk, drain on Tk through its switch XSDk) of nfet_01v8 W 4 x L 2 units
+*         (XDk) and half units (XDHk, W 2 x L 2): 18 on tap 7, 3 x 18.5 on taps 8-11, 4 x 18.5 on tap
+*         12, which at Tk's final voltage carry M I_k with M ~ 24 (32 on tap 12; its gm adds to the
+*         readout's). M was ~8 (18.5 units) until the sink outputs' eight copy units a tap (issue 16,
+*         IS7-IS12 at 8 I_k) tripled the nodes' gate load, ~16.6 pF on T12: with M ~ 8 T12 was still
+*         1.7 mV low when the window closed and tap 12 ready after 1,721 us at tt (docs/failures.md),
 *   XOk   a pfet source into Tk (through its switch XSNk) of the current that XDk carries at Tk's final
 *         voltage, read from a higher tap: XRk, units of the same nfet with their gate on T7 (T6 for
 *         k = 7), sinks from the pfet diode XPk (mr units) and XOk (one unit) mirrors it by 1/mr.
 * In weak inversion a unit's current at V(T7) is 2^(k-7) times its current at V(Tk) (the splitter's
 * octaves are n U_T ln 2 apart on the readouts), so with nref reference units and a mirror of 1/mr,
-* XOk sources nref 2^(k-7) / mr = 20 units' current at V(Tk):
-*   nref / mr:  tap 7 10/1 (on T6), tap 8 10/1, tap 9 5/1, tap 10 5/2, tap 11 5/4, tap 12 5/8.
+* XOk sources nref 2^(k-7) / mr units' current at V(Tk), 20/18.5 of the diode's units on every tap:
+*   nref / mr:  tap 7 10/1 (on T6; 20 units), tap 8 30/1, tap 9 15/1, tap 10 15/2, tap 11 15/4 (60
+*   units), tap 12 20/8 (80 units); the switches XSRk follow nref, one a reference unit.
 * XKk, a cascode (nfet W 4 x L 1, gate on T1, ~0.6 V), holds XRk's drain near 0.15-0.2 V, close to the
 * diode's own V_DS (V(Tk), 0.28-0.45 V): without it XRk's drain sat near 1.2 V, and drain-induced
 * barrier lowering at L 2 moved the landing with the corner (T12 0.2 mV low at tt, 1.9 mV low at ss with
@@ -110,57 +114,57 @@ XD7 DX7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 
 XSD7 T7 EN DX7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * Tap 8: reference T7, nref 10, mr 1.
 XK8 P8 T1 RK8 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR8 RK8 T7 SR8 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSR8 SR8 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR8 RK8 T7 SR8 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=30 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSR8 SR8 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=30 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP8 P8 P8 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XO8 Q8 P8 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN8 T8 EN Q8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XD8 DX8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDH8 DX8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD8 DX8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=54 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDH8 DX8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSD8 T8 EN DX8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC8 T8 ENB T8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * Tap 9: reference T7, nref 5, mr 1.
 XK9 P9 T1 RK9 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR9 RK9 T7 SR9 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSR9 SR9 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR9 RK9 T7 SR9 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSR9 SR9 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP9 P9 P9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XO9 Q9 P9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN9 T9 EN Q9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XD9 DX9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDH9 DX9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD9 DX9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=54 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDH9 DX9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSD9 T9 EN DX9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC9 T9 ENB T9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * Tap 10: reference T7, nref 5, mr 2.
 XK10 P10 T1 RK10 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR10 RK10 T7 SR10 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSR10 SR10 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR10 RK10 T7 SR10 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSR10 SR10 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP10 P10 P10 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XO10 Q10 P10 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN10 T10 EN Q10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XD10 DX10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDH10 DX10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD10 DX10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=54 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDH10 DX10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSD10 T10 EN DX10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC10 T10 ENB T10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * Tap 11: reference T7, nref 5, mr 4.
 XK11 P11 T1 RK11 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR11 RK11 T7 SR11 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSR11 SR11 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR11 RK11 T7 SR11 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSR11 SR11 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP11 P11 P11 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XO11 Q11 P11 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN11 T11 EN Q11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XD11 DX11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDH11 DX11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD11 DX11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=54 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDH11 DX11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSD11 T11 EN DX11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC11 T11 ENB T11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=7 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * Tap 12: reference T7, nref 5, mr 8.
 XK12 P12 T1 RK12 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XR12 RK12 T7 SR12 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XSR12 SR12 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XR12 RK12 T7 SR12 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSR12 SR12 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XP12 P12 P12 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XO12 Q12 P12 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XSN12 T12 EN Q12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XD12 DX12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XDH12 DX12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XD12 DX12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=72 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDH12 DX12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XSD12 T12 EN DX12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XC12 T12 ENB T12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6.4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends boost

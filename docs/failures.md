@@ -678,3 +678,21 @@ readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the outpu
   up to 90 us. Kept: startup as it was; pdrelease's 20 us pulse at 2 ms instead of
   3 ms (9 variants 649 CPU-s). The goal of half is not met: the cost is the first millisecond's
   solution, not the tails.
+
+## Issue 16: the three parts merged
+
+- **Taps ready fell back to 1,721 us at tt once the receivers' core met the boost** (tap 12 last; 618 us
+  on the boost's own branch; `signoff sim signoff/gwadder.toml startup --corner tt --at tramp=10u` on
+  the merged tree). Cause: IS7-IS12 deliver 8 I_k from eight copy units a tap in the core, which about
+  tripled the gate load of readout nodes T7-T12 (~16.6 pF on T12) that the boost was sized for (M ~ 8,
+  18.5 diode units): T12 rose at ~0.6 mV/us and was still 1.7 mV low when the window closed at
+  ~380 us (a development copy of that run with T11, T12, EN, AE and tap 12's column saved). Fix: the
+  boost's diode and reference units scaled with the load, 3x on taps 8-11 (M ~ 24) and 4x on tap 12
+  (the ratio of source to diode units kept at 20/18.5, so the landing point is unchanged): T12 within
+  0.05 mV of its final voltage at 350 us. Attempts at tt, 10 us ramp, product load (taps_ready /
+  taps_ready_small / remote_ready, us): 1x 1,721 / 1,230 / 1,525; 3x everywhere 1,183 / 1,038 / 850;
+  3x and 5x on tap 12 881 / 1,021 / 1,264; 3x and 4x on tap 12 (kept) 617 / 1,034 / 1,094. At one
+  column per line taps 10-12 wait for the aid's window AE to end (~1 ms), as on the boost's branch.
+  Not fixed: at ss tap 12 is not ready within the run's 5 ms with 1x or 4x (taps 7-11 ready within
+  0.75-1.1 ms), nor taps_ready_small (2,225 us with 1x, 2,053 us with 4x); the receivers' offset at ss
+  and the larger node are the suspects, not yet separated.

@@ -184,8 +184,9 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
   the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
   (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
 - **Supply current** after calibration, read 1 ms after 1.62 V with taps 1-6 within 5% (taps 7-12, under 1 uA
-  together at 8 I_k, still settle): 44.6 / 49.7 /
-  39.9 uA (tt / ss / ff, corners run; taps 7-12 run at 8 I_k in their output cells).
+  together at 8 I_k, still settle): 73.0 uA at tt with every current output in use and the boost in
+  (issue 16's sign-off run, cal; the row is judged at tt only; taps 7-12 run at 8 I_k in their output
+  cells).
 
 ## Current outputs (issue 12)
 
@@ -214,15 +215,16 @@ copies in the core are drawn and signed off with it).
   to under 0.03 mV), an open source's output pair goes to triode at VDD; the readouts and every tap stay
   (the taps' readers and columns move by under 3e-5% with every output open against every output in use).
   Taps ready (every column within 1% at power-up) was slower with the outputs in use: 1388 us at tt
-  with the product load, 1027 us with one column (tap 12; 905 and 967 us without them), as the sink's
-  copy loads readout node T12; the boost of issue 16 charges T7..T12 past that ("In a sensor").
+  with the product load and 1027 us with one column (issue 12's sign-off run, tap 12), as the sink's
+  copies load readout node T12; the boost of issue 16 charges T7..T12 past that: 617 us and 1034 us at
+  tt in issue 16's sign-off run ("In a sensor").
   The taps' own rows are met with every output in use (the fixture loads each with its remote diode):
   tap_ratio 0.89 / 1.24 / 1.88%, tap_nextstage 2.02 / 1.47 / 3.72%, tap_compliance 2.87 / 1.88 / 4.72%, tap_headroom 172 / 44 / 69 mV (tt / ss / ff, the same run): the same figures as before the outputs were added.
 - **Supply**: each sink's replicas draw I_k/8 from VDD (1.2 uA for the twelve), each source I_k for its
   local diode, 3 I_k/4 for its replicas and I_k out of the pin (about 27 uA for the six when all are in
   use); a sink's own I_k comes from the remote rail. An open source still draws its local diode's and
   replicas' current. Measured: supply_current 76.7 uA at tt with every output in use (cal bench, sinks'
-  replicas then at 1/4; 44.6 uA without the outputs), under the 100 uA row.
+  replicas then at 1/4; issue 12's run), 73.0 uA at tt in issue 16's sign-off run, under the 100 uA row.
 - **Power-down**: PD pulls every cascode gate to VSS and every source's diode node to VDD; with the
   master off the readouts carry nothing.
 
@@ -408,19 +410,19 @@ hysteresis) until it holds; over 0-70 C in 5 C steps the model's worst figures a
 
 ## Figures
 
-"Sign-off run" is issue 11's clean-clone run (the README's tables; the splitter core and the output
+"Sign-off run" is issue 11's clean-clone run and "issue 16's sign-off run" the clean-clone run of issue 16 (the README's tables; the splitter core and the output
 cells drawn and extracted); "corners run" is `make corners` at issue 10's design (the output cells
 then schematics), kept for the two benches that no row runs.
 
 | Figure | tt | ss | ff | Run, bench |
 |---|---|---|---|---|
-| Trimmed ramp slope error (limit ±3%) | -1.13% | -1.30% | -0.40% | sign-off run, cal |
+| Trimmed ramp slope error (limit ±3%) | -1.14% | -1.31% | -0.40% | issue 16's sign-off run, cal |
 | Untrimmed slope error (B4's trial at code 10000) | -9.9% | -35.4% | +33.5% | sign-off run, cal |
 | Final trim code | 12 | 2 | 29 | sign-off run, cal |
 | Cycles to DONE (limit 100) | 91 | 91 | 91 | sign-off run, cal |
 | Slope error from tap 3's settling, product load (limit 0.1%) | 0.010% | 0.007% | 0.009% | sign-off run, cal |
 | Tap 3's measured column (drain at VDD/2), 1 ms after 1.62 V, against C x 0.1 V/us | +1.45% | +1.15% | +2.28% | sign-off run, cal |
-| Supply current after calibration, 1 ms after 1.62 V, taps 1-6 up (limit 100 uA) | 44.6 uA | 49.8 uA | 39.9 uA | sign-off run, cal |
+| Supply current after calibration, 1 ms after 1.62 V, taps 1-6 up (limit 100 uA; judged at tt) | 73.0 uA | - | - | issue 16's sign-off run, cal |
 | Worst tap ratio error, read by a nominal column unit at the output device's bias, k = 1..12 (limit 5%) | 0.89% | 1.24% | 1.88% | sign-off run, taps |
 | Worst column copy error, drain at VDD/2, k = 1..12 (limit 5%) | 2.02% | 1.47% | 3.72% | sign-off run, taps |
 | Worst column copy error, drain at 0.6 V and at VDD - 0.5 V (limit 5%) | 2.87% | 1.88% | 4.72% | sign-off run, taps |
@@ -430,8 +432,17 @@ then schematics), kept for the two benches that no row runs.
 | Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 3.6 %/V | 6.2 %/V | 2.5 %/V | corners run, psr |
 | Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.47 / 0 us | 0 / 0 us | sign-off run, startup |
 | Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.7 / 3.8 us | 6.6 / 5.8 / 7.0 us | 2.5 / 1.8 / 3.0 us | issue 16's pdrelease run (code 16), sign-off run (0, 31) |
-| Taps ready at the product load, 10 us / 1 ms ramp; after PD (limit 1 ms) | 0.62 / 0.54; 0.62 ms | 0.66 / 0.34; 0.65 ms | 1.05 / 0.40; 1.07 ms | issue 16's startup and pdrelease runs |
-| Power-down current at 70 C (stretch 100 nA) | 10.4 nA | 2.8 nA | 62 nA | issue 16's pdown run |
+| Taps ready at the product load, 10 us / 1 ms ramp; after PD (limit 1 ms) | 0.62 / 1.21; 1.00 ms | not reached / 1.99; not reached | 0.89 / 1.07; 0.96 ms | issue 16's sign-off run, startup and pdrelease (the boost's own branch, before the sink copies were merged: 0.62 / 0.54; 0.62, 0.66 / 0.34; 0.65, 1.05 / 0.40; 1.07 ms) |
+| Power-down current at 70 C (stretch 100 nA) | 11.5 nA | 2.8 nA | 71 nA | issue 16's sign-off run, pdown |
+| Tracked slope error, trimmed at one temperature, held at another (limit ±3%) | -0.12% | +0.12% | -0.07% | issue 16's sign-off run, track |
+| Largest slope step of one tracking event (limit 1%, aim 0.5%) | 0.539% | 0.543% | 0.531% | issue 16's sign-off run, track |
+| Columns of taps 3, 6, 12 within 0.1% after a tracking event, product load (limit 1 ms, aim 0.5 ms) | 600 us | 650 us | 543 us | issue 16's sign-off run, track (track_settle) |
+| Code changes in 100 frames, target on a boundary, noisy comparator (limit 1) | 0 | - | - | issue 16's sign-off run, logic |
+| Remote groups ready (a receiver and a thousand columns), 10 us / 1 ms ramp (limit 1 ms) | 1.09 / 0.47 ms | not reached | 1.72 / 1.70 ms | issue 16's sign-off run, startup |
+| Remote columns 100 us after PD rises, share of their current (limit 0.1%) | 0.042% | 0.047% | 0.071% | issue 16's sign-off run, rxpd |
+| Remote column's rail rejection, 10 Hz-100 kHz, own rail and IP's VDD (limit 10 %/V) | 3.6 %/V | 7.8 %/V | 3.4 %/V | issue 16's sign-off run, psr |
+| Worst remote column against I_m/2^k (limit 5%, aim 2.5%) | 1.60% | 3.90% | 3.11% | issue 16's sign-off run, remote |
+| Boost's leak into T12 when off, share of I_12 (limit 0.1%) | 0.049% | 0.051% | 0.078% | issue 16's sign-off run, taps |
 | Master current I_m at code 10000 | 8.86 uA | 7.20 uA | 11.53 uA | sign-off run, startup |
 | Comparator decision point from VREF, nominal devices | -0.32 mV | +0.53 mV | -2.13 mV | corners run, comp |
 

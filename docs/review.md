@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review (`design-review.md` of the project's shared documents, R1-R32) and
+Each finding of the design review (`design-review.md` of the project's shared documents, R1-R40) and
 each case of the second review of the plan (issue 4, cases 1-3), with the test or run that shows it
 closed, and its state. "Sign-off run" is `.ci/run` (`make test`: `signoff run` of both configurations)
 on a clean clone at the end of issue 6, whose tables are the README's; "first-cut run" is `signoff run
@@ -119,6 +119,23 @@ cores included), within its 120 minutes; if the ss and ff runs cost more than tt
 of issue 7's sign-off run against this table's 2.47 h suggest (a factor of about 1.2), about 1.8 h of
 CPU and 55 minutes. What remains largest: the 30 mismatch samples of taps (locked, 984 s), limitcycle
 (6 runs of 300 us at 20 ns steps, 938 s), startup (690 s), comp (620 s).
+
+## The modes at a sensor's scale, R33-R40 (issue 16)
+
+"Sign-off run" here is issue 16's clean-clone run (`.ci/run`, the README's tables: `signoff/gwadder.toml`
+SIGNOFF OPEN, 35 of 39 rows met, core and output cells SIGNOFF PASS, all nine planted faults caught).
+"Before" figures are the review's own runs (design-review R33-R40).
+
+| ID | Finding | Shown by | State |
+|---|---|---|---|
+| R33 | tracking toggled on a code boundary: 29 code changes in 60 frames (one comparison for up and down) | trim_sar tracks the combined code K = 8 code + fine (a fine segment of three sub-LSB bits in `cells/trim_res.spice`, reached only by tracking); an event ramps at K + 1 and K - 1 (SRCH low), so the up and the down decision are one fine step apart (1.8-4 mV at the strobe against ~0.3 mV of comparator noise). The logic bench's 78 frames cases (every code boundary, every fine carry, tenths of a step across one step, the noisy band ±0.3 mV and ±0.8 mV, 110 TRK strobes, the last 100 counted): `track_toggles` 0 (row at most 1, sign-off run); fault_track_hyst (slot B at K: one threshold) caught in the sign-off run, track_toggles 62 | closed |
+| R34 | each tracking step moved every tap by one LSB (2.7-4.0%); tap 12's column needed 1,067 us (tt) to settle within 0.1% | a fine step of 1/8 LSB: `track_step_pct` 0.539 / 0.543 / 0.531% (tt / ss / ff; row at most 1%; aim 0.5% met from code 2 up, 0.54% at codes 0-1); the columns of taps 3, 6 and 12 within 0.1% of their new value after an event at the product load, `track_settle_us` 600 / 650 / 543 us (row at most 1,000 us; aim 500 us missed, `track_aims` on signoff/pending); slope_tracked -0.12 / +0.12 / -0.07% (sign-off run, track bench and its settling deck `benches/track_settle.py`) | closed; aims open |
+| R35 | a remote group of a thousand columns on IS12 still off 30 ms after power-up, 26% of its current 5 ms into PD, 210 %/V of its rail's ripple at 100 kHz | receiver cells `cells/rx_sink.spice`, `rx_sink_lvt.spice`, `rx_src.spice` (a K-unit diode on the group's rail, its bypass MIM to that rail, a slew aid, a PD pull-up, PD as a logic input); IS7-IS12 deliver 8 I_k from eight copy units a tap in the core (drawn, core.toml SIGNOFF PASS). Sign-off run: remote_pd 0.042 / 0.047 / 0.071% (row at most 0.1%); remote_psrr 3.6 / 7.8 / 3.4 %/V (row at most 10 %/V); remote_worst 1.60 / 3.90 / 3.11% (row 5%, aim 2.5% missed at ss and ff); remote_ready 1,094 / 472 us (tt, 10 us / 1 ms ramp), 1,720 / 1,697 us (ff), not reached at ss within the run (row 1,000 us: open); fault_receiver_pd caught by remote_pd | open: remote_ready |
+| R36 | tap 12 ready 1,388 (tt) to 1,951 us (ss) after power-up, 1,427 us after a PD pulse | `cells/boost.spice` charges T7-T12 at ~24-32 I_k through matched diode and source units during a start-up window and lets go (boost_leak 0.049 / 0.051 / 0.078% of I_12, row at most 0.1%); outcell_low's aid mirrors the missing current onto the line during a second window (redrawn, outcell.toml SIGNOFF PASS). Sign-off run: taps_ready 617 us (tt, 10 us ramp), 890 us (ff), 1,211 / 1,985 / 1,071 us with the 1 ms ramp, not reached at ss with the 10 us ramp; taps_ready_small 1,034 / 2,053 / 767 us; taps_ready_pd 1,001 us (tt), 962 us (ff), not reached at ss | open: the three rows at ss and in part at tt and ff |
+| R37 | `make typ` failed on a fresh clone; README's table after 4,400 characters; remote.png not committed; docs described an earlier core; stale figures; CI 10,192 CPU-s | `make typ` builds every GDS that a layout key of `signoff/gwadder.toml` names (Makefile LAYOUT_GDS; a fresh clone: one cal run, 148 s, before the parts merged); the README opens with what the IP is, its diagram and its table (five lines between them); `docs/img/remote.png` committed from the sign-off run's remote bench; the core's section, `layout/splitter.py`'s docstring and R29 describe the six readout rows as drawn; curout's XPG comment against the I_k/16 replica; the README names `signoff` as a tool the project needs. CI: the model bench no longer reruns cal (440 to 54 CPU-s a corner) and the track bench no longer runs the power-up search; but `make test` took 11,429 CPU-s (3.17 h) in the sign-off run, over the 9,000 s budget: taps 2,568 (33 runs of ~80 s: each runs about 11 operating points with gmin stepping, the receivers and remote groups in the fixture add ~20%), track 2,012, startup 1,217, pdrelease 990, comp ~600, cal 598, limitcycle 304, psr 272, remote 260, noise 217, the seven faults of gwadder.toml 339 s of wall (a process sampler; the first ~3 minutes, comp's and the builds', not sampled) | open: CI's CPU budget (`ci_cpu_budget` on signoff/pending) |
+| R38 | the copies of taps 7-12 not matched to their readouts in two dimensions | not in this issue: taps 7-12's groups are now palindromes (S S S S B B B B A B B B B S S S S), the output copies' bowl term -0.114 to -0.123 %/mV (was -0.15 to -0.16), the sink copies' -0.66 to -0.71 %/mV at tt (counted, not rated; was 0), from the receivers' core run (`signoff run signoff/core.toml`, issue 16) | open, for the issue that draws the rest |
+| R39 | the IP cannot be placed: most blocks are schematics, the core's ports not at its edge | not in this issue (the boost and the receivers are schematics too: `boost_cell_drawn`, `receivers_drawn` on signoff/pending) | open, for the issue that draws the rest |
+| R40 | a TRK edge accepted three cycles after PD falls | TRK ignored until the 50th clock edge after PD falls (`rtl/trim_sar.sv`); logic bench cases: the 49th edge ignored, the 50th taken; the reset test's scenario with PD after DONE (logic_bench 0 failures, logic_reset 0 unknowns, sign-off run) | closed |
 
 ## Second review of the plan (issue 4)
 

@@ -123,8 +123,8 @@ def remote():
             for k in taps:
                 axis.plot([dv for _, dv in offsets], [got[f"{kind}{k}_{key}_pct"] for key, _ in offsets],
                           "o-", ms=2, lw=0.7, color=colour, label=label if k == 1 else None)
-    left.set_title("sinks IS1..IS12 into a remote pfet diode", fontsize=8)
-    right.set_title("sources IP1..IP6 into a remote nfet diode", fontsize=8)
+    left.set_title("sinks IS1..IS12 into a pfet receiver (rx_sink)", fontsize=8)
+    right.set_title("sources IP1..IP6 into an nfet receiver (rx_src)", fontsize=8)
     for axis in (left, right):
         axis.axhline(5, color="r", lw=0.8)
         axis.axhline(-5, color="r", lw=0.8)

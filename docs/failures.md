@@ -696,3 +696,16 @@ readout nodes and lines saved, 1.2-1.5 ms long); the splitter core and the outpu
   Not fixed: at ss tap 12 is not ready within the run's 5 ms with 1x or 4x (taps 7-11 ready within
   0.75-1.1 ms), nor taps_ready_small (2,225 us with 1x, 2,053 us with 4x); the receivers' offset at ss
   and the larger node are the suspects, not yet separated.
+
+## Issue 16: CI over its CPU budget again
+
+- **`make test` took 11,429 CPU-s on a clean clone** (issue 16's sign-off run: user 11,216 s + sys 213 s,
+  2,657 s of wall time on 8 cores), over its 9,000 s, though issue 12's repair cut the model bench from
+  ~440 to 54 CPU-s a corner and the track bench's power-up search. Cause, from a process sampler over
+  the run (the first ~3 minutes not sampled): the receivers and a thousand columns on every current
+  output, in the fixture of every bench of the top, add ~20% to each (taps 2,568 s for 33 runs, cal
+  598 s, psr 272 s, remote 260 s); the new rows' runs (track with its settling deck 2,012 s, rxpd
+  51 s, the boost in startup 1,217 s and pdrelease 990 s); seven faults of gwadder.toml, 339 s of wall.
+  Fix (not made in this issue): the taps bench's ~11 operating points a run, each with gmin stepping
+  from zero (its 30 mismatch samples read one figure, tap12_sigma), the track bench's DC walk (~7 s an
+  operating point), and startup's first ~0.8 ms, which costs 70-95 s of each run (the boost's notes).

@@ -73,6 +73,8 @@ tracks the slope in fine steps of about 0.5% as the die warms.
 | Largest code step of the trim resistor in the model's all-code sweep, in nominal LSB (design-review R10) | at most 1.5 | 1.001 | LSB | ss | 1.0009 | 1.001 | met on the schematic |
 | Worst trimmed slope error of the model over 0-70 C in 5 C steps, trimmed by the model's search at each temperature | at least -3, at most 3 | -1.6085 | % | ss | -1.6085 | 1.3544 | met on the schematic |
 
+The power-down stretch row is met on the VDD pin alone and missed at ff, 70 C with the receivers counted.
+
 `signoff/core.toml` (the drawn splitter core alone: drc, lvs, pex capacitance only, the placement figures from the GDS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

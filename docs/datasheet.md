@@ -69,8 +69,9 @@ power-down every VBPk is pulled to VDD, so every column is off.
   and fine bits drive the ladder, so every tap sits one fine step low (ramp at K + 1) and then one
   fine step high (ramp at K - 1) for 15 us each, and each line follows with its own time constant;
   after an event that steps the code, the columns of taps 3, 6 and 12 are within 0.1% of their new
-  value 80, 160 and 460 us (tt) after the event's end, 505 us at most (tap 12 at ss; row
-  track_settle_us, aim 500 us): place TRK's edge in the frame's blanking. One step per frame follows
+  value 600 / 650 / 543 us (tt / ss / ff, tap 12 last) after the event's end (issue 16's sign-off run,
+  row track_settle_us, limit 1,000 us; the 500 us aim is missed on tap 12 at every corner): place
+  TRK's edge in the frame's blanking. One step per frame follows
   a drift of up to one fine step a frame (at +0.25%/K, design-review R27, about 1.4 K a frame at tt).
 - **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
   "In a sensor" for the figures (0.34-0.66 ms after 1.62 V at the product load at tt and ss, up to
@@ -81,9 +82,10 @@ power-down every VBPk is pulled to VDD, so every column is off.
   MIM for taps 1-3, 4-6 and 7-12), so that V_SG, and with it every column's current, follows the
   supply. Route each line with its capacitance to VDD (a VDD shield or a VDD-referenced neighbour),
   not over substrate or beside VSS. With the line to VDD and the product load, a column copy's current
-  moves at most 3.6 / 6.2 / 2.5 %/V of supply at tt / ss / ff over 10 Hz-100 kHz, worst at 10 Hz
-  (`benches/psr.sp`, corners run; the thousand columns' gates to their rail shield the line above
-  that). With 2 pF lines and 5 pF of a 50 pF line to VSS instead (design of issue 6, recorded run `signoff sim signoff/gwadder.toml psr
+  moves 3.6 / 6.2 / 2.5 %/V of supply at tt / ss / ff at 10 Hz, with every column's drain following the
+  whole supply (its V_SD fixed) (`benches/psr.sp`, corners run). Column drains that do not follow the
+  supply couple it into the line through the columns' gate-drain capacitance, and the columns of taps
+  7-12 then move several times more above about 1 kHz. With 2 pF lines and 5 pF of a 50 pF line to VSS instead (design of issue 6, recorded run `signoff sim signoff/gwadder.toml psr
   --corner tt,ss,ff --at cline=50p --at cline_vss=5p`) tap 12 moves up to 278 %/V and tap 3 up to
   100 %/V at high frequency.
 - **Line capacitance**: the figures hold with the product load (a thousand columns and 2 pF of line) and
@@ -179,10 +181,12 @@ supply from 0 V (one rail on a chip), and every line carries the **product load*
     (docs/failures.md, issue 16).
   Until a tap is ready a column's current is not its bias: the aid can take a low tap's column a few %
   past its current for a few hundred microseconds.
-- **Power-down**: the IP draws 10.4 / 2.8 / 62 nA at 70 C (tt / ss / ff, row pd_current, issue 16's run
-  `signoff sim signoff/gwadder.toml pdown --corner tt,ss,ff -j 2`, with the boost; 8.5 / 2.1 / 53 nA before);
-  the thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
-  (`pdown.idd_cols_na`, mostly the lvt copies of taps 1-3).
+- **Power-down**: the VDD pin, PD from power-up (reset code), draws 11.5 / 2.8 / 71 nA at 70 C (tt / ss /
+  ff, row pd_current, issue 16's sign-off run, pdown). PD after calibration keeps the calibrated code,
+  which at ff draws more than the reset code. The receivers draw from their groups' rails in power-down
+  as well; this figure leaves them out, and with them counted the IP misses the stretch row's 100 nA at
+  ff, 70 C. The thousand columns on each of the twelve lines, off with V_SG = 0, leak 0.56 / 0.09 / 3.8 uA in all
+  (`pdown.idd_cols_na`, corners run; mostly the lvt copies of taps 1-3).
 - **Supply current** after calibration, read 1 ms after 1.62 V with taps 1-6 within 5% (taps 7-12, under 1 uA
   together at 8 I_k, still settle): 73.0 uA at tt with every current output in use and the boost in
   (issue 16's sign-off run, cal; the row is judged at tt only; taps 7-12 run at 8 I_k in their output
@@ -357,14 +361,17 @@ build/trk/track3_*`, issue 16; rows track_step_pct, limit 1%, and track_settle_u
 the same deck alone as a command bench gave the same figures, runs build/trk/settle_*): the whole top at the corner's trimmed code, an event that steps K
 down (slot A at K + 1, slot B at K - 1, 15 us each, then K - 1), the measured column of each line:
 
-| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 3 within 0.1% | Tap 6 | Tap 12 |
-|---|---|---|---|---|---|
-| tt (12, 103) | +0.348 / +0.347 / +0.349% | 0.539% (K 0) | 79 us | 160 us | 462 us |
-| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 79 us | 163 us | 505 us |
-| ff (29, 239) | +0.234 / +0.234 / +0.235% | 0.531% (K 0) | 75 us | 143 us | 403 us |
+| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 12 within 0.1% |
+|---|---|---|---|
+| tt (12, 103) | +0.348 / +0.347 / +0.349% | 0.539% (K 0) | 600 us |
+| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 650 us |
+| ff (29, 239) | +0.234 / +0.234 / +0.235% | 0.531% (K 0) | 543 us |
 
-Times from the event's end; the project's aims (0.5% a step, 500 us) are missed at K 0-15 (0.50-0.54%,
-codes below ss's trim) and on tap 12 at ss (505 us).
+The steps of taps 3, 6 and 12 are from the runs build/trk/track3_* named above. The largest step over
+all K and tap 12's time, from the event's end, are issue 16's sign-off run's (rows track_step_pct and
+track_settle_us; the latter is the largest of the three columns, tap 12's, and that run's tables give
+no figure for taps 3 and 6). The project's aims are missed: 0.5% a step at K 0-15 (0.50-0.54%, codes
+below ss's trim), and the 500 us aim is missed on tap 12 at every corner.
 
 **Trimmed at one temperature, tracked at another** (bench `track`): slope error against 0.1 V/us,
 trimmed at the corner's temperature:
@@ -429,11 +436,11 @@ then schematics), kept for the two benches that no row runs.
 | Worst rail sensitivity of a column copy | -2.15 %/mV | -2.10 %/mV | -2.15 %/mV | sign-off run, taps |
 | Worst headroom, V_DS - max(V_dsat, 4 U_T), signal path (twins of the drawn devices) | 172 mV | 44 mV | 69 mV | sign-off run, taps |
 | Tap 3 current noise, 10 Hz-100 kHz, product load (limit 0.25%, stretch 0.1%) | 0.017% | 0.018% | 0.015% | sign-off run, noise |
-| Column copy supply sensitivity, worst tap, 10 Hz-100 kHz | 3.6 %/V | 6.2 %/V | 2.5 %/V | corners run, psr |
+| Column copy supply sensitivity, worst tap, at 10 Hz, drains following the supply | 3.6 %/V | 6.2 %/V | 2.5 %/V | corners run, psr |
 | Master settling from VDD = 1.62 V, 10 us / 1 ms ramp (limit 50 us) | 0 / 0 us | 0.47 / 0 us | 0 / 0 us | sign-off run, startup |
 | Master settling after PD release, worst of two pulses, code 16 / 0 / 31 (limit 50 us) | 3.2 / 2.7 / 3.8 us | 6.6 / 5.8 / 7.0 us | 2.5 / 1.8 / 3.0 us | issue 16's pdrelease run (code 16), sign-off run (0, 31) |
 | Taps ready at the product load, 10 us / 1 ms ramp; after PD (limit 1 ms) | 0.62 / 1.21; 1.00 ms | not reached / 1.99; not reached | 0.89 / 1.07; 0.96 ms | issue 16's sign-off run, startup and pdrelease (the boost's own branch, before the sink copies were merged: 0.62 / 0.54; 0.62, 0.66 / 0.34; 0.65, 1.05 / 0.40; 1.07 ms) |
-| Power-down current at 70 C (stretch 100 nA) | 11.5 nA | 2.8 nA | 71 nA | issue 16's sign-off run, pdown |
+| Power-down current at 70 C, the VDD pin, PD from power-up (reset code) (stretch 100 nA) | 11.5 nA | 2.8 nA | 71 nA | issue 16's sign-off run, pdown |
 | Tracked slope error, trimmed at one temperature, held at another (limit ±3%) | -0.12% | +0.12% | -0.07% | issue 16's sign-off run, track |
 | Largest slope step of one tracking event (limit 1%, aim 0.5%) | 0.539% | 0.543% | 0.531% | issue 16's sign-off run, track |
 | Columns of taps 3, 6, 12 within 0.1% after a tracking event, product load (limit 1 ms, aim 0.5 ms) | 600 us | 650 us | 543 us | issue 16's sign-off run, track (track_settle) |

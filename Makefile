@@ -133,6 +133,7 @@ layout-png: build/gds/splitter.gds $(OUTCELL_GDS) layout/png.py layout/outcells_
 # The drawn output cells: one script writes the three GDS (never committed); their own sign-off.
 $(OUTCELL_GDS) &: layout/outcells.py
 	python3 layout/outcells.py build/gds
+	@for f in $(OUTCELL_GDS); do test -s $$f || { echo "layout/outcells.py did not write $$f" >&2; exit 1; }; done
 
 outcells: $(OUTCELL_GDS)
 	$(SIGNOFF) run signoff/outcell.toml -j $(JOBS)

@@ -69,8 +69,9 @@ power-down every VBPk is pulled to VDD, so every column is off.
   and fine bits drive the ladder, so every tap sits one fine step low (ramp at K + 1) and then one
   fine step high (ramp at K - 1) for 15 us each, and each line follows with its own time constant;
   after an event that steps the code, the columns of taps 3, 6 and 12 are within 0.1% of their new
-  value 600 / 650 / 543 us (tt / ss / ff, tap 12 last) after the event's end (issue 16's sign-off run,
-  row track_settle_us, limit 1,000 us; the 500 us aim is missed on tap 12 at every corner): place
+  value 600 / 650 / 543 us (tt / ss / ff, tap 12 last; taps 3 and 6 within 75-80 and 143-162 us) after
+  the event's end (issue 16's sign-off run, row track_settle_us, limit 1,000 us; taps 3 and 6 from
+  issue 24's CI run, the same tap 12 figures; the 500 us aim is missed on tap 12 at every corner): place
   TRK's edge in the frame's blanking. One step per frame follows
   a drift of up to one fine step a frame (at +0.25%/K, design-review R27, about 1.4 K a frame at tt).
 - **Taps ready**: the taps are usable once every column copy is within 1% of its final current; see
@@ -356,22 +357,21 @@ fine weight 0.999-1.008; the largest step of I_m is 0.539 / 0.543 / 0.531% at tt
 (code 0, fine 0), 0.50% from code 2 on.
 
 **One event at the product load** (the track bench's settling deck, `benches/track_settle.py`, at the
-trim code of the bench's DC session; `signoff sim signoff/gwadder.toml track --corner tt|ss|ff --out
-build/trk/track3_*`, issue 16; rows track_step_pct, limit 1%, and track_settle_us, limit 1,000 us;
-the same deck alone as a command bench gave the same figures, runs build/trk/settle_*): the whole top at the corner's trimmed code, an event that steps K
-down (slot A at K + 1, slot B at K - 1, 15 us each, then K - 1), the measured column of each line:
+trim code of the bench's DC session; rows track_step_pct, limit 1%, and track_settle_us, limit 1,000 us;
+every figure of the table from issue 24's clean-clone CI run (`.ci/run`, 8 cores), the track bench's
+`settle.log` at each corner, whose rows track_step_pct and track_settle_us give the same figures as
+issue 16's sign-off run): the whole top at the corner's trimmed code, an event that steps K down (slot A at K + 1, slot
+B at K - 1, 15 us each, then K - 1), the measured column of each line:
 
-| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 12 within 0.1% |
-|---|---|---|---|
-| tt (12, 103) | +0.348 / +0.347 / +0.349% | 0.539% (K 0) | 600 us |
-| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 650 us |
-| ff (29, 239) | +0.234 / +0.234 / +0.235% | 0.531% (K 0) | 543 us |
+| Corner (code, K0) | Step of taps 3, 6, 12 | Largest step, all K | Tap 3 within 0.1% | Tap 6 | Tap 12 |
+|---|---|---|---|---|---|
+| tt (12, 103) | +0.348 / +0.347 / +0.350% | 0.539% (K 0) | 80 us | 160 us | 600 us |
+| ss (2, 23) | +0.484 / +0.484 / +0.485% | 0.543% (K 0) | 80 us | 162 us | 650 us |
+| ff (29, 239) | +0.234 / +0.234 / +0.236% | 0.531% (K 0) | 75 us | 143 us | 543 us |
 
-The steps of taps 3, 6 and 12 are from the runs build/trk/track3_* named above. The largest step over
-all K and tap 12's time, from the event's end, are issue 16's sign-off run's (rows track_step_pct and
-track_settle_us; the latter is the largest of the three columns, tap 12's, and that run's tables give
-no figure for taps 3 and 6). The project's aims are missed: 0.5% a step at K 0-15 (0.50-0.54%, codes
-below ss's trim), and the 500 us aim is missed on tap 12 at every corner.
+Times from the event's end; track_settle_us is the largest of the three, tap 12's. The project's aims
+are missed: 0.5% a step at K 0-15 (0.50-0.54%, codes below ss's trim), and the 500 us aim is missed on
+tap 12 at every corner.
 
 **Trimmed at one temperature, tracked at another** (bench `track`): slope error against 0.1 V/us,
 trimmed at the corner's temperature:
